@@ -1,0 +1,32 @@
+* Casrail systematic offset across the common-mode range
+.include ip/casrail.spice
+
+* supplies and bias
+vsup   vdd  0    {vdd}
+ven    en   0    {vdd}
+ibias  vdd  ibias 10u
+
+* inputs at the common mode, through 1 kOhm
+vcm    cm   0    0
+rsrcp  cm   inp  1k
+rsrcn  srv  inn  1k
+
+* DC servo holds the output at mid-supply
+esrv   srv  cm   out  mid  1
+
+* amplifier and load
+xdut   inp  inn  out  en   ibias vdd 0 casrail
+rload  out  mid  10k
+cload  out  0    10p
+vmid   mid  0    {vdd/2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let supply = v(vdd)
+dc vcm 0 $&supply 0.01
+let vos = v(inp)-v(inn)
+wrdata cmshift.txt vos
+.endc
+.end

@@ -1,0 +1,23 @@
+* Casrail follower tracking from 0.2 V to 0.2 V below the supply
+.include ip/casrail.spice
+
+vsup   vdd  0    {vdd}
+ven    en   0    {vdd}
+ibias  vdd  ibias 10u
+vin    src  0    0.2
+rsrc   src  inp  1k
+
+xdut   inp  out  out  en   ibias vdd 0 casrail
+rload  out  mid  10k
+cload  out  0    10p
+vmid   mid  0    {vdd/2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+let top = v(vdd) - 0.2
+dc vin 0.2 $&top 0.01
+wrdata follower.txt v(out)
+.endc
+.end

@@ -1,0 +1,51 @@
+* Casrail open-loop gain across the common-mode range
+.include ip/casrail.spice
+
+* supplies and bias
+vsup   vdd  0    {vdd}
+ven    en   0    {vdd}
+ibias  vdd  ibias 10u
+
+* inputs at the common mode, through 1 kOhm
+vcm    cm   0    0
+vac    acp  cm   dc 0 ac 1
+rsrcp  acp  inp  1k
+rsrcn  srv  inn  1k
+
+* slow DC servo holds the output at mid-supply
+esrv   srv  cm   lp   0    1
+elp    lpi  0    out  mid  1
+rlp    lpi  lp   1k
+clp    lp   0    1meg
+
+* amplifier and load
+xdut   inp  inn  out  en   ibias vdd 0 casrail
+rload  out  mid  10k
+cload  out  0    10p
+vmid   mid  0    {vdd/2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+op
+set base = $curplot
+let supply = v(vdd)
+let k = 0
+let npts = floor(supply/0.05 + 1e-6) + 1
+echo "index vcm" > loop_vcm.txt
+
+* one AC run per common-mode point, 50 mV apart
+while k < npts
+  let vcm = k*0.05
+  alter vcm dc = vcm
+  set kk = "$&k"
+  ac dec 20 0.01 1g
+  let h = v(out)/(v(inp)-v(inn))
+  wrdata loop_ac_{$kk}.txt h
+  destroy
+  setplot $base
+  echo "$&k $&vcm" >> loop_vcm.txt
+  let k = k + 1
+end
+.endc
+.end

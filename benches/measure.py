@@ -1,0 +1,529 @@
+# ----------------------------------------------------------------------------
+# measure.py  Figures from Casrail bench waveforms
+# ----------------------------------------------------------------------------
+
+import argparse
+import math
+import os
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+
+# ----------------------------------------------------------------------------
+# Measurement constants
+# ----------------------------------------------------------------------------
+
+EDGE_THRESHOLD_V     = 0.02     # level change counted as an edge
+FLAT_TOLERANCE_V     = 1e-3     # spread allowed inside one src level
+FLAT_MINIMUM_S       = 20e-9    # shortest src level, above the 10 ns ramps
+SETTLE_BAND          = 1e-3     # of the step size
+FINAL_FRACTION       = 0.01     # tail of a window averaged as final value
+FOLLOW_TOLERANCE_V   = 5e-3     # final output against its own input
+STARTUP_BAND_V       = 10e-3
+ENABLE_SWING         = 0.5      # of vdd, smallest rise counted as enable
+SPAN_TOLERANCE_V     = 1e-3
+LOOP_START_HZ        = 0.1
+LOOP_START_PHASE_DEG = 45.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+@dataclass
+class Figure:
+    name: str
+    value: float
+
+
+@dataclass
+class Edge:
+    start: float     # last instant src sits at the old level
+    middle: float    # 50 % crossing of src
+    old: float
+    new: float
+
+    @property
+    def size(self):
+        return abs(self.new - self.old)
+
+    @property
+    def direction(self):
+        return 1.0 if self.new > self.old else -1.0
+
+
+# ----------------------------------------------------------------------------
+# Waveform files
+# ----------------------------------------------------------------------------
+
+def is_number(word):
+    try:
+        float(word)
+    except ValueError:
+        return False
+    return True
+
+
+def read_table(path, columns, minimum_rows=2):
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path.name}: file not found in {path.parent}") from None
+    except (OSError, UnicodeDecodeError) as error:
+        raise MeasureError(f"{path.name}: cannot be read ({error})") from None
+
+    lines = [(number, line.split())
+             for number, line in enumerate(text.splitlines(), 1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path.name}: file is empty")
+
+    # A numeric first line means wr_vecnames was not set, and taking it as
+    # the header would silently drop the first sample.
+    if all(is_number(word) for word in lines[0][1]):
+        raise MeasureError(f"{path.name}: line {lines[0][0]} is numeric, "
+                           f"expected a header of column names")
+
+    rows = []
+    for number, words in lines[1:]:
+        if len(words) != columns:
+            raise MeasureError(f"{path.name}: line {number} has {len(words)} "
+                               f"columns, expected {columns}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise MeasureError(f"{path.name}: line {number} is not numeric") from None
+
+    if len(rows) < minimum_rows:
+        raise MeasureError(f"{path.name}: {len(rows)} data rows, "
+                           f"expected at least {minimum_rows}")
+
+    table = np.array(rows, dtype=float)
+    broken = np.flatnonzero(~np.isfinite(table).all(axis=1))
+    if broken.size:
+        raise MeasureError(f"{path.name}: line {lines[broken[0] + 1][0]} "
+                           f"holds NaN or an infinite value")
+    return table
+
+
+def check_time(name, time):
+    if np.any(np.diff(time) < 0) or time[-1] <= time[0]:
+        raise MeasureError(f"{name}: time does not increase")
+
+
+def check_sweep(name, sweep, start, stop):
+    direction = 1.0 if stop > start else -1.0
+    if np.any(np.diff(sweep) * direction <= 0):
+        word = "upward" if direction > 0 else "downward"
+        raise MeasureError(f"{name}: the sweep does not run monotonically {word}")
+    if (abs(sweep[0] - start) > SPAN_TOLERANCE_V
+            or abs(sweep[-1] - stop) > SPAN_TOLERANCE_V):
+        raise MeasureError(f"{name}: the sweep runs from {sweep[0]:.4f} V to "
+                           f"{sweep[-1]:.4f} V, expected {start:.4f} V to {stop:.4f} V")
+
+
+# ----------------------------------------------------------------------------
+# Waveform helpers
+# ----------------------------------------------------------------------------
+
+def crossing(scale, values, threshold, rising):
+    """First interpolated crossing of threshold in one direction, or None."""
+    if rising:
+        found = np.flatnonzero((values[:-1] < threshold) & (values[1:] >= threshold))
+    else:
+        found = np.flatnonzero((values[:-1] > threshold) & (values[1:] <= threshold))
+    if found.size == 0:
+        return None
+    index = found[0]
+    fraction = (threshold - values[index]) / (values[index + 1] - values[index])
+    return scale[index] + fraction * (scale[index + 1] - scale[index])
+
+
+def tail_mean(time, values, start, stop):
+    """Time-weighted mean over the last FINAL_FRACTION of [start, stop]."""
+    begin = stop - FINAL_FRACTION * (stop - start)
+    inside = (time > begin) & (time <= stop)
+    points = np.concatenate(([begin], time[inside]))
+    samples = np.concatenate(([np.interp(begin, time, values)], values[inside]))
+    span = points[-1] - points[0]
+    if span <= 0:
+        return float(samples[-1])
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
+    return float(area / span)
+
+
+def flat_runs(time, src):
+    src = src.tolist()
+    runs = []
+    first = 0
+    count = len(src)
+    while first < count:
+        last = first
+        low = high = src[first]
+        while last + 1 < count:
+            value = src[last + 1]
+            if max(high, value) - min(low, value) > FLAT_TOLERANCE_V:
+                break
+            low = min(low, value)
+            high = max(high, value)
+            last += 1
+        if time[last] - time[first] >= FLAT_MINIMUM_S:
+            runs.append((first, last))
+        first = last + 1
+    return runs
+
+
+def find_edges(time, src):
+    runs = flat_runs(time, src)
+    edges = []
+    if not runs:
+        return edges
+
+    first, end = runs[0]
+    level = float(np.median(src[first:end + 1]))
+    for first, last in runs[1:]:
+        new = float(np.median(src[first:last + 1]))
+        if abs(new - level) > EDGE_THRESHOLD_V:
+            span = slice(end, first + 1)
+            middle = crossing(time[span], src[span], 0.5 * (level + new), new > level)
+            edges.append(Edge(float(time[end]), middle, level, new))
+        level = new
+        end = last
+    return edges
+
+
+def edge_windows(time, edges):
+    """Each edge with the end of its window, the next edge's start."""
+    stops = [edge.start for edge in edges[1:]] + [float(time[-1])]
+    return list(zip(edges, stops))
+
+
+def window(time, start, stop):
+    return np.flatnonzero((time >= start) & (time <= stop))
+
+
+def last_exit(time, values, start, stop, final, band, where):
+    inside = window(time, start, stop)
+    deviation = values[inside] - final
+    outside = np.flatnonzero(np.abs(deviation) > band)
+    if outside.size == 0:
+        raise MeasureError(f"{where}: v(out) never left the band of {band * 1e3:.4g} mV "
+                           f"around {final:.4f} V (no response)")
+    last = outside[-1]
+    if last == inside.size - 1:
+        raise MeasureError(f"{where}: v(out) is outside the band of {band * 1e3:.4g} mV "
+                           f"at the end of the record (not settled)")
+
+    edge = math.copysign(band, deviation[last])
+    fraction = (deviation[last] - edge) / (deviation[last] - deviation[last + 1])
+    before = time[inside[last]]
+    after = time[inside[last + 1]]
+    return before + fraction * (after - before)
+
+
+def edge_label(number, edge):
+    return f"edge {number} at {edge.middle * 1e6:.4g} us"
+
+
+def require_edges(time, src):
+    edges = find_edges(time, src)
+    if not edges:
+        raise MeasureError(f"no edge of more than {EDGE_THRESHOLD_V * 1e3:.0f} mV "
+                           f"between flat levels of v(src)")
+    return edges
+
+
+# ----------------------------------------------------------------------------
+# Figures from arrays
+# ----------------------------------------------------------------------------
+
+def loop_point(frequency, response):
+    """Gain in dB, unity-gain frequency in Hz and phase margin in degrees."""
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
+    if frequency[0] > LOOP_START_HZ * (1 + 1e-9):
+        raise MeasureError(f"lowest frequency is {frequency[0]:.4g} Hz, "
+                           f"the gain needs {LOOP_START_HZ} Hz or below")
+
+    magnitude = np.abs(response)
+    if np.any(magnitude == 0):
+        raise MeasureError("h is exactly zero at some frequency")
+    gain_db = 20 * math.log10(magnitude[0])
+    if magnitude[0] < 1:
+        raise MeasureError(f"|h| starts below 1 ({gain_db:.3g} dB)")
+
+    below = np.flatnonzero(magnitude < 1)
+    if below.size == 0:
+        raise MeasureError(f"|h| never falls through 1 up to {frequency[-1]:.4g} Hz")
+    upper = below[0]
+    lower = upper - 1
+
+    phase = np.degrees(np.unwrap(np.angle(response)))
+    if abs(phase[0]) > LOOP_START_PHASE_DEG:
+        raise MeasureError(f"phase starts at {phase[0]:.1f} deg, "
+                           f"expected near 0 for a non-inverting gain")
+
+    # interpolation in log|h| against log f
+    level = np.log(magnitude[lower]), np.log(magnitude[upper])
+    fraction = level[0] / (level[0] - level[1])
+    log_frequency = np.log(frequency[lower]) + fraction * np.log(frequency[upper] / frequency[lower])
+    crossing_phase = phase[lower] + fraction * (phase[upper] - phase[lower])
+    return gain_db, float(np.exp(log_frequency)), 180.0 + float(crossing_phase)
+
+
+def step_settling(time, src, out):
+    """0.1 % settling time of every src edge, in seconds."""
+    times = []
+    for number, (edge, stop) in enumerate(edge_windows(time, require_edges(time, src)), 1):
+        where = edge_label(number, edge)
+        final = tail_mean(time, out, edge.middle, stop)
+        level = tail_mean(time, src, edge.middle, stop)
+        exit_time = last_exit(time, out, edge.middle, stop, final,
+                              SETTLE_BAND * edge.size, where)
+        if abs(final - level) > FOLLOW_TOLERANCE_V:
+            raise MeasureError(f"{where}: v(out) settles at {final:.4f} V against "
+                               f"v(src) at {level:.4f} V")
+        times.append(exit_time - edge.middle)
+    return times
+
+
+def step_overshoot(time, src, out):
+    """Overshoot of every src edge, in percent of its step."""
+    overshoots = []
+    for number, (edge, stop) in enumerate(edge_windows(time, require_edges(time, src)), 1):
+        final = tail_mean(time, out, edge.middle, stop)
+        band = SETTLE_BAND * edge.size
+        samples = out[window(time, edge.middle, stop)]
+        if not np.any(np.abs(samples - final) > band):
+            raise MeasureError(f"{edge_label(number, edge)}: v(out) never left the band "
+                               f"of {band * 1e3:.4g} mV around {final:.4f} V (no response)")
+        excursion = float(np.max(edge.direction * (samples - final)))
+        overshoots.append(100.0 * max(excursion, 0.0) / edge.size)
+    return overshoots
+
+
+def startup_settling(time, enable, inp, out, vdd):
+    """Time from enable rising to the last exit of the 10 mV band, in seconds."""
+    low = float(np.min(enable))
+    high = float(np.max(enable))
+    start = None
+    if high - low >= ENABLE_SWING * vdd:
+        start = crossing(time, enable, 0.5 * (low + high), rising=True)
+    if start is None:
+        raise MeasureError("v(en) never rises")
+
+    final = tail_mean(time, out, time[0], time[-1])
+    target = tail_mean(time, inp, time[0], time[-1])
+    exit_time = last_exit(time, out, start, time[-1], final, STARTUP_BAND_V,
+                          f"enable at {start * 1e6:.4g} us")
+    if abs(final - target) > FOLLOW_TOLERANCE_V:
+        raise MeasureError(f"v(out) ends at {final:.4f} V against v(inp) at {target:.4f} V")
+    return exit_time - start
+
+
+def transition_centres(vcm, switch_low, switch_high):
+    """Half-current points of the low and high current switches."""
+    low_current = np.abs(switch_low)
+    high_current = np.abs(switch_high)
+    if low_current.max() <= 0 or high_current.max() <= 0:
+        raise MeasureError("a switch current is zero over the whole sweep")
+
+    low = crossing(vcm, low_current, 0.5 * low_current.max(), rising=False)
+    if low is None:
+        raise MeasureError("i_swn never falls through half of its largest value")
+    high = crossing(vcm, high_current, 0.5 * high_current.max(), rising=True)
+    if high is None:
+        raise MeasureError("i_swp never rises through half of its largest value")
+    return low, high
+
+
+def switch_hysteresis(up, down):
+    """Largest up-down difference of i_swn and of i_swp, in amperes."""
+    order = np.argsort(down[:, 0])
+    differences = []
+    for column in (1, 2):
+        replayed = np.interp(up[:, 0], down[order, 0], down[order, column])
+        differences.append(float(np.max(np.abs(up[:, column] - replayed))))
+    return differences
+
+
+def gm_ratio(gm):
+    magnitude = np.abs(gm)
+    if magnitude.min() <= 0:
+        raise MeasureError("gm reaches zero in the sweep")
+    return float(magnitude.max() / magnitude.min())
+
+
+# ----------------------------------------------------------------------------
+# Benches
+# ----------------------------------------------------------------------------
+
+def in_file(name, action):
+    try:
+        return action()
+    except MeasureError as error:
+        raise MeasureError(f"{name}: {error}") from None
+
+
+def bench_loop(folder, vdd):
+    points = read_table(folder / "loop_vcm.txt", 2, minimum_rows=1)
+    if not np.array_equal(points[:, 0], np.arange(len(points))):
+        raise MeasureError("loop_vcm.txt: the index column does not count 0, 1, 2 ...")
+
+    results = []
+    bandwidths = []
+    for index, vcm in enumerate(points[:, 1]):
+        name = f"loop_ac_{index}.txt"
+        table = read_table(folder / name, 3)
+        response = table[:, 1] + 1j * table[:, 2]
+        gain_db, ugb_hz, pm_deg = in_file(name, lambda: loop_point(table[:, 0], response))
+        bandwidths.append(ugb_hz)
+        results += [f"point {index}: vcm {vcm:.4f} V",
+                    Figure("gain_db", gain_db),
+                    Figure("ugb_mhz", ugb_hz * 1e-6),
+                    Figure("pm_deg", pm_deg)]
+
+    results.append(Figure("ugb_ratio", max(bandwidths) / min(bandwidths)))
+    return results
+
+
+def bench_step(folder, vdd):
+    table = read_table(folder / "step.txt", 3)
+    time, src, out = table.T
+    check_time("step.txt", time)
+    times = in_file("step.txt", lambda: step_settling(time, src, out))
+    return [Figure("settle_us", value * 1e6) for value in times]
+
+
+def bench_startup(folder, vdd):
+    table = read_table(folder / "startup.txt", 4)
+    time, enable, inp, out = table.T
+    check_time("startup.txt", time)
+    value = in_file("startup.txt", lambda: startup_settling(time, enable, inp, out, vdd))
+    return [Figure("settle_us", value * 1e6)]
+
+
+def bench_stability(folder, vdd):
+    table = read_table(folder / "stability.txt", 3)
+    time, src, out = table.T
+    check_time("stability.txt", time)
+    overshoots = in_file("stability.txt", lambda: step_overshoot(time, src, out))
+    return [Figure("overshoot_pct", value) for value in overshoots]
+
+
+def bench_swing(folder, vdd):
+    table = read_table(folder / "swing.txt", 2)
+    vin, out = table.T
+    check_sweep("swing.txt", vin, 0.0, vdd)
+    return [Figure("out_low_v", float(out.min())),
+            Figure("out_high_drop_v", vdd - float(out.max()))]
+
+
+def bench_follower(folder, vdd):
+    table = read_table(folder / "follower.txt", 2)
+    vin, out = table.T
+    check_sweep("follower.txt", vin, 0.2, vdd - 0.2)
+    return [Figure("track_err_mv", 1e3 * float(np.max(np.abs(out - vin))))]
+
+
+def bench_cmshift(folder, vdd):
+    table = read_table(folder / "cmshift.txt", 2)
+    vcm, vos = table.T
+    check_sweep("cmshift.txt", vcm, 0.0, vdd)
+    return [Figure("vos_shift_mv", 1e3 * float(vos.max() - vos.min()))]
+
+
+def bench_input(folder, vdd):
+    up = read_table(folder / "input_up.txt", 4)
+    down = read_table(folder / "input_down.txt", 4)
+    check_sweep("input_up.txt", up[:, 0], 0.0, vdd)
+    check_sweep("input_down.txt", down[:, 0], vdd, 0.0)
+
+    low, high = in_file("input_up.txt", lambda: transition_centres(up[:, 0], up[:, 1], up[:, 2]))
+    hysteresis_low, hysteresis_high = switch_hysteresis(up, down)
+    ratio = in_file("input_up.txt", lambda: gm_ratio(up[:, 3]))
+
+    return [f"low transition centre {low:.4f} V, high transition centre {high:.4f} V",
+            f"up-down difference {hysteresis_low * 1e6:.4g} uA on i_swn, "
+            f"{hysteresis_high * 1e6:.4g} uA on i_swp",
+            Figure("separation_v", high - low),
+            Figure("hysteresis_ua", 1e6 * max(hysteresis_low, hysteresis_high)),
+            Figure("gm_ratio", ratio)]
+
+
+BENCHES = {
+    "loop":      bench_loop,
+    "step":      bench_step,
+    "startup":   bench_startup,
+    "stability": bench_stability,
+    "swing":     bench_swing,
+    "follower":  bench_follower,
+    "cmshift":   bench_cmshift,
+    "input":     bench_input,
+}
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+class Parser(argparse.ArgumentParser):
+    # Usage errors leave through MeasureError, so they too print one line and exit 1.
+    def error(self, message):
+        raise MeasureError(message)
+
+
+def render(results):
+    lines = []
+    for item in results:
+        if isinstance(item, Figure):
+            if not math.isfinite(item.value):
+                raise MeasureError(f"{item.name} is not a finite number")
+            lines.append(f"{item.name} = {item.value:.6g}")
+        else:
+            lines.append(item)
+    return "\n".join(lines)
+
+
+def resolve(value, variable, what):
+    if value is None:
+        value = os.environ.get(variable)
+    if value is None or value == "":
+        raise MeasureError(f"no {what}: give --{what} or set {variable}")
+    return value
+
+
+def main(argv=None):
+    parser = Parser(prog="measure.py", description="Print the figures of one Casrail bench run.")
+    parser.add_argument("bench", choices=list(BENCHES))
+    parser.add_argument("--dir", help="run folder (default $SIGNOFF_DIR)")
+    parser.add_argument("--vdd", help="supply in volts (default $SIGNOFF_VDD)")
+
+    bench = None
+    try:
+        arguments = parser.parse_args(argv)
+        bench = arguments.bench
+        folder = Path(resolve(arguments.dir, "SIGNOFF_DIR", "dir"))
+        supply = resolve(arguments.vdd, "SIGNOFF_VDD", "vdd")
+        try:
+            vdd = float(supply)
+        except ValueError:
+            raise MeasureError(f"vdd {supply!r} is not a number") from None
+        if not math.isfinite(vdd) or vdd <= 0:
+            raise MeasureError(f"vdd {supply!r} is not a positive voltage")
+        if not folder.is_dir():
+            raise MeasureError(f"run folder {folder} does not exist")
+        text = render(BENCHES[bench](folder, vdd))
+    except MeasureError as error:
+        prefix = f"measure.py {bench}" if bench else "measure.py"
+        print(f"{prefix}: error: {error}", file=sys.stderr)
+        return 1
+
+    print(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

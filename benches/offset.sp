@@ -1,0 +1,20 @@
+* Casrail input offset of a follower at mid-supply
+.include ip/casrail.spice
+
+vsup   vdd  0    {vdd}
+ven    en   0    {vdd}
+ibias  vdd  ibias 10u
+vin    src  0    {vdd/2}
+rsrc   src  inp  1k
+
+xdut   inp  out  out  en   ibias vdd 0 casrail
+rload  out  mid  10k
+cload  out  0    10p
+vmid   mid  0    {vdd/2}
+
+.control
+op
+let vos_mv = 1000*(v(out)-v(inp))
+print vos_mv
+.endc
+.end

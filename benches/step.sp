@@ -1,0 +1,21 @@
+* Casrail follower step from 0.5 V to 0.5 V below the supply and back
+.include ip/casrail.spice
+
+vsup   vdd  0    {vdd}
+ven    en   0    {vdd}
+ibias  vdd  ibias 10u
+vin    src  0    pwl(0 0.5 1u 0.5 1.01u {vdd-0.5} 6u {vdd-0.5} 6.01u 0.5 11u 0.5)
+rsrc   src  inp  1k
+
+xdut   inp  out  out  en   ibias vdd 0 casrail
+rload  out  mid  10k
+cload  out  0    10p
+vmid   mid  0    {vdd/2}
+
+.control
+set wr_singlescale
+set wr_vecnames
+tran 2n 11u 0 2n
+wrdata step.txt v(src) v(out)
+.endc
+.end

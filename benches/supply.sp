@@ -1,0 +1,22 @@
+* Casrail supply current of a follower at mid-supply
+.include ip/casrail.spice
+
+* the bias current is drawn from the same supply, so it is counted
+vsup   vdd  0    {vdd}
+ven    en   0    {vdd}
+ibias  vdd  ibias 10u
+vin    src  0    {vdd/2}
+rsrc   src  inp  1k
+
+xdut   inp  out  out  en   ibias vdd 0 casrail
+rload  out  mid  10k
+cload  out  0    10p
+vmid   mid  0    {vdd/2}
+
+.control
+tran 10n 20u
+meas tran idd avg i(vsup) from=10u to=20u
+let idd_ua = -1e6*idd
+print idd_ua
+.endc
+.end
