@@ -32,19 +32,23 @@ set base = $curplot
 let supply = v(vdd)
 let k = 0
 let npts = floor(supply/0.05 + 1e-6) + 1
-echo "index vcm" > loop_vcm.txt
+echo "index vcm vout" > loop_vcm.txt
 
 * one AC run per common-mode point, 50 mV apart
 while k < npts
   let vcm = k*0.05
   alter vcm dc = vcm
   set kk = "$&k"
+  op
+  set vout = "$&v(out)"
+  destroy
+  setplot $base
   ac dec 20 0.01 1g
   let h = v(out)/(v(inp)-v(inn))
   wrdata loop_ac_{$kk}.txt h
   destroy
   setplot $base
-  echo "$&k $&vcm" >> loop_vcm.txt
+  echo "$&k $&vcm $vout" >> loop_vcm.txt
   let k = k + 1
 end
 .endc

@@ -26,6 +26,7 @@ ENABLE_SWING         = 0.5      # of vdd, smallest rise counted as enable
 SPAN_TOLERANCE_V     = 1e-3
 LOOP_START_HZ        = 0.1
 LOOP_START_PHASE_DEG = 45.0
+SERVO_TOLERANCE_V    = 10e-3    # operating output against mid-supply
 
 
 class MeasureError(Exception):
@@ -368,9 +369,15 @@ def in_file(name, action):
 
 
 def bench_loop(folder, vdd):
-    points = read_table(folder / "loop_vcm.txt", 2, minimum_rows=1)
+    points = read_table(folder / "loop_vcm.txt", 3, minimum_rows=1)
     if not np.array_equal(points[:, 0], np.arange(len(points))):
         raise MeasureError("loop_vcm.txt: the index column does not count 0, 1, 2 ...")
+
+    # A point whose servo did not settle is measured at a wrong operating point.
+    for index, vcm, vout in points:
+        if abs(vout - vdd / 2) > SERVO_TOLERANCE_V:
+            raise MeasureError(f"loop_vcm.txt: at vcm {vcm:.4f} V the output sits at "
+                               f"{vout:.4f} V, not at mid-supply")
 
     results = []
     bandwidths = []

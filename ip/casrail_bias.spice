@@ -31,7 +31,7 @@ xncb   y3    nc   vss  vss  sg13_hv_nmos w=1u  l=2.6u   ; holds y3 near 0.6 V, s
 * pc: PMOS cascode gate, self-cascode stack
 xsk2   pc    nb   vss  vss  sg13_hv_nmos w=20u l=2u
 xpca   pc    pc   y4   vdd  sg13_hv_pmos w=20u l=1u     ; cascode replica
-xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=2u  l=1.5u   ; holds y4 near vdd - 0.6 V
+xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=1.5u l=1.5u  ; holds y4 near vdd - 0.7 V
 
 * swn: low switch reference
 xsr3   r3    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u
@@ -54,7 +54,7 @@ xabnb  z1    z1   vss  vss  sg13_hv_nmos w=3u  l=0.5u   ; output NMOS unit
 * abp: class-AB PMOS loop
 xsk4   k4    nb   vss  vss  sg13_hv_nmos w=20u l=2u
 xkc4   abp   nc   k4   vss  sg13_hv_nmos w=10u l=1u
-xabpa  abp   abp  z2   vdd  sg13_hv_pmos w=20u l=1u     ; control device unit
+xabpa  abp   abp  z2   z2   sg13_hv_pmos w=20u l=1u     ; control device unit, own well
 xabpb  z2    z2   vdd  vdd  sg13_hv_pmos w=6u  l=0.5u   ; output PMOS unit
 
 * fbn: floating source NMOS
@@ -66,8 +66,8 @@ xfbnb  z3    z3   vss  vss  sg13_hv_nmos w=3u  l=0.5u   ; output NMOS unit
 * fbp: floating source PMOS
 xsk5   k5    nb   vss  vss  sg13_hv_nmos w=20u l=2u
 xkc5   fbp   nc   k5   vss  sg13_hv_nmos w=10u l=1u
-xfbpa  fbp   fbp  z4   vdd  sg13_hv_pmos w=20u l=1u     ; floating PMOS unit
-xfbpb  z4    z4   vdd  vdd  sg13_hv_pmos w=8u  l=4u     ; fold mirror unit
+xfbpa  fbp   fbp  z4   z4   sg13_hv_pmos w=20u l=1u     ; floating PMOS unit, own well
+xfbpb  z4    z4   vdd  vdd  sg13_hv_pmos w=12u l=4u     ; fold mirror unit
 
 * disable clamps
 xoffnb nb    enb  vss  vss  sg13_hv_nmos w=2u  l=0.5u   ; also sinks the ibias current

@@ -5,8 +5,8 @@
 .subckt casrail_input inp inn nb pb swn swp dn_p dn_m dp_p dp_m vdd vss
 
 * N pair
-xnp    dn_p  inp  ntail vss  sg13_hv_nmos w=10u l=4u    ; gm/Id near 8 at 5 uA
-xnm    dn_m  inn  ntail vss  sg13_hv_nmos w=10u l=4u
+xnp    dn_p  inp  ntail vss  sg13_hv_nmos w=10u l=6u    ; gm/Id near 7 at 5 uA, flattens the N-side peak
+xnm    dn_m  inn  ntail vss  sg13_hv_nmos w=10u l=6u
 xntail ntail nb   vss   vss  sg13_hv_nmos w=20u l=2u    ; Ib, 0.12 V overdrive
 
 * P pair, own well on the common source

@@ -117,9 +117,12 @@ def two_pole_answer(gain, pole1, pole2):
 LOOP_FREQUENCY = np.logspace(-1, 9, 1001)
 
 
-def write_loop(folder, poles):
+def write_loop(folder, poles, vout=None):
     vcm = np.linspace(0, VDD, len(poles))
-    write_wrdata(folder / "loop_vcm.txt", ["index", "vcm"], [np.arange(len(poles)), vcm])
+    if vout is None:
+        vout = np.full(len(poles), VDD / 2)
+    write_wrdata(folder / "loop_vcm.txt", ["index", "vcm", "vout"],
+                 [np.arange(len(poles)), vcm, vout])
     for index, (gain, pole1, pole2) in enumerate(poles):
         response = two_pole(LOOP_FREQUENCY, gain, pole1, pole2)
         write_wrdata(folder / f"loop_ac_{index}.txt", ["frequency", "h", "h"],
@@ -374,6 +377,12 @@ def test_loop_points_and_ratio(order, tmp_path, capsys):
 def test_loop_measurement_errors(frequency, response, phrase):
     with pytest.raises(measure.MeasureError, match=phrase):
         measure.loop_point(frequency, response)
+
+
+def test_loop_output_away_from_mid_supply_fails(tmp_path, capsys):
+    poles = [(1e4, 1e3, 20e6)] * 3
+    write_loop(tmp_path, poles, vout=[VDD / 2, VDD / 2 + 0.02, VDD / 2])
+    assert_fails("loop", tmp_path, capsys, "not at mid-supply")
 
 
 def test_loop_missing_point_file_fails(tmp_path, capsys):
