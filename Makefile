@@ -7,10 +7,11 @@ BENCHES := loop cmshift offset swing supply follower step stability startup inpu
 PYTHON  ?= python3
 JOBS    ?= 8
 
-.PHONY: sim test pytest signoff clean $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
 
 # benches at the typical corner, then one results table
-sim: $(addprefix sim-,$(BENCHES))
+sim:
+	@$(MAKE) --no-print-directory -j$(JOBS) $(addprefix sim-,$(BENCHES))
 	@head -n 2 build/signoff/casrail.sim.loop/spec/table.md
 	@for bench in $(BENCHES); do tail -n +3 build/signoff/casrail.sim.$$bench/spec/table.md; done
 
@@ -27,6 +28,9 @@ signoff:
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+plots:
+	$(PYTHON) scripts/plot_curves.py
 
 clean:
 	rm -rf build

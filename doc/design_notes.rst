@@ -72,7 +72,7 @@ against the 75 dB limit. There the N pair carries 4 Ib and the top mirror
 devices 80 uA, and with 8 um by 4 um units at 1.5 V of gate drive they sat in
 triode with only 0.46 V across them. The units were widened to 12 um by 4 um,
 which keeps the length and so the mirror's share of the offset, and the PMOS
-cascode reference was moved from about 0.6 V to about 0.7 V below vdd. The
+cascode reference was moved from about 0.4 V to about 0.5 V below vdd at typ. The
 worst DC gain became 81 dB.
 
 7 Bandwidth ratio at fast_cold

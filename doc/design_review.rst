@@ -120,12 +120,17 @@ given in the last column.
      - Covered by
    * - S1
      - One nb line feeds both the N tail (0.12 V overdrive) and the fold sinks
-       (0.4 V). Set for the sinks it moves the low transition up by 0.28 V,
-       set for the tail it triples the sink transconductance and its offset.
+       (0.4 V). Set for the tail it triples the sink transconductance and the
+       fold's offset. Set for the sinks it was expected to move the low
+       transition up by 0.28 V. The input bench with the tail on a 0.45 V
+       line moved it by 10 mV only, because swn sets the transition, but the
+       tail then leaves saturation and the slow_hot transconductance ratio
+       rose from 1.24 to 1.29.
      - high
      - A separate fold sink line nf from its own 10 uA diode at 0.45 V
        overdrive. nb keeps the tail at 0.12 V.
-     - rows ``switch_separation`` (0.78 V at slow_cold) and ``offset_sigma``
+     - rows ``switch_separation`` (0.75 V at slow_cold), ``ugb_ratio`` and
+       ``offset_sigma``
    * - S2
      - The binding loop rows are never run on the extracted input stage, so
        the layout's capacitance on tail, mirror and folding nodes is missed.

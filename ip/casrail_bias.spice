@@ -9,8 +9,8 @@ xrin   ibias nb   vss  rsil w=1u l=10u                 ; pin series resistor, ab
 xmref  nb    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit, 0.12 V overdrive at 10 uA
 
 * enable decode
-xinvp  enb   en   vdd  vdd  sg13_hv_pmos w=2u  l=0.5u
-xinvn  enb   en   vss  vss  sg13_hv_nmos w=1u  l=0.5u
+xinvp  enb   en   vdd  vdd  sg13_hv_pmos w=2u  l=0.5u   ; static decode, 2:1 for a mid-rail trip
+xinvn  enb   en   vss  vss  sg13_hv_nmos w=1u  l=0.5u   ; minimum drive, en is static
 
 * pb: PMOS rail
 * pb, nc and pc are fed without cascodes. Each cascode needs another of these
@@ -19,67 +19,67 @@ xsk1   pb    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit
 xpb    pb    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, 0.12 V overdrive at 10 uA
 
 * nf: fold sink line
-xsr1   r1    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u
+xsr1   r1    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, 10 uA copy
 xrc1   nf    pc   r1   vdd  sg13_hv_pmos w=20u l=1u     ; PMOS cascode unit
 xnf    nf    nf   vss  vss  sg13_hv_nmos w=8u  l=9.5u   ; fold sink unit, 0.45 V overdrive
 
 * nc: NMOS cascode gate, self-cascode stack
-xsr2   nc    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u
+xsr2   nc    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, no cascode
 xnca   nc    nc   y3   vss  sg13_hv_nmos w=10u l=1u     ; cascode replica
-xncb   y3    nc   vss  vss  sg13_hv_nmos w=1u  l=2.6u   ; holds y3 near 0.6 V, sink edge plus margin
+xncb   y3    nc   vss  vss  sg13_hv_nmos w=1u  l=2.6u   ; holds y3 near 0.5 V, sink edge plus margin
 
 * pc: PMOS cascode gate, self-cascode stack
-xsk2   pc    nb   vss  vss  sg13_hv_nmos w=20u l=2u
+xsk2   pc    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit, no cascode
 xpca   pc    pc   y4   vdd  sg13_hv_pmos w=20u l=1u     ; cascode replica
-xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=1.5u l=1.5u  ; holds y4 near vdd - 0.7 V
+xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=1.5u l=1.5u  ; holds y4 near vdd - 0.5 V
 
 * swn: low switch reference
-xsr3   r3    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u
-xrc3   swn   pc   r3   vdd  sg13_hv_pmos w=20u l=1u
+xsr3   r3    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit
+xrc3   swn   pc   r3   vdd  sg13_hv_pmos w=20u l=1u     ; PMOS cascode unit
 xswna  swn   swn  y1   vss  sg13_hv_nmos w=10u l=1u     ; switch replica at the full tail current
-xswnb  y1    swn  vss  vss  sg13_hv_nmos w=2u  l=1u     ; holds y1 near 0.2 V, tail edge plus margin
+xswnb  y1    swn  vss  vss  sg13_hv_nmos w=2u  l=1u     ; holds y1 near 0.17 V, tail edge plus margin
 
 * swp: high switch reference
-xsk3   k3    nb   vss  vss  sg13_hv_nmos w=20u l=2u
-xkc3   swp   nc   k3   vss  sg13_hv_nmos w=10u l=1u
+xsk3   k3    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit
+xkc3   swp   nc   k3   vss  sg13_hv_nmos w=10u l=1u     ; NMOS cascode unit
 xswpa  swp   swp  y2   vdd  sg13_hv_pmos w=20u l=1u     ; switch replica
-xswpb  y2    swp  vdd  vdd  sg13_hv_pmos w=5u  l=1u     ; holds y2 near vdd - 0.2 V
+xswpb  y2    swp  vdd  vdd  sg13_hv_pmos w=5u  l=1u     ; holds y2 near vdd - 0.16 V
 
 * abn: class-AB NMOS loop
-xsr4   r4    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u
-xrc4   abn   pc   r4   vdd  sg13_hv_pmos w=20u l=1u
+xsr4   r4    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit
+xrc4   abn   pc   r4   vdd  sg13_hv_pmos w=20u l=1u     ; PMOS cascode unit
 xabna  abn   abn  z1   vss  sg13_hv_nmos w=10u l=1u     ; control device unit
 xabnb  z1    z1   vss  vss  sg13_hv_nmos w=3u  l=0.5u   ; output NMOS unit
 
 * abp: class-AB PMOS loop
-xsk4   k4    nb   vss  vss  sg13_hv_nmos w=20u l=2u
-xkc4   abp   nc   k4   vss  sg13_hv_nmos w=10u l=1u
+xsk4   k4    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit
+xkc4   abp   nc   k4   vss  sg13_hv_nmos w=10u l=1u     ; NMOS cascode unit
 xabpa  abp   abp  z2   z2   sg13_hv_pmos w=20u l=1u     ; control device unit, own well
 xabpb  z2    z2   vdd  vdd  sg13_hv_pmos w=6u  l=0.5u   ; output PMOS unit
 
 * fbn: floating source NMOS
-xsr5   r5    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u
-xrc5   fbn   pc   r5   vdd  sg13_hv_pmos w=20u l=1u
+xsr5   r5    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit
+xrc5   fbn   pc   r5   vdd  sg13_hv_pmos w=20u l=1u     ; PMOS cascode unit
 xfbna  fbn   fbn  z3   vss  sg13_hv_nmos w=10u l=1u     ; floating NMOS unit
 xfbnb  z3    z3   vss  vss  sg13_hv_nmos w=3u  l=0.5u   ; output NMOS unit
 
 * fbp: floating source PMOS
-xsk5   k5    nb   vss  vss  sg13_hv_nmos w=20u l=2u
-xkc5   fbp   nc   k5   vss  sg13_hv_nmos w=10u l=1u
+xsk5   k5    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit
+xkc5   fbp   nc   k5   vss  sg13_hv_nmos w=10u l=1u     ; NMOS cascode unit
 xfbpa  fbp   fbp  z4   z4   sg13_hv_pmos w=20u l=1u     ; floating PMOS unit, own well
 xfbpb  z4    z4   vdd  vdd  sg13_hv_pmos w=12u l=4u     ; fold mirror unit
 
 * disable clamps
 xoffnb nb    enb  vss  vss  sg13_hv_nmos w=2u  l=0.5u   ; also sinks the ibias current
-xoffnf nf    enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u
-xoffnc nc    enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u
-xoffsn swn   enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u
-xoffan abn   enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u
-xofffn fbn   enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u
-xoffpb pb    en   vdd  vdd  sg13_hv_pmos w=2u  l=0.5u
-xoffpc pc    en   vdd  vdd  sg13_hv_pmos w=1u  l=0.5u
-xoffsp swp   en   vdd  vdd  sg13_hv_pmos w=1u  l=0.5u
-xoffap abp   en   vdd  vdd  sg13_hv_pmos w=1u  l=0.5u
-xofffp fbp   en   vdd  vdd  sg13_hv_pmos w=1u  l=0.5u
+xoffnf nf    enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u   ; clamp, holds only gate charge
+xoffnc nc    enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u   ; clamp
+xoffsn swn   enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u   ; clamp
+xoffan abn   enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u   ; clamp
+xofffn fbn   enb  vss  vss  sg13_hv_nmos w=1u  l=0.5u   ; clamp
+xoffpb pb    en   vdd  vdd  sg13_hv_pmos w=2u  l=0.5u   ; clamp, also stops the pb sink current
+xoffpc pc    en   vdd  vdd  sg13_hv_pmos w=1u  l=0.5u   ; clamp
+xoffsp swp   en   vdd  vdd  sg13_hv_pmos w=1u  l=0.5u   ; clamp
+xoffap abp   en   vdd  vdd  sg13_hv_pmos w=1u  l=0.5u   ; clamp
+xofffp fbp   en   vdd  vdd  sg13_hv_pmos w=1u  l=0.5u   ; clamp
 
 .ends casrail_bias

@@ -20,7 +20,7 @@ xsr6   dp_p  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
 
 * NMOS cascodes
 xcnl   lb    nc   dp_m vss  sg13_hv_nmos w=50u l=1u     ; bias replica density at 50 uA
-xcnr   gn    nc   dp_p vss  sg13_hv_nmos w=50u l=1u
+xcnr   gn    nc   dp_p vss  sg13_hv_nmos w=50u l=1u     ; matched to xcnl
 
 * top mirror, 6 units each, input on the left branch
 xtl1   dn_m  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u      ; 0.35 V overdrive at 60 uA, area for offset
@@ -38,7 +38,7 @@ xtr6   dn_p  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
 
 * PMOS cascodes
 xcpl   lt    pc   dn_m vdd  sg13_hv_pmos w=100u l=1u    ; bias replica density at 50 uA
-xcpr   gp    pc   dn_p vdd  sg13_hv_pmos w=100u l=1u
+xcpr   gp    pc   dn_p vdd  sg13_hv_pmos w=100u l=1u    ; matched to xcpl
 
 * floating current source, left branch
 xfp1   lb    fbp  lt   lt   sg13_hv_pmos w=20u l=1u     ; 2 units, 20 uA, own well
@@ -57,7 +57,7 @@ xan3   gp    abn  gn   vss  sg13_hv_nmos w=10u l=1u
 
 * disable clamps
 xoffgp gp    en   vdd  vdd  sg13_hv_pmos w=2u l=0.5u    ; output PMOS off
-xofflt lt    en   vdd  vdd  sg13_hv_pmos w=1u l=0.5u
+xofflt lt    en   vdd  vdd  sg13_hv_pmos w=1u l=0.5u    ; holds the mirror gate off
 xoffgn gn    enb  vss  vss  sg13_hv_nmos w=2u l=0.5u    ; output NMOS off
 
 * wire loads, 20 um each
