@@ -1,4 +1,7 @@
 * Casrail systematic offset across the common-mode range
+* ----------------------------------------------------------------------------
+* cmshift.sp  Systematic offset across the common mode
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 * supplies and bias

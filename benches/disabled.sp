@@ -1,4 +1,7 @@
 * Casrail disabled state: supply current and output leakage
+* ----------------------------------------------------------------------------
+* disabled.sp  Disabled supply current and output leakage
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 * the bias source has its own supply, so only the vdd pin is counted

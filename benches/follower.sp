@@ -1,4 +1,7 @@
 * Casrail follower tracking from 0.2 V to 0.2 V below the supply
+* ----------------------------------------------------------------------------
+* follower.sp  Follower tracking error
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 vsup   vdd  0    {vdd}

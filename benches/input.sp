@@ -1,4 +1,7 @@
 * Casrail input stage across the common mode, swept up and down
+* ----------------------------------------------------------------------------
+* input.sp  Input stage switch currents and transconductance
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 vsup   vdd  0    {vdd}

@@ -1,4 +1,7 @@
 * Casrail open-loop gain across the common-mode range
+* ----------------------------------------------------------------------------
+* loop.sp  Open-loop gain across the common mode
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 * supplies and bias

@@ -1,4 +1,7 @@
 * Casrail input offset of a follower at mid-supply
+* ----------------------------------------------------------------------------
+* offset.sp  Follower offset at mid-supply
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 vsup   vdd  0    {vdd}

@@ -1,4 +1,7 @@
 * Casrail follower 100 mV steps at low, middle and high common mode
+* ----------------------------------------------------------------------------
+* stability.sp  Follower 100 mV step overshoot
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 vsup   vdd  0    {vdd}

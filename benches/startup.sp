@@ -1,4 +1,7 @@
 * Casrail follower start-up from enable, load returned to ground
+* ----------------------------------------------------------------------------
+* startup.sp  Start-up from enable
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 * the load returns to vss, so a dead output reads 0 V and never enters the band

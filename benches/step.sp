@@ -1,4 +1,7 @@
 * Casrail follower step from 0.5 V to 0.5 V below the supply and back
+* ----------------------------------------------------------------------------
+* step.sp  Follower large-step settling
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 vsup   vdd  0    {vdd}

@@ -1,4 +1,7 @@
 * Casrail supply current of a follower at mid-supply
+* ----------------------------------------------------------------------------
+* supply.sp  Supply current of a follower
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 * the bias current is drawn from the same supply, so it is counted

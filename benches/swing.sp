@@ -1,4 +1,7 @@
 * Casrail follower output swing into 10 kOhm at mid-supply
+* ----------------------------------------------------------------------------
+* swing.sp  Follower output swing into 10 kOhm
+* ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
 vsup   vdd  0    {vdd}
