@@ -13,7 +13,10 @@ The plan of Casrail was reviewed twice before and during the first transistor
 cut. Each finding below is a failing case worked through by hand or by a short
 simulation, with its severity, the fix taken and the test or run that covers
 it. A part that is not built yet is named with the run that will cover it, and
-the case stands in ``signoff/pending`` until then.
+the case stands in ``signoff/pending`` until then. Figures are from the
+schematic. Those in the covered-by column are from the last sign-off run
+(``signoff run signoff/casrail.toml``), and those in a failing case of the
+second review from the input bench deck run by ngspice outside signoff.
 
 2 First review
 ==============
