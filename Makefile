@@ -7,7 +7,7 @@ BENCHES := loop cmshift offset swing supply follower step stability startup inpu
 PYTHON  ?= python3
 JOBS    ?= 8
 
-.PHONY: sim test pytest signoff plots clean $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest signoff plots crossings clean $(addprefix sim-,$(BENCHES))
 
 # benches at the typical corner, then one results table
 sim:
@@ -31,6 +31,19 @@ signoff:
 
 plots:
 	$(PYTHON) scripts/plot_curves.py
+
+# each block's shortest bench at the crossings of the specified ranges
+CROSSINGS         := ss_cold_3v6 ff_hot_3v6 ss_bcs_hot ss_bcs_cold ff_wcs_cold ff_wcs_hot
+CROSSING_BENCHES  := input startup loop swing
+
+crossings:
+	@mkdir -p build/crossings
+	@for corner in $(CROSSINGS); do \
+	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
+	    -j $(JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
+	  tail -n 1 build/crossings/$$corner.log; \
+	done
+	$(PYTHON) scripts/crossings_table.py $(CROSSINGS)
 
 clean:
 	rm -rf build

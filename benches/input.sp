@@ -1,6 +1,6 @@
 * Casrail input stage across the common mode, swept up and down
 * ----------------------------------------------------------------------------
-* input.sp  Input stage switch currents and transconductance
+* input.sp  Input pair currents from the drain ports
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
@@ -14,7 +14,38 @@ rsrcp  cm   inp  1k
 rsrcn  srv  inn  1k
 esrv   srv  cm   out  mid  1
 
-xdut   inp  inn  out  en   ibias vdd 0 casrail
+* The amplifier is wired here from its blocks, as in casrail.spice, so that
+* 0 V sources can meter the four drain nets. The extracted input stage has
+* no device probes.
+xbias   ibias en nb nf nc pb pc swn swp abn abp fbn fbp enb vdd 0 casrail_bias
+xinput  inp inn nb pb swn swp dn_p dn_m dp_p dp_m vdd 0 casrail_input
+vmdnp   dn_p_f dn_p 0
+vmdnm   dn_m_f dn_m 0
+vmdpp   dp_p dp_p_f 0
+vmdpm   dp_m dp_m_f 0
+xfold   dn_p_f dn_m_f dp_p_f dp_m_f nf nc pc abn abp fbn fbp en enb gp gn vdd 0 casrail_fold
+xoutput gp gn out vdd 0 casrail_output
+
+* wire loads between blocks, as in casrail.spice
+xwnb    nb    0 cparasitic c=15f
+xwnf    nf    0 cparasitic c=15f
+xwnc    nc    0 cparasitic c=15f
+xwpb    pb    0 cparasitic c=15f
+xwpc    pc    0 cparasitic c=15f
+xwswn   swn   0 cparasitic c=15f
+xwswp   swp   0 cparasitic c=15f
+xwabn   abn   0 cparasitic c=15f
+xwabp   abp   0 cparasitic c=15f
+xwfbn   fbn   0 cparasitic c=15f
+xwfbp   fbp   0 cparasitic c=15f
+xwenb   enb   0 cparasitic c=15f
+xwdnp   dn_p  0 cparasitic c=15f
+xwdnm   dn_m  0 cparasitic c=15f
+xwdpp   dp_p  0 cparasitic c=15f
+xwdpm   dp_m  0 cparasitic c=15f
+xwgp    gp    0 cparasitic c=15f
+xwgn    gn    0 cparasitic c=15f
+
 rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}
@@ -22,24 +53,20 @@ vmid   mid  0    {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-save all @n.xdut.xinput.xswn.nsg13_hv_nmos[ids] @n.xdut.xinput.xswp.nsg13_hv_pmos[ids]
-save @n.xdut.xinput.xnp.nsg13_hv_nmos[gm] @n.xdut.xinput.xnm.nsg13_hv_nmos[gm]
-save @n.xdut.xinput.xpp.nsg13_hv_pmos[gm] @n.xdut.xinput.xpm.nsg13_hv_pmos[gm]
 op
 let supply = v(vdd)
 set top = "$&supply"
 
-* each pair transconductance is that of one of its devices
+* N pair current flows out of the fold into dn_p and dn_m, P pair current
+* from dp_p and dp_m into the fold
 dc vcm 0 $top 0.01
-let i_swn = abs(@n.xdut.xinput.xswn.nsg13_hv_nmos[ids])
-let i_swp = abs(@n.xdut.xinput.xswp.nsg13_hv_pmos[ids])
-let gm = (@n.xdut.xinput.xnp.nsg13_hv_nmos[gm] + @n.xdut.xinput.xnm.nsg13_hv_nmos[gm])/2 + (@n.xdut.xinput.xpp.nsg13_hv_pmos[gm] + @n.xdut.xinput.xpm.nsg13_hv_pmos[gm])/2
-wrdata input_up.txt i_swn i_swp gm
+let i_n = i(vmdnp) + i(vmdnm)
+let i_p = i(vmdpp) + i(vmdpm)
+wrdata input_up.txt i_n i_p
 
 dc vcm $top 0 -0.01
-let i_swn = abs(@n.xdut.xinput.xswn.nsg13_hv_nmos[ids])
-let i_swp = abs(@n.xdut.xinput.xswp.nsg13_hv_pmos[ids])
-let gm = (@n.xdut.xinput.xnp.nsg13_hv_nmos[gm] + @n.xdut.xinput.xnm.nsg13_hv_nmos[gm])/2 + (@n.xdut.xinput.xpp.nsg13_hv_pmos[gm] + @n.xdut.xinput.xpm.nsg13_hv_pmos[gm])/2
-wrdata input_down.txt i_swn i_swp gm
+let i_n = i(vmdnp) + i(vmdnm)
+let i_p = i(vmdpp) + i(vmdpm)
+wrdata input_down.txt i_n i_p
 .endc
 .end

@@ -324,37 +324,41 @@ def startup_settling(time, enable, inp, out, vdd):
     return exit_time - start
 
 
-def transition_centres(vcm, switch_low, switch_high):
-    """Half-current points of the low and high current switches."""
-    low_current = np.abs(switch_low)
-    high_current = np.abs(switch_high)
-    if low_current.max() <= 0 or high_current.max() <= 0:
-        raise MeasureError("a switch current is zero over the whole sweep")
+def transition_centres(vcm, n_pair, p_pair):
+    """Common-mode levels where each switch has handed over half its tail.
 
-    low = crossing(vcm, low_current, 0.5 * low_current.max(), rising=False)
-    if low is None:
-        raise MeasureError("i_swn never falls through half of its largest value")
-    high = crossing(vcm, high_current, 0.5 * high_current.max(), rising=True)
-    if high is None:
-        raise MeasureError("i_swp never rises through half of its largest value")
+    Between the transitions both pairs carry one tail current, and the two
+    curves cross there. The low switch is half way where the P pair current
+    falls through the mean of its largest value and that level, the high
+    switch where the N pair current rises through the same mean on its side.
+    """
+    n_pair = np.asarray(n_pair, dtype=float)
+    p_pair = np.asarray(p_pair, dtype=float)
+    if n_pair.max() <= 0 or p_pair.max() <= 0:
+        raise MeasureError("a pair current is never positive over the sweep")
+
+    meet = crossing(vcm, n_pair - p_pair, 0.0, rising=True)
+    if meet is None:
+        raise MeasureError("the N and P pair currents never cross")
+    level = float(np.interp(meet, vcm, p_pair))
+
+    low = crossing(vcm, p_pair, 0.5 * (p_pair.max() + level), rising=False)
+    if low is None or low > meet:
+        raise MeasureError("i_p never falls from its largest value to the middle level")
+    high = crossing(vcm, n_pair, 0.5 * (n_pair.max() + level), rising=True)
+    if high is None or high < meet:
+        raise MeasureError("i_n never rises from the middle level to its largest value")
     return low, high
 
 
-def switch_hysteresis(up, down):
-    """Largest up-down difference of i_swn and of i_swp, in amperes."""
+def pair_hysteresis(up, down):
+    """Largest up-down difference of i_n and of i_p, in amperes."""
     order = np.argsort(down[:, 0])
     differences = []
     for column in (1, 2):
         replayed = np.interp(up[:, 0], down[order, 0], down[order, column])
         differences.append(float(np.max(np.abs(up[:, column] - replayed))))
     return differences
-
-
-def gm_ratio(gm):
-    magnitude = np.abs(gm)
-    if magnitude.min() <= 0:
-        raise MeasureError("gm reaches zero in the sweep")
-    return float(magnitude.max() / magnitude.min())
 
 
 # ----------------------------------------------------------------------------
@@ -443,21 +447,19 @@ def bench_cmshift(folder, vdd):
 
 
 def bench_input(folder, vdd):
-    up = read_table(folder / "input_up.txt", 4)
-    down = read_table(folder / "input_down.txt", 4)
+    up = read_table(folder / "input_up.txt", 3)
+    down = read_table(folder / "input_down.txt", 3)
     check_sweep("input_up.txt", up[:, 0], 0.0, vdd)
     check_sweep("input_down.txt", down[:, 0], vdd, 0.0)
 
     low, high = in_file("input_up.txt", lambda: transition_centres(up[:, 0], up[:, 1], up[:, 2]))
-    hysteresis_low, hysteresis_high = switch_hysteresis(up, down)
-    ratio = in_file("input_up.txt", lambda: gm_ratio(up[:, 3]))
+    hysteresis_n, hysteresis_p = pair_hysteresis(up, down)
 
     return [f"low transition centre {low:.4f} V, high transition centre {high:.4f} V",
-            f"up-down difference {hysteresis_low * 1e6:.4g} uA on i_swn, "
-            f"{hysteresis_high * 1e6:.4g} uA on i_swp",
+            f"up-down difference {hysteresis_n * 1e6:.4g} uA on i_n, "
+            f"{hysteresis_p * 1e6:.4g} uA on i_p",
             Figure("separation_v", high - low),
-            Figure("hysteresis_ua", 1e6 * max(hysteresis_low, hysteresis_high)),
-            Figure("gm_ratio", ratio)]
+            Figure("hysteresis_ua", 1e6 * max(hysteresis_n, hysteresis_p))]
 
 
 BENCHES = {

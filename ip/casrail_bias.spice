@@ -36,14 +36,14 @@ xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=1.5u l=1.5u  ; holds y4 near vdd - 0.
 * swn: low switch reference
 xsr3   r3    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit
 xrc3   swn   pc   r3   vdd  sg13_hv_pmos w=20u l=1u     ; PMOS cascode unit
-xswna  swn   swn  y1   vss  sg13_hv_nmos w=10u l=1u     ; switch replica at the full tail current
-xswnb  y1    swn  vss  vss  sg13_hv_nmos w=2u  l=1u     ; holds y1 near 0.17 V, tail edge plus margin
+xswna  swn   swn  y1   vss  sg13_hv_nmos w=2u  l=3u     ; switch replica at the full tail current
+xswnb  y1    swn  vss  vss  sg13_hv_nmos w=2u  l=1u     ; y1 near 60 mV, the switch step keeps ntail above the tail edge
 
 * swp: high switch reference
 xsk3   k3    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit
 xkc3   swp   nc   k3   vss  sg13_hv_nmos w=10u l=1u     ; NMOS cascode unit
-xswpa  swp   swp  y2   vdd  sg13_hv_pmos w=20u l=1u     ; switch replica
-xswpb  y2    swp  vdd  vdd  sg13_hv_pmos w=5u  l=1u     ; holds y2 near vdd - 0.16 V
+xswpa  swp   swp  y2   vdd  sg13_hv_pmos w=4u  l=3u     ; switch replica
+xswpb  y2    swp  vdd  vdd  sg13_hv_pmos w=5u  l=1u     ; y2 near vdd - 60 mV, the switch step keeps ptail below the tail edge
 
 * abn: class-AB NMOS loop
 xsr4   r4    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit

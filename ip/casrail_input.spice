@@ -15,14 +15,14 @@ xpm    dp_m  inn  ptail ptail sg13_hv_pmos w=15u l=2u   ; matched to xpp
 xptail ptail pb   vdd   vdd   sg13_hv_pmos w=56u l=2u   ; Ib, 0.12 V overdrive
 
 * low switch and 1:3 PMOS mirror into the P tail
-xswn   mp    swn  ntail vss  sg13_hv_nmos w=10u l=1u    ; same size as the swn replica, holds the tail edge
+xswn   mp    swn  ntail vss  sg13_hv_nmos w=2u  l=3u    ; strong inversion widens the hand-over, same as the swn replica
 xmp0   mp    mp   vdd   vdd  sg13_hv_pmos w=20u l=1u    ; mirror unit
 xmp1   ptail mp   vdd   vdd  sg13_hv_pmos w=20u l=1u
 xmp2   ptail mp   vdd   vdd  sg13_hv_pmos w=20u l=1u
 xmp3   ptail mp   vdd   vdd  sg13_hv_pmos w=20u l=1u
 
 * high switch and 1:3 NMOS mirror into the N tail
-xswp   mn    swp  ptail ptail sg13_hv_pmos w=20u l=1u   ; same size as the swp replica
+xswp   mn    swp  ptail ptail sg13_hv_pmos w=4u  l=3u   ; strong inversion widens the hand-over, same as the swp replica
 xmn0   mn    mn   vss   vss  sg13_hv_nmos w=10u l=1u    ; mirror unit
 xmn1   ntail mn   vss   vss  sg13_hv_nmos w=10u l=1u
 xmn2   ntail mn   vss   vss  sg13_hv_nmos w=10u l=1u

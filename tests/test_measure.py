@@ -178,22 +178,21 @@ def write_cmshift(folder, knots=CMSHIFT_KNOTS, stop=VDD):
     write_wrdata(folder / "cmshift.txt", ["v-sweep", "vos"], [vcm, np.interp(vcm, *knots)])
 
 
-def input_sweep(vcm, low_shift, high_shift, gm_knots, sign=1.0):
-    switch_low = np.interp(vcm + low_shift, [0, 0.6, 1.0, VDD], [20e-6, 20e-6, 0, 0])
-    switch_high = np.interp(vcm + high_shift, [0, 2.2, 2.6, VDD], [0, 0, 30e-6, 30e-6])
-    gm = np.interp(vcm, *gm_knots)
-    return [vcm, sign * switch_low, sign * switch_high, gm]
+def input_sweep(vcm, low_shift, high_shift):
+    """Pair currents of a stage with 10 uA tails and ideal 1:3 mirrors."""
+    tail = 10e-6
+    switch_low = np.interp(vcm + low_shift, [0, 0.6, 1.0, VDD], [tail, tail, 0, 0])
+    switch_high = np.interp(vcm + high_shift, [0, 2.2, 2.8, VDD], [0, 0, tail, tail])
+    n_pair = tail + 3 * switch_high - switch_low
+    p_pair = tail + 3 * switch_low - switch_high
+    return [vcm, n_pair, p_pair]
 
 
-INPUT_GM = ([0, 0.8, 1.65, 2.4, VDD], [1.0e-4, 0.8e-4, 1.1e-4, 0.9e-4, 1.0e-4])
-
-
-def write_input(folder, low_shift=0.05, high_shift=-0.02, gm_knots=INPUT_GM, sign=1.0):
+def write_input(folder, low_shift=0.05, high_shift=-0.02):
     up = np.linspace(0, VDD, 3301)
-    names = ["v-sweep", "i_swn", "i_swp", "gm"]
-    write_wrdata(folder / "input_up.txt", names, input_sweep(up, 0, 0, gm_knots, sign))
-    write_wrdata(folder / "input_down.txt", names,
-                 input_sweep(up[::-1], low_shift, high_shift, gm_knots, sign))
+    names = ["v-sweep", "i_n", "i_p"]
+    write_wrdata(folder / "input_up.txt", names, input_sweep(up, 0, 0))
+    write_wrdata(folder / "input_down.txt", names, input_sweep(up[::-1], low_shift, high_shift))
 
 
 WRITERS = {
@@ -580,41 +579,46 @@ def test_cmshift_short_sweep_fails(tmp_path, capsys):
 # ----------------------------------------------------------------------------
 
 @pytest.mark.parametrize("low_shift, high_shift, hysteresis", [
-    (0.05, -0.02, 2.5),
-    (0.01, 0.08, 6.0),
+    (0.05, -0.02, 3.75),
+    (0.01, 0.08, 4.0),
 ])
-@pytest.mark.parametrize("sign", [1.0, -1.0])
-def test_input_known(low_shift, high_shift, hysteresis, sign, tmp_path, capsys):
-    write_input(tmp_path, low_shift, high_shift, sign=sign)
+def test_input_known(low_shift, high_shift, hysteresis, tmp_path, capsys):
+    write_input(tmp_path, low_shift, high_shift)
     code, out, err = run("input", tmp_path, capsys)
     assert code == 0, err
-    assert figures(out, "separation_v") == pytest.approx([2.4 - 0.8], abs=1e-6)
+    assert figures(out, "separation_v") == pytest.approx([2.5 - 0.8], abs=1e-6)
     assert figures(out, "hysteresis_ua") == pytest.approx([hysteresis], rel=1e-6)
-    assert figures(out, "gm_ratio") == pytest.approx([1.1 / 0.8], rel=1e-9)
-    assert "0.8000 V" in out and "2.4000 V" in out
-
-
-def test_input_gm_ratio_other_order(tmp_path, capsys):
-    knots = (INPUT_GM[0], INPUT_GM[1][::-1])
-    write_input(tmp_path, gm_knots=knots)
-    code, out, err = run("input", tmp_path, capsys)
-    assert code == 0, err
-    assert figures(out, "gm_ratio") == pytest.approx([1.1 / 0.8], rel=1e-9)
+    assert "0.8000 V" in out and "2.5000 V" in out
 
 
 def test_input_centres_report_order():
     vcm = np.linspace(0, VDD, 3301)
-    _, switch_low, switch_high, _ = input_sweep(vcm, 0, 0, INPUT_GM)
-    low, high = measure.transition_centres(vcm, switch_low, switch_high)
-    assert (low, high) == pytest.approx((0.8, 2.4), abs=1e-9)
+    _, n_pair, p_pair = input_sweep(vcm, 0, 0)
+    low, high = measure.transition_centres(vcm, n_pair, p_pair)
+    assert (low, high) == pytest.approx((0.8, 2.5), abs=1e-9)
+
+
+def test_input_swapped_pairs_fail():
+    vcm = np.linspace(0, VDD, 3301)
+    _, n_pair, p_pair = input_sweep(vcm, 0, 0)
+    with pytest.raises(measure.MeasureError, match="never cross"):
+        measure.transition_centres(vcm, p_pair, n_pair)
+
+
+def test_input_reversed_meter_fails(tmp_path, capsys):
+    write_input(tmp_path)
+    table = np.loadtxt(tmp_path / "input_up.txt", skiprows=1)
+    table[:, 1] *= -1
+    write_wrdata(tmp_path / "input_up.txt", ["v-sweep", "i_n", "i_p"], table.T)
+    assert_fails("input", tmp_path, capsys, "never positive")
 
 
 def test_input_without_transition_fails(tmp_path, capsys):
     write_input(tmp_path)
     table = np.loadtxt(tmp_path / "input_up.txt", skiprows=1)
-    table[:, 2] = 30e-6
-    write_wrdata(tmp_path / "input_up.txt", ["v-sweep", "i_swn", "i_swp", "gm"], table.T)
-    assert_fails("input", tmp_path, capsys, "i_swp never rises")
+    table[:, 2] = 10e-6
+    write_wrdata(tmp_path / "input_up.txt", ["v-sweep", "i_n", "i_p"], table.T)
+    assert_fails("input", tmp_path, capsys, "i_p never falls")
 
 
 def test_input_down_sweep_direction_checked(tmp_path, capsys):
