@@ -93,8 +93,10 @@ def load(path, cell_name=None):
             raise RuleError(f"no cell {cell_name} in {path}")
     else:
         tops = layout.top_cells()
-        if len(tops) != 1:
-            raise RuleError(f"{path} has {len(tops)} top cells; name one with --cell")
+        if not tops:
+            raise RuleError(f"no cell in {path}")
+        if len(tops) > 1:
+            raise RuleError(f"{path} has {len(tops)} top cells, name one with --cell")
         cell = tops[0]
     return layout, cell
 
@@ -112,9 +114,7 @@ def region(layout, cell, spec):
 
 def disk(radius):
     """Regular polygon inscribed in a circle, its sagitta within one unit."""
-    if radius < 1:
-        return db.Polygon(db.Box(0, 0, 0, 0))
-    sides = math.ceil(math.pi / math.acos(max(1.0 - 1.0 / radius, -1.0)))
+    sides = math.ceil(math.pi / math.acos(1.0 - 1.0 / radius))
     sides = min(max(sides, 16), 4096)
     points = [db.Point(round(radius * math.cos(2 * math.pi * k / sides)),
                        round(radius * math.sin(2 * math.pi * k / sides)))
@@ -148,7 +148,9 @@ def farthest_from_ties(nplus, ties, dbu):
 
 
 def check_latchup(layout, cell, activ):
-    # derived layers as in SG13G2 Layout Rules, section 4.2
+    # Derived layers follow SG13G2 Layout Rules, section 4.2. N+ under
+    # PWell:block lies in no PWell and is left out, as LU.b reads. nSD:drawing
+    # only counts where pSD is drawn too (rhigh), so it is not taken.
     nwell = region(layout, cell, NWELL)
     not_pwell = nwell + region(layout, cell, PWELL_BLOCK)
     pwell_drawn = region(layout, cell, PWELL)

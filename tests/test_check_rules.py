@@ -20,10 +20,10 @@ import check_rules  # noqa: E402
 # Layers and helpers
 # ----------------------------------------------------------------------------
 
-ACTIV = (1, 0)
-PSD   = (14, 0)
-NWELL = (31, 0)
+ACTIV     = (1, 0)
 NSD_BLOCK = (7, 21)
+PSD       = (14, 0)
+NWELL     = (31, 0)
 
 FAR_TIE = [(ACTIV, (-500, -500, -499, -499)), (PSD, (-500.1, -500.1, -498.9, -498.9))]
 
@@ -47,7 +47,7 @@ def write_layout(path, shapes, cell="top", sub_shapes=(), sub_offset=(0, 0)):
         sub = layout.create_cell("sub")
         for spec, box in sub_shapes:
             sub.shapes(layout.layer(*spec)).insert(db.DBox(*box))
-        top.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(*sub_offset)))
+        top.insert(db.DCellInstArray(sub.cell_index(), db.DTrans(db.DVector(*sub_offset))))
     layout.write(str(path))
     return path
 
@@ -222,7 +222,8 @@ def test_spacing_run_length(tmp_path, name, delta, violations, mirror):
 def test_spacing_notch_of_one_polygon(tmp_path):
     # U shape with wide arms 0.2 um apart: the notch counts as space
     metal = (8, 0)
-    shapes = FAR_TIE + [(metal, (0, 0, 0.5, 5)), (metal, (0.7, 0, 1.2, 5)), (metal, (0, 0, 1.2, 0.5))]
+    shapes = FAR_TIE + [(metal, (0, 0, 0.5, 5)), (metal, (0.7, 0, 1.2, 5)),
+                        (metal, (0, 0, 1.2, 0.5))]
     found = results(write_layout(tmp_path / "notch.gds", shapes))
     assert found["M1.e"].violations == 1
     assert figure(found["M1.e"]) == pytest.approx(0.2, abs=1e-6)
@@ -240,9 +241,10 @@ def test_spacing_run_of_the_wide_part_only(tmp_path, length, violations):
 
 
 def test_spacing_neck_is_not_a_run(tmp_path):
-    # two wide pads joined by a narrow neck face each other across 0.2 um
+    # two wide pads joined by a narrow neck face each other across 0.22 um
     metal = (10, 0)
-    shapes = FAR_TIE + [(metal, (0, 0, 2, 2)), (metal, (2, 0.9, 2.2, 1.1)), (metal, (2.2, 0, 4.2, 2))]
+    shapes = FAR_TIE + [(metal, (0, 0, 2, 2)), (metal, (2, 0.9, 2.22, 1.1)),
+                        (metal, (2.22, 0, 4.22, 2))]
     found = results(write_layout(tmp_path / "neck.gds", shapes))
     assert found["M2.e"].violations == 0
 
