@@ -125,17 +125,25 @@ def disk(radius):
 def uncovered(nplus, ties, radius):
     if radius < 1:
         return nplus - ties
-    return nplus - ties.minkowski_sum(disk(radius)).merged()
+    # convex pieces one at a time, several times faster than the whole region
+    circle = disk(radius)
+    reach = db.Region()
+    for piece in ties.decompose_convex_to_region().each():
+        reach.insert(piece.minkowski_sum(circle, False))
+    return nplus - reach.merged()
 
 
-def farthest_from_ties(nplus, ties, dbu):
-    """Largest distance from any N+ point to the nearest tie, in um."""
+def farthest_from_ties(nplus, ties, dbu, high=None):
+    """Largest distance from any N+ point to the nearest tie, in um, found by
+    bisection below a distance that covers every N+ point."""
     if nplus.is_empty():
         return None
     if ties.is_empty():
         return math.inf
-    box = nplus.bbox() + ties.bbox()
-    low, high = 0, math.ceil(math.hypot(box.width(), box.height())) + 1
+    if high is None:
+        box = nplus.bbox() + ties.bbox()
+        high = math.ceil(math.hypot(box.width(), box.height())) + 1
+    low = 0
     for _ in range(64):
         if high - low <= 1:
             break
@@ -165,7 +173,7 @@ def check_latchup(layout, cell, activ):
     limit = round(LU_B_DISTANCE_UM / layout.dbu)
     far = uncovered(nplus, ties, limit)
     violations = nplus.interacting(far).count() if not far.is_empty() else 0
-    farthest = farthest_from_ties(nplus, ties, layout.dbu)
+    farthest = farthest_from_ties(nplus, ties, layout.dbu, limit if far.is_empty() else None)
 
     if farthest is None:
         figure = "no N+ outside a well"
@@ -180,22 +188,35 @@ def check_latchup(layout, cell, activ):
 # Wide-metal spacing
 # ----------------------------------------------------------------------------
 
-def run_length(segments, edge):
-    """Longest overlap of the segments with the edge, along the edge."""
+def line_key(edge):
+    """The infinite line an edge lies on, the same for either direction."""
+    dx, dy = edge.dx(), edge.dy()
+    step = math.gcd(dx, dy)
+    dx, dy = dx // step, dy // step
+    if dx < 0 or (dx == 0 and dy < 0):
+        dx, dy = -dx, -dy
+    return dx, dy, dy * edge.p1.x - dx * edge.p1.y
+
+
+def interval(edge, points):
+    """Span of the points along the edge, clipped to the edge."""
     length = edge.length()
-    if length == 0:
-        return 0.0
     ux, uy = edge.dx() / length, edge.dy() / length
-    start = edge.p1
+    along = [(x - edge.p1.x) * ux + (y - edge.p1.y) * uy for x, y in points]
+    return max(min(along), 0.0), min(max(along), length)
 
-    def along(point):
-        return (point.x - start.x) * ux + (point.y - start.y) * uy
 
+def wide_run(edge, other, wide_lines):
+    """Longest part of the edge on a wide outline, measured along the other edge."""
     best = 0.0
-    for segment in segments.each():
-        ends = sorted((along(segment.p1), along(segment.p2)))
-        overlap = min(ends[1], length) - max(ends[0], 0.0)
-        best = max(best, overlap)
+    for wide in wide_lines.get(line_key(edge), ()):
+        low, high = interval(edge, [(wide.p1.x, wide.p1.y), (wide.p2.x, wide.p2.y)])
+        if high <= low:
+            continue
+        ux, uy = edge.dx() / edge.length(), edge.dy() / edge.length()
+        ends = [(edge.p1.x + t * ux, edge.p1.y + t * uy) for t in (low, high)]
+        low, high = interval(other, ends)
+        best = max(best, high - low)
     return best
 
 
@@ -211,15 +232,18 @@ def check_spacing(layout, cell, rule):
     # is wide for a short length only does not count over its whole edge.
     source = metal - region(layout, cell, rule.exclude) if rule.exclude else metal
     half = round(rule.width_um / dbu / 2)
-    wide_edges = (source.sized(-half).sized(half) & source).edges()
+    wide_lines = {}
+    for edge in (source.sized(-half).sized(half) & source).edges().each():
+        wide_lines.setdefault(line_key(edge), []).append(edge)
 
     pairs = metal.space_check(search, False, db.Metrics.Projection, None, run + 1, None)
     markers = db.Region()
     smallest = None
     for pair in pairs.each():
-        first = db.Edges(pair.first) & wide_edges
-        second = db.Edges(pair.second) & wide_edges
-        if max(run_length(first, pair.second), run_length(second, pair.first)) <= run:
+        if pair.first.is_degenerate() or pair.second.is_degenerate():
+            continue
+        if max(wide_run(pair.first, pair.second, wide_lines),
+               wide_run(pair.second, pair.first, wide_lines)) <= run:
             continue
         distance = pair.distance()
         smallest = distance if smallest is None else min(smallest, distance)
