@@ -26,17 +26,19 @@ METAL1_LABELS = [(8, 0), (8, 1), (8, 2), (8, 25)]
 # ----------------------------------------------------------------------------
 
 # The SG13G2 Process Specification (Rev. 1.2, section 2) gives no NWell
-# junction value, so the values come from the kit's SG13G2 diode models,
-# device isolbox, NWell to substrate diode ddnwpsub: cj and cjsw of
-# doutcaparea_mod over the drawn well's area and perimeter, and the fixed
-# 14.4 um sidewall of doutcapcorner_mod, both with no pWell:block spacing.
+# junction value. The values are taken from the kit's SG13G2 diode models,
+# device isolbox, whose NWell to substrate diode ddnwpsub has cj and cjsw in
+# doutcaparea_mod over the drawn well's area and perimeter and a fixed 14.4 um
+# sidewall in doutcapcorner_mod, both with no pWell:block spacing. That diode
+# fits a plain well too, because nBuLay is generated under every NWell of
+# 3 um or more (SG13G2 Layout Rules, section 4.2).
 #
 # They are the zero-bias values at 27 C, the largest at that temperature and
 # so the cautious side for the bandwidth ratio. The process corner libraries
 # change none of them. The model raises the zero-bias value by 18 % at 105 C,
-# but any reverse bias of 0.5 V or more brings it well below the 27 C
-# zero-bias figure (ngspice on ddnwpsub, 27 um by 23 um: 96.3 fF at 0 V and
-# 27 C, 73.4 fF at 0.5 V and 105 C).
+# but a reverse bias of 0.5 V brings it well below the 27 C zero-bias figure
+# (kit model in ngspice, ddnwpsub of 27 um by 23 um: 96.3 fF at 0 V and 27 C,
+# 73.4 fF at 0.5 V and 105 C).
 CJ_AREA_F_PER_UM2     = 70.13e-18
 CJ_PERIMETER_F_PER_UM = 471.3008e-18
 CJ_CORNER_F           = 389.8354e-18 * 14.4
