@@ -91,3 +91,32 @@ devices of 10 um by 6 um (gm/Id near 7 at 27 C) brought the worst
 transconductance ratio from 1.29 to 1.21, and the last sign-off run gave a
 worst bandwidth ratio of 1.285 at fast_cold. This departs from the plan's
 inversion coefficient of 9 for the N pair only.
+
+8 Bandwidth ratio margin at fast_cold
+=====================================
+
+The first cut left the bandwidth ratio at 1.285 at fast_cold, inside the
+specification's 1.3 by 1.2 %, and extraction and the ptail well still had to
+come. Both peaks sat in the transitions (12.57 MHz at 1.0 V and 13.25 MHz at
+2.6 V against 10.32 MHz at 1.3 V). Short loop runs in direct ngspice at
+fast_cold split the peak into two parts. With the drive balanced between inp
+and inn the upper peak fell to 12.44 MHz, so about 6 % of it came from the
+common-mode half of the single-ended drive. The switches were 10 um by 1 um,
+in weak inversion, and handed the tail over within about 0.3 V, so the
+common-mode drive moved large currents between the pairs that the fold's
+mirror cancels only at low frequency. A top mirror of a quarter of the area
+lowered the ratio to 1.22 in a three-point run, but that area sets the fold's
+offset.
+
+The switches and their replicas in the bias block are now 2 um by 3 um (SWN)
+and 4 um by 3 um (SWP). The stronger inversion spreads each hand-over over
+about 0.5 V. In 26-point runs (direct ngspice, schematic) the ratio went from
+1.284 to 1.233 at fast_cold, 1.209 to 1.164 at slow_hot and 1.207 to 1.168 at
+slow_cold. Softer switches (1 um by 5 um) made the two transitions overlap at
+slow_hot and raised the ratio there to 1.385. The replica stacks were left as
+they were, so y1 fell from 0.17 V to 60 mV. Raising it back to 0.17 V moved
+the low transition up by 0.3 V, and the transitions then overlapped at
+slow_hot (1.331). At the transition centre ntail still sits 65 mV (typ) and
+52 mV (slow_cold) above the tail device's saturation voltage. The input
+bench gives a separation of at least 0.77 V at slow_cold, and 0.760 V in the
+worst of 30 mismatch samples there (``signoff sim`` of the input bench).

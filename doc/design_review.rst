@@ -150,3 +150,99 @@ given in the last column.
      - Both measurements fail unless every final output is within 5 mV of
        the input, and step fails when the output never left the band.
      - rows ``function`` and ``startup``; ``tests/test_measure.py``
+
+4 Review of the first cut
+=========================
+
+The first transistor cut was read as netlists and waveforms, with short runs
+at the crossings and on more mismatch seeds. Its findings are listed in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R11
+     - At ff, 3.0 V, 105 C the DC gain is 65.1 dB, with 41 of 61 common-mode
+       points below 75 dB. None of the four corners was fast and hot.
+     - high
+     - Fifth corner fast_hot (ff, 3.0 V, 105 C, passives bcs) in the locked
+       limits. @R11_FIX@
+     - row ``dc_gain`` at fast_hot; crossing runs (Casrail crossings)
+   * - R12
+     - The bandwidth ratio is 1.285 at fast_cold against 1.3, and extraction,
+       the ptail well and the fifth corner each take part of the margin.
+     - medium
+     - Current switches and their replicas in strong inversion (2 um by 3 um
+       and 4 um by 3 um), which spreads each hand-over and lowers the
+       common-mode part of the transition peaks. @R12_FIX@
+     - row ``ugb_ratio`` at five corners, extracted
+   * - R13
+     - Offset sigma is 2.88 mV on the CI seed, and 1.92 and 2.18 mV on two
+       other seeds, so the CI seed sits high in a wide spread.
+     - medium
+     - @R13_FIX@
+     - row ``offset_sigma``; runs with ``--seed 2`` and ``--seed 3`` in the
+       design notes
+   * - R14
+     - After en rises the follower output overshoots to about 2.3 V before it
+       settles at 1.65 V.
+     - low
+     - @R14_FIX@
+     - ``startup`` bench; design notes
+   * - R15
+     - The input bench reads device probes, which the extracted netlist
+       renumbers, so its rows fail on the drawn stage.
+     - high
+     - The bench meters the four drain nets between casrail_input and
+       casrail_fold with 0 V sources, and the transitions are taken from the
+       pair currents.
+     - ``input`` bench on the extracted stage; ``tests/test_measure.py``
+
+5 Review of the layout and model plan
+=====================================
+
+The layout and model plan was read with the first cut's netlists and
+benches and short runs of its schematic. Its first finding was R15. The
+others are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - L1
+     - The loop bench drives inp alone, so half of its drive is common mode,
+       which adds 6 to 8 % to the transition peaks. A model whose
+       transconductance is the differential drain current alone is that much
+       low at the peaks.
+     - high
+     - The model's block simulation will drive the input stage as the loop
+       bench does and keep the common-mode share. The loop bench keeps its
+       drive.
+     - row ``model_agreement``, not built yet (pending)
+   * - L2
+     - Magic's extraction gives a well no junction capacitance, and the
+       ptail well carries 50 to 90 fF to the substrate, which moves the
+       fast_cold ratio by about 0.008.
+     - medium
+     - The signed-off netlist is Magic's extraction with the ptail well's
+       junction capacitance added from the drawn area and perimeter
+       (``scripts/well_cap.py``), at zero bias.
+     - loop rows on that netlist; ``tests/test_well_cap.py``
+   * - L3
+     - Dummies with only the gate on a rail stay in LVS as extra devices,
+       and tied whole to vdd inside the ptail well they forward-bias it.
+     - medium
+     - Every dummy has gate, source, drain and bulk on the net of its own
+       well.
+     - LVS of casrail_input; ``input`` bench at slow_hot
