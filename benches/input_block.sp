@@ -33,7 +33,6 @@ set base = $curplot
 let supply = v(vdd)
 let npts = floor(supply/0.05 + 1e-6) + 1
 let k = 0
-let done = 0
 let gm_max = 0
 let gm_min = 1
 echo "vcm gm_n gm_p" > input_block_gm.txt
@@ -64,14 +63,9 @@ while k < npts
     let gm_min = gm
   end
   echo "$&vcm $gn_s $gp_s" >> input_block_gm.txt
-  let done = done + 1
   let k = k + 1
 end
 
-if done < npts
-  echo "input_block: sweep stopped after $&done of $&npts points"
-  quit 1
-end
 if gm_min <= 0
   echo "input_block: transconductance not positive across the sweep"
   quit 1

@@ -6,12 +6,14 @@
 # Units
 # ----------------------------------------------------------------------------
 
-# W and L in um, fingers per unit, units per device
+# W per finger and L in um, fingers per unit, units per device
+# N pair, xnp and xnm
 set npair_w      2.5
 set npair_l      6
 set npair_nf     1
 set npair_units  4
 
+# P pair, xpp and xpm
 set ppair_w      3.75
 set ppair_l      2
 set ppair_nf     1
@@ -28,6 +30,7 @@ set nmir_l       1
 set nmir_nf      1
 set nmir_units   {B B A B B A B B}
 
+# tails and switches
 set ntail_w      5
 set ntail_l      2
 set ntail_nf     1
@@ -70,11 +73,12 @@ set tail_x       2.4
 set mirror_x     0.8
 set reach        [expr {max($drain_x, $input_x, $tail_x, $mirror_x) + 0.3}]
 
-# gate edge to S/D contact centre, and to the poly contact centre
-set sd_offset    0.19
-set pc_offset    0.22
-set diff_end     0.34
-set poly_end     0.37
+# generator geometry, from the kit's rule set
+set rules        $sg13g2::ruleset
+set sd_offset    [dict get $rules gate_to_diffcont]
+set pc_offset    [dict get $rules gate_to_polycont]
+set diff_end     [expr {$sd_offset + [dict get $rules contact_size] / 2.0 + [dict get $rules diff_surround]}]
+set poly_end     [expr {$pc_offset + [dict get $rules contact_size] / 2.0 + [dict get $rules poly_surround]}]
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -201,14 +205,14 @@ proc row {kind y w l nf pattern nets dummy slots gate_top gate_bottom ring_x} {
     set count [llength $pattern]
     set step [expr {[unit_width $l $nf] + $::unit_gap}]
     set taken {}
-    set reach [expr {$::reach}]
+    set reach $::reach
     set ends [dict create]
 
     set n [llength $slots]
-    set span [expr {$w - 0.56}]
+    set room [expr {$w - 0.56}]
     set p $::track_pitch
-    if {$n > 1 && $span / ($n - 1) < $p} {
-        set p [expr {floor($span / ($n - 1) * 200.0) / 200.0}]
+    if {$n > 1 && $room / ($n - 1) < $p} {
+        set p [expr {floor($room / ($n - 1) * 200.0) / 200.0}]
     }
     if {$p < 0.5} {
         error "row at y=$y: $n tracks do not fit in w=$w"
@@ -304,7 +308,7 @@ proc label_at {name layer x y {port ""}} {
 
 # A region: rows stacked from y0 upwards inside one tap ring.
 # Each entry is {kind w l nf pattern nets slots gate_top gate_bottom}.
-# Returns {tracks ... box {x0 y0 x1 y1} ring_x}.
+# Returns the tracks, the ring's centre-line box and its half width.
 proc region {y0 dummy rows diff contact} {
     set width 0
     foreach entry $rows {
@@ -361,6 +365,7 @@ proc repeat {letter count} {
 # Cell
 # ----------------------------------------------------------------------------
 
+# The kit's via procedures read the box in internal units.
 drc off
 random seed 1
 set drawn {}
@@ -369,6 +374,11 @@ snap internal
 units internal
 
 # cross-quad rows, A B B A over B A A B
+foreach units [list $npair_units $ppair_units] {
+    if {$units % 4} {
+        error "a cross-quad needs a multiple of 4 units, not $units"
+    }
+}
 set quarter [expr {$npair_units / 4}]
 set npair_row1 [list X {*}[repeat A $quarter] {*}[repeat B [expr {2 * $quarter}]] {*}[repeat A $quarter] X]
 set npair_row2 [list X {*}[repeat B $quarter] {*}[repeat A [expr {2 * $quarter}]] {*}[repeat B $quarter] X]
@@ -390,7 +400,8 @@ set nmos_rows [list \
         {A {mn mn vss} B {ntail mn vss}} {mn ntail vss} mn ""] \
 ]
 
-# ptail well, bottom to top: high switch, P pair
+# ptail well, bottom to top: high switch, P pair. The upper ptail track of
+# each pair row only shields the drain track below it and is tied at the ring.
 set ptail_rows [list \
     [list pmos $swp_w $swp_l $swp_nf [list X {*}[repeat S $swp_units] X] \
         {S {mn swp ptail}} {mn ptail} swp ""] \

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parents[1]
 LAYERS = [
     (31, 0, 0xDCEDC8, 0x689F38, 0, "NWell"),
     (1, 0, 0x66BB6A, 0x1B5E20, 0, "Activ"),
-    (5, 0, 0xE53935, 0xB71C1C, 0, "GatPoly"),
+    (5, 0, 0xE53935, 0xB71C1C, 5, "GatPoly"),
     (8, 0, 0x1E88E5, 0x0D47A1, 2, "Metal1"),
     (10, 0, 0x8E24AA, 0x4A148C, 2, "Metal2"),
     (30, 0, 0xFB8C00, 0xE65100, 2, "Metal3"),
