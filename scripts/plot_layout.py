@@ -21,7 +21,7 @@ LAYERS = [
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description="Draw the input stage layout as a PNG.")
     parser.add_argument("--gds", default=str(ROOT / "build/layout/casrail_input.gds"))
     parser.add_argument("--cell", default="casrail_input")
     parser.add_argument("--out", default=str(ROOT / "doc/casrail_input_layout.png"))
