@@ -3,11 +3,15 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/casrail.toml
+INPUT   := signoff/casrail_input.toml
 BENCHES := loop cmshift offset swing supply follower step stability startup input disabled
 PYTHON  ?= python3
 JOBS    ?= 8
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: sim test pytest signoff plots crossings clean $(addprefix sim-,$(BENCHES))
+.PHONY: sim test pytest signoff plots crossings layout layout-plot extract rules clean \
+        $(addprefix sim-,$(BENCHES))
 
 # benches at the typical corner, then one results table
 sim:
@@ -19,12 +23,13 @@ $(addprefix sim-,$(BENCHES)): sim-%:
 	@mkdir -p build
 	@signoff sim $(CONFIG) $* --corner typ > build/sim-$*.log 2>&1 || { cat build/sim-$*.log; exit 1; }
 
-test: pytest signoff
+test: pytest layout extract rules signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: extract
+	signoff run $(INPUT)
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
@@ -44,6 +49,35 @@ crossings:
 	  tail -n 1 build/crossings/$$corner.log; \
 	done
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS)
+
+# drawn input stage, GDS and its plot
+layout: build/layout/casrail_input.gds
+
+build/layout/casrail_input.gds: layout/casrail_input.tcl
+	@mkdir -p build/layout
+	@rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/casrail_input.log 2>&1 < /dev/null || { cat build/layout/casrail_input.log; exit 1; }
+	@test -s $@ || { cat build/layout/casrail_input.log; echo "layout: $@ was not written"; exit 1; }
+	@grep "casrail_input:" build/layout/casrail_input.log
+
+layout-plot: layout
+	$(KLAYOUT_PYTHON) scripts/plot_layout.py
+
+# extraction with the ptail well junction, the netlist that the benches simulate
+extract: build/extracted/casrail_input_well.spice
+
+build/extracted/casrail_input.spice: build/layout/casrail_input.gds ip/casrail_input.spice
+	@mkdir -p build/extracted
+	signoff extract $(INPUT) casrail_input > build/extracted/extract.log 2>&1 || { cat build/extracted/extract.log; exit 1; }
+	@test -s $@ || { cat build/extracted/extract.log; echo "extract: $@ was not written"; exit 1; }
+
+build/extracted/casrail_input_well.spice: build/extracted/casrail_input.spice scripts/well_cap.py
+	$(PYTHON) scripts/well_cap.py --gds build/layout/casrail_input.gds --cell casrail_input \
+	  --netlist build/extracted/casrail_input.spice --net ptail --substrate vss --out $@
+
+# the project's own measurement of LU.b and the wide-metal spacing rules
+rules: layout
+	$(PYTHON) scripts/check_rules.py build/layout/casrail_input.gds --cell casrail_input
 
 clean:
 	rm -rf build
