@@ -45,8 +45,7 @@ xptail7 ptail pb  vdd   vdd   sg13_hv_pmos w=7u l=2u     ; eighth unit
 xptail8 ptail pb  vdd   vdd   sg13_hv_pmos w=7u l=2u     ; eighth unit
 
 * low switch
-xswn1  mp    swn  ntail vss   sg13_hv_nmos w=1u l=3u     ; strong inversion widens the hand-over, half the swn replica
-xswn2  mp    swn  ntail vss   sg13_hv_nmos w=1u l=3u     ; half unit
+xswn   mp    swn  ntail vss   sg13_hv_nmos w=2u l=3u     ; strong inversion widens the hand-over, same as the swn replica
 
 * 1:3 PMOS mirror into the P tail, half units B B A B B A B B
 xmp0a  mp    mp   vdd   vdd   sg13_hv_pmos w=10u l=1u    ; mirror unit, diode half
@@ -59,10 +58,8 @@ xmp3a  ptail mp   vdd   vdd   sg13_hv_pmos w=10u l=1u    ; output half
 xmp3b  ptail mp   vdd   vdd   sg13_hv_pmos w=10u l=1u    ; output half
 
 * high switch, in the ptail well
-xswp1  mn    swp  ptail ptail sg13_hv_pmos w=1u l=3u     ; strong inversion widens the hand-over, quarter of the swp replica
-xswp2  mn    swp  ptail ptail sg13_hv_pmos w=1u l=3u     ; quarter unit
-xswp3  mn    swp  ptail ptail sg13_hv_pmos w=1u l=3u     ; quarter unit
-xswp4  mn    swp  ptail ptail sg13_hv_pmos w=1u l=3u     ; quarter unit
+xswp1  mn    swp  ptail ptail sg13_hv_pmos w=2u l=3u     ; strong inversion widens the hand-over, half the swp replica
+xswp2  mn    swp  ptail ptail sg13_hv_pmos w=2u l=3u     ; half unit
 
 * 1:3 NMOS mirror into the N tail, half units B B A B B A B B
 xmn0a  mn    mn   vss   vss   sg13_hv_nmos w=5u l=1u     ; mirror unit, diode half

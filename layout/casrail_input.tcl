@@ -36,20 +36,20 @@ set ntail_l      2
 set ntail_nf     1
 set ntail_units  4
 
-set swn_w        1
+set swn_w        2
 set swn_l        3
 set swn_nf       1
-set swn_units    2
+set swn_units    1
 
 set ptail_w      7
 set ptail_l      2
 set ptail_nf     1
 set ptail_units  8
 
-set swp_w        1
+set swp_w        2
 set swp_l        3
 set swp_nf       1
-set swp_units    4
+set swp_units    2
 
 # ----------------------------------------------------------------------------
 # Spacings, um

@@ -17,9 +17,11 @@ import klayout.db as db
 
 NWELL = (31, 0)
 
-# Metal1 drawing, label, pin and text. Magic writes its labels on the text
-# layer 8/25 and its port labels on the pin layer 8/2.
-METAL1_LABELS = [(8, 0), (8, 1), (8, 2), (8, 25)]
+# Metal1 to Metal5 drawing, label, pin and text. Magic writes a label on the
+# text layer of the top metal under its point (8/25, 10/25, ...) and port
+# labels on the pin layers (8/2, ...).
+METALS = [8, 10, 30, 50, 67]
+METAL_LABELS = [(metal, datatype) for metal in METALS for datatype in (0, 1, 2, 25)]
 
 # ----------------------------------------------------------------------------
 # NWell to substrate junction
@@ -81,7 +83,7 @@ def labelled_well(gds, cell_name, net):
     # Labels are taken from the top cell alone, because a label inside a
     # subcell names a net of that subcell.
     points = []
-    for spec in METAL1_LABELS:
+    for spec in METAL_LABELS:
         index = layout.find_layer(*spec)
         if index is None:
             continue
@@ -89,7 +91,7 @@ def labelled_well(gds, cell_name, net):
             if shape.text_string.lower() == net.lower():
                 points.append(shape.text_trans * db.Point(0, 0))
     if not points:
-        raise WellError(f"no Metal1 label {net} in cell {cell_name}")
+        raise WellError(f"no metal label {net} in cell {cell_name}")
 
     index = layout.find_layer(*NWELL)
     wells = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()

@@ -100,7 +100,7 @@ RECTANGLE = (0, 0, 27, 23)
 ELSEWHERE = (40, 0, 50, 30)      # a vdd well that must not be counted
 
 
-@pytest.mark.parametrize("label_layer", [(8, 25), (8, 2), (8, 0)])
+@pytest.mark.parametrize("label_layer", [(8, 25), (8, 2), (8, 0), (10, 25), (30, 25)])
 def test_rectangular_well(tmp_path, label_layer):
     gds = write_layout(tmp_path / "well.gds", [RECTANGLE, ELSEWHERE],
                        [("ptail", 13, 11, label_layer), ("vdd", 45, 15, label_layer)])
@@ -204,13 +204,13 @@ def test_wrong_cell_fails(tmp_path):
 
 def test_label_not_found_fails(tmp_path):
     completed, out = run(tmp_path, good_layout(tmp_path), net="pbias")
-    assert_fails(completed, out, "no Metal1 label pbias")
+    assert_fails(completed, out, "no metal label pbias")
 
 
-def test_label_on_metal2_is_not_taken(tmp_path):
-    gds = write_layout(tmp_path / "well.gds", [RECTANGLE], [("ptail", 13, 11, (10, 25))])
+def test_label_off_metal_is_not_taken(tmp_path):
+    gds = write_layout(tmp_path / "well.gds", [RECTANGLE], [("ptail", 13, 11, (5, 25))])
     completed, out = run(tmp_path, gds)
-    assert_fails(completed, out, "no Metal1 label ptail")
+    assert_fails(completed, out, "no metal label ptail")
 
 
 def test_label_over_no_well_fails(tmp_path):
