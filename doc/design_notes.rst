@@ -120,3 +120,50 @@ slow_hot (1.331). At the transition centre ntail still sits 65 mV (typ) and
 52 mV (slow_cold) above the tail device's saturation voltage. The input
 bench gives a separation of at least 0.77 V at slow_cold, and 0.760 V in the
 worst of 30 mismatch samples there (``signoff sim`` of the input bench).
+
+9 Device generators drawing at the origin
+=========================================
+
+The first layout script run in Magic batch mode placed every device at the
+origin. The kit's generator procedure resets the box to 0 0 0 0 before it
+draws. Each unit size is now drawn once in a cell of its own and placed as an
+instance by coordinates (``getcell`` with the child's origin).
+
+10 Magic commands shadowed and vias refused
+===========================================
+
+A helper procedure named ``snap`` replaced Magic's own ``snap`` command, and
+the script stopped at ``snap internal``. The procedure was renamed. The kit's
+via procedures then refused every via ("Via1 width must be at least 0.2um"),
+because they read the box in internal units. The script sets ``units
+internal`` before it draws vias.
+
+11 Drain capacitance of the input stage
+=======================================
+
+With Metal2 tracks across the whole width of each region, the first
+extraction gave 29.6 fF on the N drains and 15.6 fF on the P drains. Each
+track now ends just past its last via and the Metal3 column, which gave
+12.66 fF on dn_p and dn_m and 11.93 fF on dp_p and dp_m (extracted, from
+``signoff extract``). Each mirrored pair matches within 0.1 %. The N drains
+stay 6.1 % above the P drains, against the plan's 5 % across all four nets,
+because the N rows are longer. The two nets of each pair meet different fold
+nodes, so the offset and common-mode rejection depend on the match within a
+pair, and this difference is listed in the pending list.
+
+12 Switch units narrower than their tracks
+==========================================
+
+The switches in strong inversion (note 8) were first drawn as 1 um wide
+units. The layout script stopped with "3 tracks do not fit in w=1", because
+the source, drain and gate tracks of a row run over the device. SWN is now
+one 2 um by 3 um unit and SWP two, as in the schematic.
+
+13 Bias block in the block configuration
+========================================
+
+The block bench of casrail_input is fed by casrail_bias. Listed as a cell of
+the block configuration with no layout, the bias block made signoff judge the
+row on the schematic and fail it ("casrail_bias has no layout yet"). The
+bench now includes the bias subcircuit itself, and signoff notes its 50
+devices as lying in no layout.
