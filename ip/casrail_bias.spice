@@ -5,7 +5,7 @@
 .subckt casrail_bias ibias en nb nf nc pb pc swn swp abn abp fbn fbp enb vdd vss
 
 * reference diode
-xrin   ibias nb   vss  rsil w=1u l=10u                 ; pin series resistor, about 80 Ohm
+xrin   ibias nb   vss  rsil w=1u l=10u                  ; pin series resistor, about 80 Ohm
 xmref  nb    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit, 0.12 V overdrive at 10 uA
 
 * enable decode
@@ -21,17 +21,17 @@ xpb    pb    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, 0.12 V ov
 * nf: fold sink line
 xsr1   r1    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, 10 uA copy
 xrc1   nf    pc   r1   vdd  sg13_hv_pmos w=20u l=1u     ; PMOS cascode unit
-xnf    nf    nf   vss  vss  sg13_hv_nmos w=8u  l=9.5u   ; fold sink unit, 0.45 V overdrive
+xnf    nf    nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; fold sink unit
 
 * nc: NMOS cascode gate, self-cascode stack
 xsr2   nc    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, no cascode
-xnca   nc    nc   y3   vss  sg13_hv_nmos w=10u l=1u     ; cascode replica
-xncb   y3    nc   vss  vss  sg13_hv_nmos w=1u  l=2.6u   ; holds y3 near 0.5 V, sink edge plus margin
+xnca   nc    nc   y3   vss  sg13_hv_nmos w=10u l=0.8u   ; cascode replica at the fold density
+xncb   y3    nc   vss  vss  sg13_hv_nmos w=1u  l=1.45u  ; holds y3 near 0.4 V, sink edge plus margin
 
 * pc: PMOS cascode gate, self-cascode stack
 xsk2   pc    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit, no cascode
-xpca   pc    pc   y4   vdd  sg13_hv_pmos w=20u l=1u     ; cascode replica
-xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=1.5u l=1.5u  ; holds y4 near vdd - 0.5 V
+xpca   pc    pc   y4   vdd  sg13_hv_pmos w=20u l=0.8u   ; cascode replica at the fold density
+xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=1.5u l=1.07u ; holds y4 near vdd - 0.45 V
 
 * swn: low switch reference
 xsr3   r3    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit
@@ -67,7 +67,7 @@ xfbnb  z3    z3   vss  vss  sg13_hv_nmos w=3u  l=0.5u   ; output NMOS unit
 xsk5   k5    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit
 xkc5   fbp   nc   k5   vss  sg13_hv_nmos w=10u l=1u     ; NMOS cascode unit
 xfbpa  fbp   fbp  z4   z4   sg13_hv_pmos w=20u l=1u     ; floating PMOS unit, own well
-xfbpb  z4    z4   vdd  vdd  sg13_hv_pmos w=12u l=4u     ; fold mirror unit
+xfbpb  z4    z4   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; fold mirror unit
 
 * disable clamps
 xoffnb nb    enb  vss  vss  sg13_hv_nmos w=2u  l=0.5u   ; also sinks the ibias current

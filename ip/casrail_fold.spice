@@ -5,40 +5,40 @@
 .subckt casrail_fold dn_p dn_m dp_p dp_m nf nc pc abn abp fbn fbp en enb gp gn vdd vss
 
 * bottom sinks, 6 units each
-xsl1   dp_m  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u    ; 0.45 V overdrive, area for offset
-xsl2   dp_m  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsl3   dp_m  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsl4   dp_m  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsl5   dp_m  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsl6   dp_m  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsr1   dp_p  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsr2   dp_p  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsr3   dp_p  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsr4   dp_p  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsr5   dp_p  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
-xsr6   dp_p  nf   vss  vss  sg13_hv_nmos w=8u l=9.5u
+xsl1   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; 0.31 V saturation at 105 C, length for offset
+xsl2   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsl3   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsl4   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsl5   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsl6   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsr1   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsr2   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsr3   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsr4   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsr5   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsr6   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
 
 * NMOS cascodes
-xcnl   lb    nc   dp_m vss  sg13_hv_nmos w=50u l=1u     ; bias replica density at 50 uA
-xcnr   gn    nc   dp_p vss  sg13_hv_nmos w=50u l=1u     ; matched to xcnl
+xcnl   lb    nc   dp_m vss  sg13_hv_nmos w=60u l=0.8u   ; W/L 75, 0.18 V saturation at 64 uA
+xcnr   gn    nc   dp_p vss  sg13_hv_nmos w=60u l=0.8u   ; matched to xcnl
 
 * top mirror, 6 units each, input on the left branch
-xtl1   dn_m  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u      ; 0.35 V overdrive at 60 uA, area for offset
-xtl2   dn_m  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtl3   dn_m  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtl4   dn_m  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtl5   dn_m  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtl6   dn_m  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtr1   dn_p  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtr2   dn_p  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtr3   dn_p  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtr4   dn_p  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtr5   dn_p  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
-xtr6   dn_p  lt   vdd  vdd  sg13_hv_pmos w=12u l=4u
+xtl1   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; W/L 4.6 for headroom at 86 uA, area for offset
+xtl2   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtl3   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtl4   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtl5   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtl6   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtr1   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtr2   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtr3   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtr4   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtr5   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtr6   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
 
 * PMOS cascodes
-xcpl   lt    pc   dn_m vdd  sg13_hv_pmos w=100u l=1u    ; bias replica density at 50 uA
-xcpr   gp    pc   dn_p vdd  sg13_hv_pmos w=100u l=1u    ; matched to xcpl
+xcpl   lt    pc   dn_m vdd  sg13_hv_pmos w=100u l=0.8u  ; W/L 125, 0.20 V saturation at 64 uA
+xcpr   gp    pc   dn_p vdd  sg13_hv_pmos w=100u l=0.8u  ; matched to xcpl
 
 * floating current source, left branch
 xfp1   lb    fbp  lt   lt   sg13_hv_pmos w=20u l=1u     ; 2 units, 20 uA, own well
