@@ -60,6 +60,12 @@ xoffgp gp    en   vdd  vdd  sg13_hv_pmos w=2u l=0.5u    ; output PMOS off
 xofflt lt    en   vdd  vdd  sg13_hv_pmos w=1u l=0.5u    ; holds the mirror gate off
 xoffgn gn    enb  vss  vss  sg13_hv_nmos w=2u l=0.5u    ; output NMOS off
 
+* start-up clamp
+* While nf is still charging the sink gates, this device draws current from lb
+* through the floating source, so the top mirror is near its operating point
+* when the sinks turn on. Without it the output overshoots by about 0.6 V.
+xclb   vss   nf   lb   lb   sg13_hv_pmos w=4u l=1u     ; gate at or above its source once nf settles, own well
+
 * wire loads, 20 um each
 xwlt   lt    vss  cparasitic c=3f
 xwlb   lb    vss  cparasitic c=3f
