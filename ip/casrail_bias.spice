@@ -26,12 +26,12 @@ xnf    nf    nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; fold sink unit
 * nc: NMOS cascode gate, self-cascode stack
 xsr2   nc    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, no cascode
 xnca   nc    nc   y3   vss  sg13_hv_nmos w=10u l=0.8u   ; cascode replica at the fold density
-xncb   y3    nc   vss  vss  sg13_hv_nmos w=1u  l=1.45u  ; holds y3 near 0.4 V, sink edge plus margin
+xncb   y3    nc   vss  vss  sg13_hv_nmos w=1u  l=1.45u  ; holds y3 near 0.35 V, sink edge plus margin
 
 * pc: PMOS cascode gate, self-cascode stack
 xsk2   pc    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit, no cascode
 xpca   pc    pc   y4   vdd  sg13_hv_pmos w=20u l=0.8u   ; cascode replica at the fold density
-xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=1.5u l=1.07u ; holds y4 near vdd - 0.45 V
+xpcb   y4    pc   vdd  vdd  sg13_hv_pmos w=1.5u l=1.07u ; holds y4 near vdd - 0.4 V
 
 * swn: low switch reference
 xsr3   r3    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit
