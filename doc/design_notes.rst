@@ -6,11 +6,13 @@
 Casrail design notes
 ====================
 
-Each note records a failure met while building the first transistor cut, the
-run that showed it, its cause and its fix. Every figure is from the schematic
-with estimated wire loads. Runs named "sign-off run" are whole runs of
-``signoff run signoff/casrail.toml``; "bench sim" is ``signoff sim`` of one
-bench at one corner; "direct ngspice" is a bench deck run by ngspice outside
+Each note records a failure met while building Casrail, the run that showed
+it, its cause and its fix. Notes 1 to 7 belong to the first transistor cut,
+notes 8 and 14 to 18 to the closure of the five corners, and notes 9 to 13 to
+the drawn input stage. A figure is from the schematic with estimated wire
+loads unless the note says extracted. Runs named "sign-off run" are whole
+runs of ``signoff run signoff/casrail.toml``; "bench sim" and ``signoff sim``
+are runs of one bench; "direct ngspice" is a bench deck run by ngspice outside
 signoff with the same models and options.
 
 1 Reference pin left open
@@ -167,3 +169,76 @@ the block configuration with no layout, the bias block made signoff judge the
 row on the schematic and fail it ("casrail_bias has no layout yet"). The
 bench now includes the bias subcircuit itself, and signoff notes its 50
 devices as lying in no layout.
+
+14 DC gain at fast_hot
+======================
+
+The loop bench at the new fast_hot corner (ff, 3.0 V, 105 C) gave 65.1 dB,
+with 41 of 61 common-mode points below the specification's 75 dB
+(``signoff sim`` of the loop bench). Operating points in direct ngspice
+showed the cause. There the output gates leave the summing stage little room
+(gn at 0.68 V, gp 0.73 V below vdd). The sinks needed 0.45 V of saturation
+voltage and the cascode reference put dp at 0.54 V, so at 1.5 V of common
+mode the NMOS cascodes had 0.13 V and 0.14 V across them against 0.21 V of
+saturation voltage, and the PMOS cascode xcpr 0.19 V against 0.21 V. The
+sinks and their reference xnf went from 8 um by 9.5 um to 44 um by 20 um
+(0.31 V of saturation voltage at 105 C), the top mirror and xfbpb from
+12 um by 4 um to 15 um by 3.25 um, the cascodes to 60 um and 100 um by
+0.8 um, and the self-cascode references were retuned (xncb 1 um by 1.45 um,
+xpcb 1.5 um by 1.07 um). Every fold device then has 60 mV to 100 mV above its
+saturation voltage at fast_hot and 2.6 V of common mode, and the worst gain
+at fast_hot became 80.6 dB (schematic, ``signoff sim`` of every bench at the
+five corners).
+
+15 Phase margin lost to a wider fold
+====================================
+
+The first gain fix widened the top mirror to 16 um by 4 um and doubled the
+cascode widths. It gave 82 dB at fast_hot, but fast_cold fell to 59.0 deg
+with a ratio of 1.296 (``signoff sim`` of the loop bench). Direct runs that
+changed one group at a time put about 1 deg and 1.3 % to 1.6 % of the
+mid-range bandwidth on each of the wider mirror and the wider cascodes, and
+0.2 deg on the sinks. The final sizes of note 14 raise W/L at about the same
+gate area, so the mirror pole stays where it was.
+
+16 Offset of the fold
+=====================
+
+A top mirror of 16 um by 3 um gave 2.43 mV of offset sigma (``signoff sim``
+of the offset bench, typ, 30 samples), because the mirror's share grows as
+its length falls. The 15 um by 3.25 um mirror with the 44 um by 20 um sinks
+gave 2.19 mV on the seed of CI, 1.76 mV with ``--seed 2`` and 1.77 mV with
+``--seed 3`` (schematic, against 2.88, 1.92 and 2.18 mV for the first cut).
+
+17 Output overshoot at start-up
+===============================
+
+After en rose the follower output overshot to about 2.3 V before it settled
+at 1.65 V (startup bench, typ). The bias-node waveforms showed the sequence.
+nf comes up last, because its 10 uA charges the sink gates. Until then the
+sinks carry nothing, the floating PMOS pulls lb up to lt (about 3.0 V), and
+the left branch and the top mirror carry no current. The class-AB pair then
+pulls gn up to about 1.1 V and gp down to about 2.1 V, so both output devices
+are on. When the sinks turn on, gn is released at once, but gp stays low
+until lb has slewed about 2 V down and the mirror conducts, and the output
+PMOS drives the output up. A follower from nc onto nf and feeding the abp
+and fbp stacks from nf left 0.61 V of overshoot. A PMOS clamp xclb (4 um by
+1 um, gate on nf, source on lb in its own well) now draws current from lb
+while nf is low, so the top mirror is near its operating point when the
+sinks turn on. A 2 um clamp left 0.31 V at slow_hot. The overshoot is now
+18 mV to 33 mV at the five corners against 0.54 V to 0.70 V before, and the
+start-up time rose from 0.52 us to 0.65 us to 2.07 us to 2.37 us, because
+the nf line charges about 11,400 um2 of sink gate from 10 uA (schematic,
+``signoff sim`` of the startup bench).
+
+18 False operating point with a 6 um clamp
+==========================================
+
+With a 6 um clamp the loop bench at typ and 1.3 V of common mode reported the
+output at 1.846 V with the servo node at 0 V, and every internal node at its
+normal value. The point reaches its operating point only through source
+stepping, and that run stopped on a state that does not satisfy the servo.
+The bench's 10 mV check on the output failed the point, as it must. Clamps of
+3 um, 4 um and 8 um gave the right operating point at every loop point, and
+4 um was kept. Note that a small change of the circuit can bring such a
+point back, and the check will then fail the row.

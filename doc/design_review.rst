@@ -172,7 +172,8 @@ following table.
        points below 75 dB. None of the four corners was fast and hot.
      - high
      - Fifth corner fast_hot (ff, 3.0 V, 105 C, passives bcs) in the locked
-       limits. @R11_FIX@
+       limits. The fold's sinks, top mirror and cascodes were resized for
+       headroom there (Casrail design notes, section 14).
      - row ``dc_gain`` at fast_hot; crossing runs (Casrail crossings)
    * - R12
      - The bandwidth ratio is 1.285 at fast_cold against 1.3, and extraction,
@@ -180,20 +181,23 @@ following table.
      - medium
      - Current switches and their replicas in strong inversion (2 um by 3 um
        and 4 um by 3 um), which spreads each hand-over and lowers the
-       common-mode part of the transition peaks. @R12_FIX@
+       common-mode part of the transition peaks (Casrail design notes,
+       section 8).
      - row ``ugb_ratio`` at five corners, extracted
    * - R13
      - Offset sigma is 2.88 mV on the CI seed, and 1.92 and 2.18 mV on two
        other seeds, so the CI seed sits high in a wide spread.
      - medium
-     - @R13_FIX@
+     - Longer and wider fold sinks, and a top mirror of the same area at
+       higher W/L (Casrail design notes, section 16).
      - row ``offset_sigma``; runs with ``--seed 2`` and ``--seed 3`` in the
        design notes
    * - R14
      - After en rises the follower output overshoots to about 2.3 V before it
        settles at 1.65 V.
      - low
-     - @R14_FIX@
+     - A clamp on lb holds the left branch near its operating point until
+       nf has settled (Casrail design notes, section 17).
      - ``startup`` bench; design notes
    * - R15
      - The input bench reads device probes, which the extracted netlist

@@ -25,43 +25,61 @@ The signal path runs left to right, and the bias block feeds every other block.
 
 ## 2 Results
 
-The table below gives the figures of the sign-off run of the first transistor cut (`make test`, 2026-12-25). Every figure is from the schematic with estimated wire loads; nothing is extracted yet. The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the four corners, with its corner.
+The table below gives the figures of the sign-off run of the five corners (`make test`, 2026-12-25). Every bench simulates the drawn input stage extracted, as the project's own netlist (Magic's extraction with the ptail well's junction capacitance added), and the bias, summing and output stages as schematic with estimated wire loads. The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
 
 | Row | Limit | typ | Worst over corners |
 |-----|-------|-----|--------------------|
-| Unity-gain bandwidth ratio over common mode | at most 1.3 | 1.245 | 1.285 (fast_cold) |
-| Phase margin, every common mode | at least 55 deg | 64.4 deg | 61.0 deg (fast_cold) |
-| Unity-gain bandwidth, worst common mode | at least 5 MHz | 8.08 MHz | 6.25 MHz (slow_hot) |
-| DC open-loop gain, every common mode | at least 75 dB | 90.1 dB | 79.5 dB (slow_hot) |
-| Input offset sigma, 30 samples | at most 3 mV | 2.88 mV | typ only |
-| Follower swing from the low rail, 10 kOhm | at most 0.2 V | 3.1 mV | 4.5 mV (slow_hot) |
-| Follower swing from the high rail, 10 kOhm | at most 0.2 V | 6.0 mV | 9.0 mV (slow_hot) |
-| Supply current, mid-supply, load included | at most 700 uA | 633 uA | typ only |
-| Follower tracking error, 0.2 V to vdd - 0.2 V | at most 5 mV | 0.07 mV | typ only |
-| Step settling to 0.1 %, each edge | at most 1 us | 0.18 us | 0.20 us (slow_hot) |
-| Overshoot of 100 mV steps | at most 25 % | 5.1 % | 6.8 % (fast_cold) |
-| Start-up from enable | at most 10 us | 0.58 us | 0.65 us (slow_hot) |
-| Stretch: bandwidth ratio | at most 1.15 | 1.245 | 1.285 (fast_cold), unmet |
-| Stretch: systematic offset shift | at most 1 mV | 0.13 mV | typ only |
+| Unity-gain bandwidth ratio over common mode | at most 1.3 | 1.196 | 1.230 (fast_cold) |
+| Phase margin, every common mode | at least 55 deg | 66.1 deg | 62.0 deg (fast_cold) |
+| Unity-gain bandwidth, worst common mode | at least 5 MHz | 8.20 MHz | 6.32 MHz (slow_hot) |
+| DC open-loop gain, every common mode | at least 75 dB | 91.5 dB | 80.5 dB (fast_hot) |
+| Input offset sigma, 30 samples | at most 3 mV | 1.76 mV | typ only |
+| Follower swing from the low rail, 10 kOhm | at most 0.2 V | 3.1 mV | 4.4 mV (slow_hot) |
+| Follower swing from the high rail, 10 kOhm | at most 0.2 V | 5.8 mV | 8.2 mV (slow_hot) |
+| Supply current, mid-supply, load included | at most 700 uA | 628 uA | typ only |
+| Follower tracking error, 0.2 V to vdd - 0.2 V | at most 5 mV | 0.06 mV | typ only |
+| Step settling to 0.1 %, each edge | at most 1 us | 0.18 us | 0.19 us (slow_hot) |
+| Overshoot of 100 mV steps | at most 25 % | 3.5 % | 7.8 % (fast_hot) |
+| Start-up from enable | at most 10 us | 2.30 us | 2.34 us (slow_hot) |
+| Stretch: bandwidth ratio | at most 1.15 | 1.196 | 1.230 (fast_cold), unmet |
+| Stretch: systematic offset shift | at most 1 mV | 0.10 mV | typ only |
 
-The project's own rows hold the input stage and the disabled state. They come from the same run.
+The offset sigma is 1.76 mV on the seed of CI, 1.76 mV with `--seed 2` and 1.72 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows hold the input stage and the disabled state, from the same run.
 
 | Row | Limit | typ | Worst over corners |
 |-----|-------|-----|--------------------|
-| Switch transition separation | at least 0.5 V | 1.17 V | 0.75 V (slow_cold) |
-| Switch hysteresis, up against down sweep | at most 0.1 uA | 0.007 uA | 0.007 uA (typ) |
-| Supply current with en low | at most 1 uA | 0.2 nA | 1.7 nA (slow_hot) |
-| Output leakage with en low | at most 100 nA | 0.04 nA | 0.79 nA (slow_hot) |
+| Switch transition separation | at least 0.5 V | 1.17 V | 0.77 V (slow_cold) |
+| Switch transition separation, 30 mismatch samples | at least 0.5 V | 1.16 V | 0.76 V (slow_cold) |
+| Hysteresis of the pair currents, up against down sweep | at most 0.1 uA | 0.003 uA | 0.003 uA (typ) |
+| Supply current with en low | at most 1 uA | 0.3 nA | 10 nA (fast_hot) |
+| Output leakage with en low | at most 100 nA | 0.04 nA | 5.8 nA (fast_hot) |
 
-The unity-gain bandwidth and phase margin across the common mode are plotted below for the four corners, from the same run.
+The unity-gain bandwidth and phase margin across the common mode are plotted below for the five corners, from the same run.
 
 ![Loop across the common mode](doc/loop_vs_vcm.png)
 
-The two current switches hand the tail current over at two transitions, which stay apart at every corner.
+The two current switches hand the tail current from one pair to the other at two transitions, which stay apart at every corner. The pair currents are metered at the drain ports of the extracted stage.
 
-![Switch currents](doc/switch_currents.png)
+![Pair currents](doc/pair_currents.png)
 
-## 3 Pins
+## 3 Drawn input stage
+
+The input stage casrail_input is drawn by the Magic Tcl script `layout/casrail_input.tcl` from the kit's device generators. Both pairs are cross-quads, the 1:3 mirrors are common-centroid rows of half units, every row ends in a dummy, and the P pair sits with the high switch in an n-well of its own on ptail. The run of `signoff run signoff/casrail_input.toml` in `make test` gives the figures below.
+
+| Check | Result |
+|-------|--------|
+| DRC, kit deck | no violation |
+| LVS, netgen | match, 47 devices, dummies dropped |
+| Area | 3007 um2 (44.7 um by 67.3 um) |
+| Transconductance ratio, drains held at the fold's voltages (project row, at most 1.3) | 1.158 to 1.211 over the five corners (extracted) |
+| LU.b and wide-metal spacing, own script | no violation |
+| Planted fault: one N pair unit on the other input | caught by LVS |
+
+Magic gives the ptail well (344.5 um2, 75.0 um around) no junction capacitance, so `scripts/well_cap.py` adds 65.1 fF, its zero-bias value from the kit's diode models, to the extraction before any bench simulates it.
+
+![Input stage layout](doc/casrail_input_layout.png)
+
+## 4 Pins
 
 The top cell `casrail` in `ip/casrail.spice` has the pins below, in this order.
 
@@ -77,28 +95,34 @@ The top cell `casrail` in `ip/casrail.spice` has the pins below, in this order.
 
 While en is low every bias line is clamped to its rail, the ibias current is sunk to vss, both output devices are off and only leakage flows.
 
-## 4 Use
+## 5 Use
 
-The project needs ngspice, Python 3 with numpy, scipy, pytest and matplotlib, and `signoff`, the sign-off command installed on the design machines. `signoff` runs every bench at every corner and judges each figure against the limits of the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
+The project needs ngspice, Magic with the kit's setup, Python 3 with numpy, scipy, pytest, matplotlib and klayout, and `signoff`, the sign-off command installed on the design machines. `signoff` runs every bench at every corner and judges each figure against the limits of the specification, and for the drawn stage it also runs DRC, LVS and the extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
 
-Two commands cover daily work.
+The commands below cover daily work.
 
 | Command | What it does |
 |---------|--------------|
 | `make sim` | runs every bench at the typical corner and prints the results table |
-| `make test` | runs the tests of the measurement code, then the whole sign-off as CI does |
+| `make layout` | draws the input stage into build/layout/casrail_input.gds |
+| `make extract` | extracts it and adds the ptail well, the netlist that the benches simulate |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the built layout |
+| `make test` | runs the tests, builds and checks the layout, then the whole sign-off of both configurations as CI does |
+| `make crossings` | runs each block's shortest bench at the crossings of the specified ranges and writes doc/crossings.rst |
 
-`make plots` redraws the two plots from the last sign-off run. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+`make plots` and `make layout-plot` redraw the plots from the last sign-off run and the built layout. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
-## 5 Layout of the repository
+## 6 Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
 | ip/ | one hand-written subcircuit per block and the top level |
+| layout/ | the Magic Tcl script of the drawn input stage |
 | benches/ | ngspice decks and the measurement script that turns their waveforms into figures |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement script, with their inputs in tests/cases/ |
-| doc/ | design review, design notes and plots |
-| scripts/ | the plot script |
+| signoff/ | the sign-off configurations, the locked limits and the pending list |
+| crossings/ | the configuration of the crossing runs, outside CI |
+| tests/ | tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | design review, design notes, crossing results and plots |
+| scripts/ | the rule, well-capacitance, crossing-table and plot scripts |
 
-The design review of the plan, with the test or run that covers each finding, and the design notes, which keep each failure met during design with its cause and fix, are in doc/.
+The design review, with the test or run that covers each finding, the design notes, which keep each failure met during design with its cause and fix, and the crossing results are in doc/.
