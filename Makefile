@@ -10,8 +10,11 @@ JOBS    ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
+CROSSINGS        := ss_cold_3v6 ff_hot_3v6 ss_bcs_hot ss_bcs_cold ff_wcs_cold ff_wcs_hot
+CROSSING_BENCHES := input startup loop swing
+
 .PHONY: sim test pytest signoff plots crossings layout layout-plot extract rules clean \
-        $(addprefix sim-,$(BENCHES))
+        $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSINGS))
 
 # benches at the typical corner, then one results table
 sim:
@@ -38,17 +41,17 @@ plots:
 	$(PYTHON) scripts/plot_curves.py
 
 # each block's shortest bench at the crossings of the specified ranges
-CROSSINGS         := ss_cold_3v6 ff_hot_3v6 ss_bcs_hot ss_bcs_cold ff_wcs_cold ff_wcs_hot
-CROSSING_BENCHES  := input startup loop swing
-
 crossings:
 	@mkdir -p build/crossings
-	@for corner in $(CROSSINGS); do \
-	  signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $$corner --samples 0 \
-	    -j $(JOBS) --out build/crossings/$$corner > build/crossings/$$corner.log 2>&1; \
-	  tail -n 1 build/crossings/$$corner.log; \
-	done
+	@$(MAKE) --no-print-directory -j$(JOBS) $(addprefix crossing-,$(CROSSINGS))
 	$(PYTHON) scripts/crossings_table.py $(CROSSINGS)
+
+# a missed row is recorded in the table, so only a run that leaves no table stops here
+$(addprefix crossing-,$(CROSSINGS)): crossing-%:
+	@signoff sim crossings/crossings.toml $(CROSSING_BENCHES) --corner $* --samples 0 -j 1 \
+	  --out build/crossings/$* > build/crossings/$*.log 2>&1; \
+	  test -s build/crossings/$*/spec/table.md || { cat build/crossings/$*.log; exit 1; }
+	@echo "crossing $*: $$(grep '^row .* missed' build/crossings/$*.log | grep -vc stretch) binding rows missed"
 
 # drawn input stage, GDS and its plot
 layout: build/layout/casrail_input.gds
