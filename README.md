@@ -44,7 +44,7 @@ The table below gives the figures of the sign-off run of the five corners (`make
 | Stretch: bandwidth ratio | at most 1.15 | 1.196 | 1.230 (fast_cold), unmet |
 | Stretch: systematic offset shift | at most 1 mV | 0.10 mV | typ only |
 
-The offset sigma is 1.76 mV on the seed of CI, 1.76 mV with `--seed 2` and 1.72 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows hold the input stage and the disabled state, from the same run.
+Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), and every binding row was met there (doc/crossings.rst). The offset sigma is 1.76 mV on the seed of CI, 1.76 mV with `--seed 2` and 1.72 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows hold the input stage and the disabled state, from the same run.
 
 | Row | Limit | typ | Worst over corners |
 |-----|-------|-----|--------------------|
