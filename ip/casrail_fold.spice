@@ -6,17 +6,17 @@
 
 * bottom sinks, 6 units each
 xsl1   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; 0.31 V saturation at 105 C, length for offset
-xsl2   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsl3   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsl4   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsl5   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsl6   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsr1   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsr2   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsr3   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsr4   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsr5   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
-xsr6   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u
+xsl2   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsl3   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsl4   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsl5   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsl6   dp_m  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsr1   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsr2   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsr3   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsr4   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsr5   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
+xsr6   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; as xsl1
 
 * NMOS cascodes
 xcnl   lb    nc   dp_m vss  sg13_hv_nmos w=60u l=0.8u   ; W/L 75, 0.18 V saturation at 64 uA
@@ -24,17 +24,17 @@ xcnr   gn    nc   dp_p vss  sg13_hv_nmos w=60u l=0.8u   ; matched to xcnl
 
 * top mirror, 6 units each, input on the left branch
 xtl1   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; W/L 4.6 for headroom at 86 uA, area for offset
-xtl2   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtl3   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtl4   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtl5   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtl6   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtr1   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtr2   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtr3   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtr4   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtr5   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
-xtr6   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u
+xtl2   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtl3   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtl4   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtl5   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtl6   dn_m  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtr1   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtr2   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtr3   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtr4   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtr5   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
+xtr6   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u  ; as xtl1
 
 * PMOS cascodes
 xcpl   lt    pc   dn_m vdd  sg13_hv_pmos w=100u l=0.8u  ; W/L 125, 0.20 V saturation at 64 uA
@@ -42,18 +42,18 @@ xcpr   gp    pc   dn_p vdd  sg13_hv_pmos w=100u l=0.8u  ; matched to xcpl
 
 * floating current source, left branch
 xfp1   lb    fbp  lt   lt   sg13_hv_pmos w=20u l=1u     ; 2 units, 20 uA, own well
-xfp2   lb    fbp  lt   lt   sg13_hv_pmos w=20u l=1u
+xfp2   lb    fbp  lt   lt   sg13_hv_pmos w=20u l=1u     ; as xfp1
 xfn1   lt    fbn  lb   vss  sg13_hv_nmos w=10u l=1u     ; 3 units, takes the rest
-xfn2   lt    fbn  lb   vss  sg13_hv_nmos w=10u l=1u
-xfn3   lt    fbn  lb   vss  sg13_hv_nmos w=10u l=1u
+xfn2   lt    fbn  lb   vss  sg13_hv_nmos w=10u l=1u     ; as xfn1
+xfn3   lt    fbn  lb   vss  sg13_hv_nmos w=10u l=1u     ; as xfn1
 
 * class-AB control, right branch
 xap1   gn    abp  gp   gp   sg13_hv_pmos w=20u l=1u     ; 3 units, 30 uA nominal, own well
-xap2   gn    abp  gp   gp   sg13_hv_pmos w=20u l=1u
-xap3   gn    abp  gp   gp   sg13_hv_pmos w=20u l=1u
+xap2   gn    abp  gp   gp   sg13_hv_pmos w=20u l=1u     ; as xap1
+xap3   gn    abp  gp   gp   sg13_hv_pmos w=20u l=1u     ; as xap1
 xan1   gp    abn  gn   vss  sg13_hv_nmos w=10u l=1u     ; 3 units, 30 uA nominal
-xan2   gp    abn  gn   vss  sg13_hv_nmos w=10u l=1u
-xan3   gp    abn  gn   vss  sg13_hv_nmos w=10u l=1u
+xan2   gp    abn  gn   vss  sg13_hv_nmos w=10u l=1u     ; as xan1
+xan3   gp    abn  gn   vss  sg13_hv_nmos w=10u l=1u     ; as xan1
 
 * disable clamps
 xoffgp gp    en   vdd  vdd  sg13_hv_pmos w=2u l=0.5u    ; output PMOS off
