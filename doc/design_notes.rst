@@ -242,3 +242,13 @@ The bench's 10 mV check on the output failed the point, as it must. Clamps of
 3 um, 4 um and 8 um gave the right operating point at every loop point, and
 4 um was kept. Note that a small change of the circuit can bring such a
 point back, and the check will then fail the row.
+
+19 Well label on Metal2
+=======================
+
+The first ``make extract`` on the drawn stage stopped in the well script with
+"no Metal1 label ptail". The ptail label is placed over the well's ntap, but
+Magic wrote it on the text layer of Metal2 (10/25), the top metal under that
+point. The script now takes a label on the text, label, pin or drawing layer
+of any of Metal1 to Metal5, and its tests cover Metal2 and Metal3 labels and a
+label on a layer that is no metal.

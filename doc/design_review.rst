@@ -10,13 +10,16 @@ Casrail design review
 =======
 
 The plan of Casrail was reviewed twice before and during the first transistor
-cut. Each finding below is a failing case worked through by hand or by a short
+cut, and again with the first cut and the plan for the drawn input stage.
+Each finding below is a failing case worked through by hand or by a short
 simulation, with its severity, the fix taken and the test or run that covers
-it. A part that is not built yet is named with the run that will cover it, and
-the case stands in ``signoff/pending`` until then. Figures are from the
-schematic. Those in the covered-by column are from the last sign-off run
-(``signoff run signoff/casrail.toml``), and those in a failing case of the
-second review from the input bench deck run by ngspice outside signoff.
+it. A part that is not built yet is named with the run that will cover it,
+and the case stands in ``signoff/pending`` until then. A figure in a failing
+case comes from a hand calculation or from a run of the schematic of the
+version that was reviewed, and those of the second review from the input
+bench deck run by ngspice outside signoff. A figure in the covered-by column
+is from the last sign-off run (``make test``), with the input stage
+extracted.
 
 2 First review
 ==============
@@ -132,7 +135,7 @@ given in the last column.
      - high
      - A separate fold sink line nf from its own 10 uA diode at 0.45 V
        overdrive. nb keeps the tail at 0.12 V.
-     - rows ``switch_separation`` (0.75 V at slow_cold), ``ugb_ratio`` and
+     - rows ``switch_separation`` (0.77 V at slow_cold), ``ugb_ratio`` and
        ``offset_sigma``
    * - S2
      - The binding loop rows are never run on the extracted input stage, so

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_layout.py  Generated PNG of the drawn input stage
+# plot_layout.py  Draws the PNG of the input stage layout
 # ----------------------------------------------------------------------------
 
 import argparse
