@@ -26,25 +26,7 @@ vmdpm   dp_m dp_m_f 0
 xfold   dn_p_f dn_m_f dp_p_f dp_m_f nf nc pc abn abp fbn fbp en enb gp gn vdd 0 casrail_fold
 xoutput gp gn out vdd 0 casrail_output
 
-* wire loads between blocks, as in casrail.spice
-xwnb    nb    0 cparasitic c=15f
-xwnf    nf    0 cparasitic c=15f
-xwnc    nc    0 cparasitic c=15f
-xwpb    pb    0 cparasitic c=15f
-xwpc    pc    0 cparasitic c=15f
-xwswn   swn   0 cparasitic c=15f
-xwswp   swp   0 cparasitic c=15f
-xwabn   abn   0 cparasitic c=15f
-xwabp   abp   0 cparasitic c=15f
-xwfbn   fbn   0 cparasitic c=15f
-xwfbp   fbp   0 cparasitic c=15f
-xwenb   enb   0 cparasitic c=15f
-xwdnp   dn_p  0 cparasitic c=15f
-xwdnm   dn_m  0 cparasitic c=15f
-xwdpp   dp_p  0 cparasitic c=15f
-xwdpm   dp_m  0 cparasitic c=15f
-xwgp    gp    0 cparasitic c=15f
-xwgn    gn    0 cparasitic c=15f
+xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn 0 casrail_wires
 
 rload  out  mid  10k
 cload  out  0    10p

@@ -9,7 +9,12 @@ xinput  inp inn nb pb swn swp dn_p dn_m dp_p dp_m vdd vss casrail_input
 xfold   dn_p dn_m dp_p dp_m nf nc pc abn abp fbn fbp en enb gp gn vdd vss casrail_fold
 xoutput gp gn out vdd vss casrail_output
 
+xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn vss casrail_wires
+
+.ends casrail
+
 * wire loads between blocks, 100 um each
+.subckt casrail_wires nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn vss
 xwnb    nb    vss cparasitic c=15f
 xwnf    nf    vss cparasitic c=15f
 xwnc    nc    vss cparasitic c=15f
@@ -28,5 +33,4 @@ xwdpp   dp_p  vss cparasitic c=15f
 xwdpm   dp_m  vss cparasitic c=15f
 xwgp    gp    vss cparasitic c=15f
 xwgn    gn    vss cparasitic c=15f
-
-.ends casrail
+.ends casrail_wires
