@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # plot_curves.py  Datasheet curves from the last sign-off run
 # ----------------------------------------------------------------------------
-"""Draw the bandwidth and switch-current curves from the run folders that
+"""Draw the bandwidth and pair-current curves from the run folders that
 `signoff run signoff/casrail.toml` leaves under build/signoff/casrail/spec."""
 
 import argparse
