@@ -175,8 +175,10 @@ devices as lying in no layout.
 
 The loop bench at the new fast_hot corner (ff, 3.0 V, 105 C) gave 65.1 dB,
 with 41 of 61 common-mode points below the specification's 75 dB
-(``signoff sim`` of the loop bench). Operating points in direct ngspice
-showed the cause. There the output gates leave the summing stage little room
+(``signoff sim`` of the loop bench). A first ``make crossings`` with the
+same circuit gave 65.1 dB at ff, 3.6 V, 105 C and 64.9 dB at ff, 3.0 V, 105 C
+with slow passives, so the loss follows the fast and hot transistors rather
+than the supply. Operating points in direct ngspice showed the cause. There the output gates leave the summing stage little room
 (gn at 0.68 V, gp 0.73 V below vdd). The sinks needed 0.45 V of saturation
 voltage and the cascode reference put dp at 0.54 V, so at 1.5 V of common
 mode the NMOS cascodes had 0.13 V and 0.14 V across them against 0.21 V of
