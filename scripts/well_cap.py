@@ -11,11 +11,11 @@ from pathlib import Path
 
 import klayout.db as db
 
+from check_rules import NWELL, RuleError, load, region
+
 # ----------------------------------------------------------------------------
 # Layers (SG13G2 Layout Rules, section 2)
 # ----------------------------------------------------------------------------
-
-NWELL = (31, 0)
 
 # Metal1 to Metal5 drawing, label, pin and text. Magic writes a label on the
 # text layer of the top metal under its point (8/25, 10/25, ...) and port
@@ -68,17 +68,10 @@ class Well:
 # ----------------------------------------------------------------------------
 
 def labelled_well(gds, cell_name, net):
-    path = Path(gds)
-    if not path.is_file() or path.stat().st_size == 0:
-        raise WellError(f"no layout in {path}")
-    layout = db.Layout()
     try:
-        layout.read(str(path))
-    except RuntimeError as error:
-        raise WellError(f"cannot read {path}: {str(error).splitlines()[0]}")
-    cell = layout.cell(cell_name)
-    if cell is None:
-        raise WellError(f"no cell {cell_name} in {path}")
+        layout, cell = load(gds, cell_name)
+    except RuleError as error:
+        raise WellError(str(error))
 
     # Labels are taken from the top cell alone, because a label inside a
     # subcell names a net of that subcell.
@@ -93,10 +86,8 @@ def labelled_well(gds, cell_name, net):
     if not points:
         raise WellError(f"no metal label {net} in cell {cell_name}")
 
-    index = layout.find_layer(*NWELL)
-    wells = db.Region(cell.begin_shapes_rec(index)).merged() if index is not None else db.Region()
     found = {}
-    for polygon in wells.each():
+    for polygon in region(layout, cell, NWELL).each():
         if any(polygon.inside(point) for point in points):
             found[str(polygon)] = polygon
     if not found:

@@ -183,7 +183,7 @@ def good_layout(tmp_path):
 
 def test_missing_layout_fails(tmp_path):
     completed, out = run(tmp_path, tmp_path / "missing.gds")
-    assert_fails(completed, out, "no layout")
+    assert_fails(completed, out, "no such file")
 
 
 @pytest.mark.parametrize("content", [b"", b"\x00\x06\x00\x02\x02\x58" + bytes(range(256)) * 4,
