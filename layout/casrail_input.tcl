@@ -361,6 +361,15 @@ proc repeat {letter count} {
     return [lrepeat $count $letter]
 }
 
+# One row of a cross-quad pair between its end dummies: a quarter of the
+# units of one side at each end and half of the other side's in the middle.
+# The second row swaps the sides, so each side's centroid is the row centre.
+proc cross_quad_row {units outer inner} {
+    set quarter [expr {$units / 4}]
+    return [list X {*}[repeat $outer $quarter] {*}[repeat $inner [expr {2 * $quarter}]] \
+        {*}[repeat $outer $quarter] X]
+}
+
 # ----------------------------------------------------------------------------
 # Cell
 # ----------------------------------------------------------------------------
@@ -379,12 +388,10 @@ foreach units [list $npair_units $ppair_units] {
         error "a cross-quad needs a multiple of 4 units, not $units"
     }
 }
-set quarter [expr {$npair_units / 4}]
-set npair_row1 [list X {*}[repeat A $quarter] {*}[repeat B [expr {2 * $quarter}]] {*}[repeat A $quarter] X]
-set npair_row2 [list X {*}[repeat B $quarter] {*}[repeat A [expr {2 * $quarter}]] {*}[repeat B $quarter] X]
-set quarter [expr {$ppair_units / 4}]
-set ppair_row1 [list X {*}[repeat A $quarter] {*}[repeat B [expr {2 * $quarter}]] {*}[repeat A $quarter] X]
-set ppair_row2 [list X {*}[repeat B $quarter] {*}[repeat A [expr {2 * $quarter}]] {*}[repeat B $quarter] X]
+set npair_row1 [cross_quad_row $npair_units A B]
+set npair_row2 [cross_quad_row $npair_units B A]
+set ppair_row1 [cross_quad_row $ppair_units A B]
+set ppair_row2 [cross_quad_row $ppair_units B A]
 
 # NMOS, bottom to top: N tail, N pair, low switch, NMOS mirror
 set nmos_rows [list \
