@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/casrail.toml
 INPUT   := signoff/casrail_input.toml
-BENCHES := loop cmshift offset swing supply follower step stability startup input disabled
+BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model
 PYTHON  ?= python3
 JOBS    ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -13,7 +13,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CROSSINGS        := ss_cold_3v6 ff_hot_3v6 ss_bcs_hot ss_bcs_cold ff_wcs_cold ff_wcs_hot
 CROSSING_BENCHES := input startup loop swing
 
-.PHONY: sim test pytest signoff plots crossings layout layout-plot extract rules clean \
+.PHONY: sim test pytest signoff plots stretch crossings layout layout-plot extract rules clean \
         $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSINGS))
 
 # benches at the typical corner, then one results table
@@ -39,6 +39,10 @@ signoff: extract
 
 plots:
 	$(PYTHON) scripts/plot_curves.py
+
+# the model's bandwidth ratio for changed input stages, from the last sign-off run
+stretch:
+	$(PYTHON) model/stretch.py
 
 # each block's shortest bench at the crossings of the specified ranges
 crossings:

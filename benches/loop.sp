@@ -33,13 +33,14 @@ set wr_vecnames
 op
 set base = $curplot
 let supply = v(vdd)
+let step = 0.05
 let k = 0
-let npts = floor(supply/0.05 + 1e-6) + 1
+let npts = floor(supply/step + 1e-6) + 1
 echo "index vcm vout" > loop_vcm.txt
 
-* one AC run per common-mode point, 50 mV apart
+* one AC run per common-mode point
 while k < npts
-  let vcm = k*0.05
+  let vcm = k*step
   alter vcm dc = vcm
   set kk = "$&k"
   op

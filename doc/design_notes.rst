@@ -254,3 +254,56 @@ Magic wrote it on the text layer of Metal2 (10/25), the top metal under that
 point. The script now takes a label on the text, label, pin or drawing layer
 of any of Metal1 to Metal5, and its tests cover Metal2 and Metal3 labels and a
 label on a layer that is no metal.
+
+20 Stretch bandwidth ratio against the model
+============================================
+
+The stretch ratio of 1.15 lies just under the square-law peak of a plain 1:3
+switch, whose summed transconductance (sqrt(1 - x) + sqrt(1 + 3x)) / 2
+reaches 1.155 where the switch takes two thirds of the tail. The loop
+bench adds 2 % to 3 % of common-mode share at the transition peaks, and the
+moderate inversion of the pairs adds the rest, so the extracted stage gives
+1.230 at fast_cold. The model was asked which single change of the input
+stage would reach 1.15 at every corner (``make stretch``, model runs of the
+five corners, ``signoff sim`` of the model bench). It gives 1.211 for the
+stage as built, about 0.02 below the transistors.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Change
+     - Worst ratio (model)
+     - Lowest bandwidth (model)
+     - N pair overdrive at 4 Ib, typ
+   * - As built
+     - 1.211 (fast_cold)
+     - 6.37 MHz (slow_hot)
+     - 0.45 V
+   * - Mirrors 1:2.5
+     - 1.207 (slow_hot)
+     - 5.95 MHz (slow_hot)
+     - 0.45 V
+   * - Mirrors 1:2.75
+     - 1.192 (slow_hot)
+     - 6.17 MHz (slow_hot)
+     - 0.45 V
+   * - Pairs at twice the inversion coefficient
+     - 1.214 (slow_hot)
+     - 4.73 MHz (slow_hot)
+     - 0.64 V
+   * - Switch transfer twice as wide
+     - 1.482 (slow_hot)
+     - 6.68 MHz (slow_hot)
+     - 0.45 V
+
+No change reaches 1.15. A smaller mirror ratio lowers the peaks but leaves
+the single-pair ends short of twice the gm, so slow_hot then sets the ratio.
+A stronger inversion moves the pairs toward the square-law limit of 1.155,
+which is still above the target, and it costs the bandwidth row (4.73 MHz
+against 5 MHz at slow_hot) and about 0.19 V of input headroom at each rail. A
+wider switch transfer makes both switches conduct at once at slow_hot, where
+the two transitions lie closest, and the mirror loop then lifts the middle.
+A mirror ratio other than 1:3 also departs from the specified input stage.
+Because every change either misses 1.15 or costs a binding row, none was
+made, and the stretch row stays listed in ``signoff/pending`` with 1.230.
