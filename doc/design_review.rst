@@ -52,8 +52,9 @@ Its findings are listed in the following table.
      - high
      - Fold sinks of 6 x 76 um2 at 0.45 V overdrive, top mirror of
        6 x 48 um2 on the PMOS side.
-     - ``offset`` bench, row ``offset_sigma`` (30 samples); the model's
-       offset split is not built yet
+     - ``offset`` bench, row ``offset_sigma`` (30 samples, 1.76 mV); the
+       model bench splits its 1.84 mV by group at typ, and the fold mirror
+       gives 1.49 mV of it
    * - R3
      - With both current switches partly on, the two 1:3 mirrors form a
        positive loop of gain 9 an ap, and transitions closer than about
@@ -61,7 +62,7 @@ Its findings are listed in the following table.
      - high
      - Transition centres at least 0.5 V apart at every corner and crossing.
      - ``input`` bench, rows ``switch_separation`` and ``switch_hysteresis``
-       at every corner; crossing runs not built yet
+       at every corner; ``make crossings`` (input bench at six crossings)
    * - R4
      - A 1 mHz servo closes its own loop near 32 Hz, so v(out)/v(inp) reads
        about 60 dB on a good amplifier.
@@ -144,7 +145,8 @@ given in the last column.
      - The loop bench will simulate the extracted casrail_input with the
        other blocks as schematic, at every corner, and fail when that netlist
        is missing or older than the layout.
-     - drawn input stage, not built yet (pending ``loop_extracted``)
+     - every bench of ``signoff/casrail.toml`` on the extracted stage (the
+       ``extracted`` key), which signoff builds from the layout
    * - S3
      - Step and start-up time settling around the output's own final value
        and never compare it with the input, so an output stuck at a wrong
@@ -233,10 +235,13 @@ others are listed in the following table.
        transconductance is the differential drain current alone is that much
        low at the peaks.
      - high
-     - The model's block simulation will drive the input stage as the loop
-       bench does and keep the common-mode share. The loop bench keeps its
-       drive.
-     - row ``model_agreement``, not built yet (pending)
+     - The model's block simulation drives the input stage as the loop
+       bench does and keeps the common-mode share of the drain currents at
+       every frequency. The loop bench keeps its drive.
+     - row ``model_agreement`` at every corner. With the share the model is
+       1.3 % to 2.7 % low at the peaks of fast_cold and fast_hot, and 4.6 %
+       to 5.9 % low without it, less than the 6 to 8 % of the case (model
+       runs of ``signoff sim``)
    * - L2
      - Magic's extraction gives a well no junction capacitance, and the
        ptail well carries 50 to 90 fF to the substrate, which moves the
