@@ -263,13 +263,25 @@ def simulate_loop(folder, header, netlist, vdd):
 
 
 def simulate_noise(folder, header, netlist):
-    run_ngspice(write_deck(folder, "noise", (DECKS / "noise.sp").read_text(),
-                           header, netlist), folder)
+    for name in ("noise", "rsil_noise"):
+        run_ngspice(write_deck(folder, name, (DECKS / f"{name}.sp").read_text(),
+                               header, netlist), folder)
+        check_solver(folder / f"{name}.log")
     spectrum = measure.read_table(folder / "noise_raw.txt", 2)
-    run_ngspice(write_deck(folder, "rsil_noise", (DECKS / "rsil_noise.sp").read_text(),
-                           header, netlist), folder)
     resistor = measure.read_table(folder / "rsil_noise.txt", 2, minimum_rows=1)
     return spectrum, resistor[0]
+
+
+def check_solver(log):
+    """The noise decks must have run on the sparse solver, not KLU."""
+    try:
+        text = log.read_text(errors="replace")
+    except FileNotFoundError:
+        raise BenchError(f"{log.name}: no ngspice log") from None
+    solvers = set(re.findall(r"Using (\S+)(?: [\d.]+)? as Direct Linear Solver", text))
+    if solvers != {"SPARSE"}:
+        raise BenchError(f"{log.name}: solver {', '.join(sorted(solvers)) or 'not named'}, "
+                         f"expected SPARSE")
 
 
 # ----------------------------------------------------------------------------
@@ -391,7 +403,7 @@ def evaluate(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor):
     lines.append(f"transistor loop ratio {model.ratio(loop_ugb):.4f}")
     for name, term in terms.items():
         lines.append(f"offset sigma of the {name}: {term * 1e3:.3f} mV")
-    lines.append("transistor offset sigma: offset bench, 30 samples at typ")
+    lines.append("the transistors' offset sigma is the offset row's, over 30 mismatch samples")
     lines.append(f"rsil {resistance:.1f} Ohm: {resistor_density * 1e9:.4f} nV/rtHz "
                  f"against 4kTR {thermal * 1e9:.4f} nV/rtHz")
 

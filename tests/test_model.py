@@ -239,8 +239,9 @@ def test_bench_needs_signoff_environment(monkeypatch, capsys):
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def noise_run(folder, monkeypatch, spectrum, resistor):
+def noise_run(folder, monkeypatch, spectrum, resistor, solver="SPARSE 1.3"):
     def fake(deck, where):
+        deck.with_suffix(".log").write_text(f"Using {solver} as Direct Linear Solver\n")
         if deck.name == "noise.sp" and spectrum is not None:
             (where / "noise_raw.txt").write_text(spectrum)
         if deck.name == "rsil_noise.sp" and resistor is not None:
@@ -269,6 +270,12 @@ def test_garbled_noise_output_fails(tmp_path, monkeypatch):
     with pytest.raises(measure.MeasureError, match="columns"):
         noise_run(tmp_path, monkeypatch, "frequency density\n1 2e-7\n10 1e-7\n",
                   "resistance density\n420\n")
+
+
+def test_noise_run_on_klu_fails(tmp_path, monkeypatch):
+    with pytest.raises(bench.BenchError, match="solver KLU, expected SPARSE"):
+        noise_run(tmp_path, monkeypatch, "frequency density\n1 2e-7\n10 1e-7\n",
+                  "resistance density\n420 2.64e-9\n", solver="KLU")
 
 
 def test_stage_output_off_mid_supply_fails(tmp_path, monkeypatch):

@@ -17,6 +17,9 @@ rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}
 
+* KLU gives wrong .noise results, so this deck stays on the sparse solver.
+.option sparse
+
 .control
 set wr_singlescale
 set wr_vecnames

@@ -7,6 +7,9 @@ vsup   vdd  0    {vdd}
 itest  0    top  dc 10u ac 1
 xres   top  0    0    rsil w=1u l=60u
 
+* KLU gives wrong .noise results, so this deck stays on the sparse solver.
+.option sparse
+
 .control
 set wr_singlescale
 set wr_vecnames
