@@ -19,7 +19,7 @@ case comes from a hand calculation or from a run of the schematic of the
 version that was reviewed, and those of the second review from the input
 bench deck run by ngspice outside signoff. A figure in the covered-by column
 is from the last sign-off run (``make test``), with the input stage
-extracted.
+extracted, unless the row names its own run.
 
 2 First review
 ==============
@@ -99,14 +99,31 @@ Its findings are listed in the following table.
      - A 1:3 mirror fault in the schematic alone does not reach the loop rows
        once the input stage is extracted.
      - medium
-     - The fault patches the schematic and the layout script together.
-     - planted faults, not built yet
+     - The fault patches the schematic and the layout script together. It
+       leaves the NMOS mirror xmn with one output unit, the rest drawn as
+       dummies, because that fails the ratio more clearly than the PMOS
+       mirror (1.659 against 1.526 at typ, extracted).
+     - fault ``mirror_one_to_one``, row ``ugb_ratio``: 1.659 (typ), 1.688
+       (slow_hot), 1.731 (slow_cold), 1.648 (fast_cold) and 1.627
+       (fast_hot) against 1.196, 1.192, 1.192, 1.230 and 1.160 without
+       the patch (extracted input stage, ``signoff sim`` of the loop bench
+       at each corner, on a patched copy after ``make extract`` and on the
+       project). Reported caught by ``signoff run signoff/casrail.toml
+       --only faults`` with the same figures.
    * - R10
      - A Miller capacitor at half area escapes once the clean margin exceeds
        about 63 degrees.
      - medium
-     - Both Miller capacitors drawn with half their side.
-     - planted faults, not built yet
+     - Both Miller capacitors drawn with half their side. The fault is
+       judged on the stability bench, the shortest bench that catches it.
+     - fault ``miller_half_side``, row ``stability``: largest overshoot
+       49.8 % (typ), 61.9 % (slow_hot), 56.4 % (slow_cold), 54.0 %
+       (fast_cold) and 60.1 % (fast_hot) against 3.5 % to 7.8 % without
+       the patch (output stage as schematic, input stage extracted,
+       ``signoff sim`` of the stability bench at every corner, on a patched
+       copy and on the project). Reported caught by
+       ``signoff run signoff/casrail.toml --only faults`` with the same
+       figures.
 
 3 Second review
 ===============
