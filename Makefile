@@ -37,7 +37,8 @@ signoff: extract
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-plots:
+# curves of the last sign-off run and the layout plot, failing on any missing run file
+plots: layout-plot
 	$(PYTHON) scripts/plot_curves.py
 
 # each block's shortest bench at the crossings of the specified ranges

@@ -1,6 +1,6 @@
-* Casrail open-loop gain across the common-mode range
+* Casrail open-loop gain and common-mode rejection across the common-mode range
 * ----------------------------------------------------------------------------
-* loop.sp  Open-loop gain across the common mode
+* loop.sp  Open-loop gain and common-mode rejection across the common mode
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
@@ -10,7 +10,7 @@ ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 
 * inputs at the common mode, through 1 kOhm
-vcm    cm   0    0
+vcm    cm   0    dc 0 ac 0
 vac    acp  cm   dc 0 ac 1
 rsrcp  acp  inp  1k
 rsrcn  srv  inn  1k
@@ -36,12 +36,20 @@ let supply = v(vdd)
 let k = 0
 let npts = floor(supply/0.05 + 1e-6) + 1
 echo "index vcm vout" > loop_vcm.txt
+echo "index vcm" > loop_cm.txt
 
-* one AC run per common-mode point, 50 mV apart
+* One AC run per common-mode point, 50 mV apart. Every second point and the
+* last also get a run with the common mode alone driven, for the common-mode
+* rejection.
 while k < npts
   let vcm = k*0.05
   alter vcm dc = vcm
   set kk = "$&k"
+  let cmrun = 1 - k + 2*floor(k/2)
+  if k = npts - 1
+    let cmrun = 1
+  end
+  set cmrun = "$&cmrun"
   op
   set vout = "$&v(out)"
   destroy
@@ -49,8 +57,23 @@ while k < npts
   ac dec 20 0.01 1g
   let h = v(out)/(v(inp)-v(inn))
   wrdata loop_ac_{$kk}.txt h
+  if $cmrun = 1
+    wrdata loop_dm_{$kk}.txt v(inp) v(inn) v(out)
+  end
   destroy
   setplot $base
+
+  if $cmrun = 1
+    alter @vcm[acmag] = 1
+    alter @vac[acmag] = 0
+    ac dec 1 0.1 1meg
+    wrdata loop_cm_{$kk}.txt v(inp) v(inn) v(out)
+    destroy
+    setplot $base
+    alter @vcm[acmag] = 0
+    alter @vac[acmag] = 1
+    echo "$&k $&vcm" >> loop_cm.txt
+  end
   echo "$&k $&vcm $vout" >> loop_vcm.txt
   let k = k + 1
 end

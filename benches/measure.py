@@ -27,6 +27,12 @@ SPAN_TOLERANCE_V     = 1e-3
 LOOP_START_HZ        = 0.1
 LOOP_START_PHASE_DEG = 45.0
 SERVO_TOLERANCE_V    = 10e-3    # operating output against mid-supply
+SLEW_LOW             = 0.1      # of the output step
+SLEW_HIGH            = 0.9
+CMRR_HIGH_HZ         = 1e6
+FREQUENCY_TOLERANCE  = 1e-3     # relative, a sweep point taken as CMRR_HIGH_HZ
+QUIESCENT_START_S    = 10e-6    # averaging starts here, after the bench settles
+QUIESCENT_SPREAD_V   = 1e-3     # out - inp may move this much while averaged
 
 
 class MeasureError(Exception):
@@ -153,6 +159,15 @@ def tail_mean(time, values, start, stop):
         return float(samples[-1])
     area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
     return float(area / span)
+
+
+def time_mean(time, values, start, stop):
+    """Time-weighted mean of values over [start, stop]."""
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    samples = np.interp(points, time, values)
+    area = np.sum(0.5 * (samples[1:] + samples[:-1]) * np.diff(points))
+    return float(area / (stop - start))
 
 
 def flat_runs(time, src):
@@ -305,8 +320,7 @@ def step_overshoot(time, src, out):
     return overshoots
 
 
-def startup_settling(time, enable, inp, out, vdd):
-    """Time from enable rising to the last exit of the 10 mV band, in seconds."""
+def enable_time(time, enable, vdd):
     low = float(np.min(enable))
     high = float(np.max(enable))
     start = None
@@ -314,7 +328,12 @@ def startup_settling(time, enable, inp, out, vdd):
         start = crossing(time, enable, 0.5 * (low + high), rising=True)
     if start is None:
         raise MeasureError("v(en) never rises")
+    return start
 
+
+def startup_settling(time, enable, inp, out, vdd):
+    """Time from enable rising to the last exit of the 10 mV band, in seconds."""
+    start = enable_time(time, enable, vdd)
     final = tail_mean(time, out, time[0], time[-1])
     target = tail_mean(time, inp, time[0], time[-1])
     exit_time = last_exit(time, out, start, time[-1], final, STARTUP_BAND_V,
@@ -322,6 +341,38 @@ def startup_settling(time, enable, inp, out, vdd):
     if abs(final - target) > FOLLOW_TOLERANCE_V:
         raise MeasureError(f"v(out) ends at {final:.4f} V against v(inp) at {target:.4f} V")
     return exit_time - start
+
+
+def startup_overshoot(time, enable, out, vdd):
+    """Largest excursion of v(out) past its final value after enable, in volts."""
+    start = enable_time(time, enable, vdd)
+    final = tail_mean(time, out, time[0], time[-1])
+    initial = float(np.interp(start, time, out))
+    direction = 1.0 if final > initial else -1.0
+    samples = out[window(time, start, time[-1])]
+    return max(float(np.max(direction * (samples - final))), 0.0)
+
+
+def step_slew(time, src, out):
+    """10 % to 90 % slew rate of every src edge, with its direction, in V/s."""
+    rates = []
+    for number, (edge, stop) in enumerate(edge_windows(time, require_edges(time, src)), 1):
+        where = edge_label(number, edge)
+        initial = float(np.interp(edge.start, time, out))
+        final = tail_mean(time, out, edge.middle, stop)
+        rising = final > initial
+        if rising != (edge.direction > 0):
+            raise MeasureError(f"{where}: v(out) moves against v(src)")
+
+        span = window(time, edge.start, stop)
+        levels = [initial + fraction * (final - initial) for fraction in (SLEW_LOW, SLEW_HIGH)]
+        low = crossing(time[span], out[span], levels[0], rising)
+        high = None if low is None else crossing(time[span], out[span], levels[1], rising)
+        if high is None or high <= low:
+            raise MeasureError(f"{where}: v(out) does not pass {100 * SLEW_LOW:.0f} % and "
+                               f"then {100 * SLEW_HIGH:.0f} % of its step")
+        rates.append((edge.direction, (SLEW_HIGH - SLEW_LOW) * abs(final - initial) / (high - low)))
+    return rates
 
 
 def transition_centres(vcm, n_pair, p_pair):
@@ -361,6 +412,81 @@ def pair_hysteresis(up, down):
     return differences
 
 
+def drive_gains(runs):
+    """Differential and common-mode gains from two AC runs.
+
+    Each run is (v(inp), v(inn), v(out)) as complex arrays over one frequency
+    sweep. The two runs must drive the inputs independently, and the output
+    of each is taken as Ad (inp - inn) + Ac (inp + inn) / 2.
+    """
+    (inp_a, inn_a, out_a), (inp_b, inn_b, out_b) = runs
+    differential = inp_a - inn_a, inp_b - inn_b
+    common = 0.5 * (inp_a + inn_a), 0.5 * (inp_b + inn_b)
+    determinant = differential[0] * common[1] - common[0] * differential[1]
+    scale = np.maximum(np.abs(differential[0] * common[1]), np.abs(common[0] * differential[1]))
+    if np.any(np.abs(determinant) <= 1e-6 * scale):
+        raise MeasureError("the two AC runs do not drive the inputs independently")
+    gain_dm = (out_a * common[1] - common[0] * out_b) / determinant
+    gain_cm = (differential[0] * out_b - out_a * differential[1]) / determinant
+    return gain_dm, gain_cm
+
+
+def rejection_db(frequency, gain_dm, gain_cm):
+    """Common-mode rejection in dB at the lowest frequency and at CMRR_HIGH_HZ."""
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency is not positive and increasing")
+    if frequency[0] > LOOP_START_HZ * (1 + 1e-9):
+        raise MeasureError(f"lowest frequency is {frequency[0]:.4g} Hz, "
+                           f"the DC rejection needs {LOOP_START_HZ} Hz or below")
+    high = np.flatnonzero(np.abs(frequency / CMRR_HIGH_HZ - 1) <= FREQUENCY_TOLERANCE)
+    if high.size == 0:
+        raise MeasureError(f"no sweep point at {CMRR_HIGH_HZ:.4g} Hz")
+    if gain_dm[0].real <= 0:
+        raise MeasureError(f"the differential gain at {frequency[0]:.4g} Hz is not "
+                           f"positive, the inputs are swapped")
+    if np.any(gain_cm[[0, high[0]]] == 0):
+        raise MeasureError("the common-mode gain is exactly zero")
+    ratio = np.abs(gain_dm / gain_cm)
+    return 20 * math.log10(ratio[0]), 20 * math.log10(ratio[high[0]])
+
+
+def matching_rows(frequency, wanted, name):
+    """Row of frequency that holds each wanted frequency."""
+    rows = []
+    for value in wanted:
+        found = np.flatnonzero(np.abs(frequency / value - 1) <= FREQUENCY_TOLERANCE)
+        if found.size == 0:
+            raise MeasureError(f"{name}: no point at {value:.4g} Hz")
+        rows.append(found[0])
+    return np.array(rows)
+
+
+def quiescent_point(time, supply_current, inp, out, vdd):
+    """Supply current in amperes and offset in volts, averaged after QUIESCENT_START_S."""
+    if time[-1] <= QUIESCENT_START_S:
+        raise MeasureError(f"the record ends at {time[-1] * 1e6:.4g} us, before "
+                           f"{QUIESCENT_START_S * 1e6:.4g} us")
+    level = time_mean(time, inp, QUIESCENT_START_S, time[-1])
+    if abs(level - vdd / 2) > SPAN_TOLERANCE_V:
+        raise MeasureError(f"v(inp) sits at {level:.4f} V, not at mid-supply")
+    difference = out - inp
+    inside = window(time, QUIESCENT_START_S, time[-1])
+    spread = float(np.ptp(difference[inside]))
+    if spread > QUIESCENT_SPREAD_V:
+        raise MeasureError(f"v(out) - v(inp) moves by {spread * 1e3:.4g} mV after "
+                           f"{QUIESCENT_START_S * 1e6:.4g} us (not settled)")
+
+    idd = -time_mean(time, supply_current, QUIESCENT_START_S, time[-1])
+    if idd <= 0:
+        raise MeasureError(f"i(vsup) averages {-idd * 1e6:.4g} uA, vdd does not "
+                           f"supply the amplifier")
+    offset = time_mean(time, difference, QUIESCENT_START_S, time[-1])
+    if abs(offset) > FOLLOW_TOLERANCE_V:
+        raise MeasureError(f"v(out) sits {offset * 1e3:.4g} mV from v(inp), "
+                           f"the follower does not follow")
+    return idd, offset
+
+
 # ----------------------------------------------------------------------------
 # Benches
 # ----------------------------------------------------------------------------
@@ -397,7 +523,42 @@ def bench_loop(folder, vdd):
                     Figure("pm_deg", pm_deg)]
 
     results.append(Figure("ugb_ratio", max(bandwidths) / min(bandwidths)))
-    return results
+    return results + loop_rejection(folder, points)
+
+
+def complex_runs(table):
+    """v(inp), v(inn) and v(out) of one AC run as complex arrays."""
+    return tuple(table[:, column] + 1j * table[:, column + 1] for column in (1, 3, 5))
+
+
+def loop_rejection(folder, points):
+    """Common-mode rejection at the points that have a common-mode run."""
+    marked = read_table(folder / "loop_cm.txt", 2)
+    check_sweep("loop_cm.txt", marked[:, 1], points[0, 1], points[-1, 1])
+
+    results = []
+    rejections = []
+    for index, vcm in marked:
+        known = index == round(index) and 0 <= index < len(points)
+        if not known or abs(points[int(index), 1] - vcm) > 1e-6:
+            raise MeasureError(f"loop_cm.txt: point {index:g} at vcm {vcm:.4f} V "
+                               f"is no point of loop_vcm.txt")
+        names = [f"loop_dm_{index:.0f}.txt", f"loop_cm_{index:.0f}.txt"]
+        differential = read_table(folder / names[0], 7)
+        common = read_table(folder / names[1], 7)
+        rows = in_file(names[0], lambda: matching_rows(differential[:, 0], common[:, 0], names[0]))
+        runs = [tuple(values[rows] for values in complex_runs(differential)), complex_runs(common)]
+        gain_dm, gain_cm = in_file(names[1], lambda: drive_gains(runs))
+        low, high = in_file(names[1], lambda: rejection_db(common[:, 0], gain_dm, gain_cm))
+        rejections.append((low, high))
+        results.append(f"vcm {vcm:.4f} V: {low:.1f} dB at DC, {high:.1f} dB at 1 MHz")
+
+    rejections = np.array(rejections)
+    worst = np.argmin(rejections, axis=0)
+    results.append(f"least rejection at DC at vcm {marked[worst[0], 1]:.4f} V, "
+                   f"at 1 MHz at vcm {marked[worst[1], 1]:.4f} V")
+    return results + [Figure("cmrr_dc_db", float(rejections[worst[0], 0])),
+                      Figure("cmrr_1mhz_db", float(rejections[worst[1], 1]))]
 
 
 def bench_step(folder, vdd):
@@ -405,7 +566,10 @@ def bench_step(folder, vdd):
     time, src, out = table.T
     check_time("step.txt", time)
     times = in_file("step.txt", lambda: step_settling(time, src, out))
-    return [Figure("settle_us", value * 1e6) for value in times]
+    rates = in_file("step.txt", lambda: step_slew(time, src, out))
+    names = {1.0: "slew_rise_vus", -1.0: "slew_fall_vus"}
+    return ([Figure("settle_us", value * 1e6) for value in times]
+            + [Figure(names[direction], rate * 1e-6) for direction, rate in rates])
 
 
 def bench_startup(folder, vdd):
@@ -413,7 +577,8 @@ def bench_startup(folder, vdd):
     time, enable, inp, out = table.T
     check_time("startup.txt", time)
     value = in_file("startup.txt", lambda: startup_settling(time, enable, inp, out, vdd))
-    return [Figure("settle_us", value * 1e6)]
+    overshoot = in_file("startup.txt", lambda: startup_overshoot(time, enable, out, vdd))
+    return [Figure("settle_us", value * 1e6), Figure("overshoot_mv", overshoot * 1e3)]
 
 
 def bench_stability(folder, vdd):
@@ -428,8 +593,17 @@ def bench_swing(folder, vdd):
     table = read_table(folder / "swing.txt", 2)
     vin, out = table.T
     check_sweep("swing.txt", vin, 0.0, vdd)
+
+    record = read_table(folder / "quiescent.txt", 4)
+    time, supply_current, inp, follower = record.T
+    check_time("quiescent.txt", time)
+    idd, offset = in_file("quiescent.txt",
+                          lambda: quiescent_point(time, supply_current, inp, follower, vdd))
+
     return [Figure("out_low_v", float(out.min())),
-            Figure("out_high_drop_v", vdd - float(out.max()))]
+            Figure("out_high_drop_v", vdd - float(out.max())),
+            Figure("idd_ua", idd * 1e6),
+            Figure("vos_mv", offset * 1e3)]
 
 
 def bench_follower(folder, vdd):

@@ -1,6 +1,6 @@
-* Casrail follower output swing into 10 kOhm at mid-supply
+* Casrail follower output swing into 10 kOhm and its mid-supply supply current
 * ----------------------------------------------------------------------------
-* swing.sp  Follower output swing into 10 kOhm
+* swing.sp  Follower swing, supply current and offset at mid-supply
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
@@ -20,7 +20,14 @@ set wr_singlescale
 set wr_vecnames
 op
 let supply = v(vdd)
+let half = supply/2
+set half = "$&half"
 dc vin 0 $&supply 0.01
 wrdata swing.txt v(out)
+
+* follower at mid-supply, supply current and offset from a transient
+alter vin dc = $half
+tran 10n 20u
+wrdata quiescent.txt i(vsup) v(inp) v(out)
 .endc
 .end

@@ -1,8 +1,10 @@
 # ----------------------------------------------------------------------------
 # plot_curves.py  Datasheet curves from the last sign-off run
 # ----------------------------------------------------------------------------
-"""Draw the bandwidth and pair-current curves from the run folders that
-`signoff run signoff/casrail.toml` leaves under build/signoff/casrail/spec."""
+"""Draw the datasheet curves from the run folders that
+`signoff run signoff/casrail.toml` leaves under build/signoff/casrail/spec:
+loop, pair currents, step response and follower error from the transistor
+benches, transconductance and input noise from the model bench."""
 
 import argparse
 import sys
@@ -16,7 +18,31 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
 import measure  # noqa: E402
 
-CORNERS = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+CORNERS  = ["typ", "slow_hot", "slow_cold", "fast_cold", "fast_hot"]
+DPI      = 90
+WIDE     = (6.4, 3.6)
+TALL     = (6.4, 5.6)
+
+# step bench edges (benches/step.sp) and the window drawn after each
+STEP_EDGES_S  = [1e-6, 6e-6]
+STEP_WINDOW_S = 0.6e-6
+
+MODEL_GM_COLUMNS = ["vcm", "gm_model_us", "gm_block_us"]
+NOISE_COLUMNS    = ["frequency", "noise_nv"]
+
+
+# ----------------------------------------------------------------------------
+# Run files
+# ----------------------------------------------------------------------------
+
+def read_named(path, columns):
+    """A table whose header must name exactly these columns, in this order."""
+    table = measure.read_table(path, len(columns))
+    header = Path(path).read_text().split("\n", 1)[0].split()
+    if header != columns:
+        raise measure.MeasureError(f"{Path(path).name}: header is {' '.join(header)!r}, "
+                                   f"expected {' '.join(columns)!r}")
+    return table
 
 
 def loop_curve(folder):
@@ -31,10 +57,22 @@ def loop_curve(folder):
     return points[:, 1], np.array(bandwidths), np.array(margins)
 
 
+def finish(figure, axes, output):
+    for axis in axes:
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output, dpi=DPI)
+    plt.close(figure)
+
+
+# ----------------------------------------------------------------------------
+# Transistor benches
+# ----------------------------------------------------------------------------
+
 def plot_loop(runs, output, netlist):
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.6), sharex=True)
-    for corner in CORNERS:
-        vcm, bandwidth, margin = loop_curve(runs / "loop" / corner)
+    curves = {corner: loop_curve(runs / "loop" / corner) for corner in CORNERS}
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=TALL, sharex=True)
+    for corner, (vcm, bandwidth, margin) in curves.items():
         top.plot(vcm, bandwidth, label=corner)
         bottom.plot(vcm, margin, label=corner)
     top.axhline(5, color="grey", linestyle=":")
@@ -44,43 +82,128 @@ def plot_loop(runs, output, netlist):
     bottom.set_xlabel("common mode (V)")
     top.legend(fontsize=8, ncol=2)
     top.set_title(f"Casrail loop across the common mode ({netlist})", fontsize=10)
-    for axis in (top, bottom):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    finish(figure, (top, bottom), output)
 
 
 def plot_pairs(runs, output, netlist):
-    figure, axis = plt.subplots(figsize=(6.4, 3.6))
-    for corner in CORNERS:
-        table = measure.read_table(runs / "input" / corner / "input_up.txt", 3)
+    tables = {corner: measure.read_table(runs / "input" / corner / "input_up.txt", 3)
+              for corner in CORNERS}
+    figure, axis = plt.subplots(figsize=WIDE)
+    for corner, table in tables.items():
         line, = axis.plot(table[:, 0], table[:, 1] * 1e6, label=corner)
         axis.plot(table[:, 0], table[:, 2] * 1e6, color=line.get_color(), linestyle="--")
     axis.set_xlabel("common mode (V)")
     axis.set_ylabel("pair current (uA)")
     axis.set_title(f"N pair (solid) and P pair (dashed) currents ({netlist})", fontsize=10)
     axis.legend(fontsize=8)
-    axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output, dpi=90)
+    finish(figure, [axis], output)
 
 
-def main():
+def plot_step(runs, output, netlist):
+    tables = {}
+    for corner in CORNERS:
+        table = measure.read_table(runs / "step" / corner / "step.txt", 3)
+        measure.check_time("step.txt", table[:, 0])
+        tables[corner] = table
+    figure, axes = plt.subplots(1, 2, figsize=WIDE, sharey=True)
+    for axis, edge in zip(axes, STEP_EDGES_S):
+        for corner, table in tables.items():
+            time, src, out = table.T
+            inside = (time >= edge - 0.05e-6) & (time <= edge + STEP_WINDOW_S)
+            axis.plot((time[inside] - edge) * 1e6, out[inside], label=corner)
+        axis.set_xlabel(f"time after {edge * 1e6:.0f} us (us)")
+    axes[0].set_ylabel("v(out) (V)")
+    axes[1].legend(fontsize=8)
+    figure.suptitle(f"Follower steps from 0.5 V to vdd - 0.5 V and back ({netlist})", fontsize=10)
+    finish(figure, axes, output)
+
+
+def plot_follower(runs, output, netlist):
+    table = measure.read_table(runs / "follower" / "typ" / "follower.txt", 2)
+    vin, out = table.T
+    figure, axis = plt.subplots(figsize=WIDE)
+    axis.plot(vin, (out - vin) * 1e3)
+    axis.set_xlabel("input (V)")
+    axis.set_ylabel("output - input (mV)")
+    axis.set_title(f"Follower error, typ, 10 kOhm || 10 pF ({netlist})", fontsize=10)
+    finish(figure, [axis], output)
+
+
+# ----------------------------------------------------------------------------
+# Model bench
+# ----------------------------------------------------------------------------
+
+def plot_model_gm(runs, output):
+    tables = {corner: read_named(runs / "model" / corner / "model_gm.txt", MODEL_GM_COLUMNS)
+              for corner in CORNERS}
+    figure, axis = plt.subplots(figsize=WIDE)
+    for corner, table in tables.items():
+        vcm, model, block = table.T
+        line, = axis.plot(vcm, model, label=corner)
+        axis.plot(vcm, block, color=line.get_color(), linestyle="none", marker=".", markersize=3)
+    axis.set_xlabel("common mode (V)")
+    axis.set_ylabel("input transconductance (uS)")
+    axis.set_title("gm across the common mode: model (lines), transistors (dots)", fontsize=10)
+    axis.legend(fontsize=8, ncol=2)
+    finish(figure, [axis], output)
+
+
+def plot_noise(runs, output):
+    tables = {corner: read_named(runs / "model" / corner / "noise.txt", NOISE_COLUMNS)
+              for corner in CORNERS}
+    figure, axis = plt.subplots(figsize=WIDE)
+    for corner, table in tables.items():
+        frequency, density = table.T
+        if np.any(frequency <= 0) or np.any(density <= 0):
+            raise measure.MeasureError(f"noise.txt of {corner}: frequency and density "
+                                       f"must be positive on a log scale")
+        axis.loglog(frequency, density, label=corner)
+    axis.set_xlabel("frequency (Hz)")
+    axis.set_ylabel("input noise (nV/sqrt(Hz))")
+    axis.set_title("Input-referred noise density (.noise, transistors)", fontsize=10)
+    axis.legend(fontsize=8)
+    finish(figure, [axis], output)
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/casrail/spec")
     parser.add_argument("--out", default="doc")
     parser.add_argument("--netlist", default="input stage extracted",
                         help="what the run simulated, for the titles")
-    arguments = parser.parse_args()
+    arguments = parser.parse_args(argv)
     runs = Path(arguments.runs)
+    out = Path(arguments.out)
     if not runs.is_dir():
-        sys.exit(f"plot_curves.py: no run folder {runs}; run make signoff first")
-    try:
-        plot_loop(runs, Path(arguments.out) / "loop_vs_vcm.png", arguments.netlist)
-        plot_pairs(runs, Path(arguments.out) / "pair_currents.png", arguments.netlist)
-    except measure.MeasureError as error:
-        sys.exit(f"plot_curves.py: {error}")
+        print(f"plot_curves.py: no run folder {runs}; run make signoff first", file=sys.stderr)
+        return 1
+
+    netlist = arguments.netlist
+    plots = [
+        ("loop_vs_vcm.png",    lambda path: plot_loop(runs, path, netlist)),
+        ("pair_currents.png",  lambda path: plot_pairs(runs, path, netlist)),
+        ("step_response.png",  lambda path: plot_step(runs, path, netlist)),
+        ("follower_error.png", lambda path: plot_follower(runs, path, netlist)),
+        ("model_gm.png",       lambda path: plot_model_gm(runs, path)),
+        ("input_noise.png",    lambda path: plot_noise(runs, path)),
+    ]
+
+    # Every plot is tried, so one missing bench does not hide the others, and
+    # any failure still ends the script with exit 1.
+    failures = []
+    for name, draw in plots:
+        try:
+            draw(out / name)
+        except measure.MeasureError as error:
+            failures.append(f"plot_curves.py: {name} not drawn: {error}")
+    for failure in failures:
+        print(failure, file=sys.stderr)
+    return 1 if failures else 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

@@ -117,7 +117,48 @@ def two_pole_answer(gain, pole1, pole2):
 LOOP_FREQUENCY = np.logspace(-1, 9, 1001)
 
 
-def write_loop(folder, poles, vout=None):
+CM_FREQUENCY = np.logspace(-1, 7, 9)
+RUN_NAMES = ["frequency", "v(inp)", "v(inp)", "v(inn)", "v(inn)", "v(out)", "v(out)"]
+
+# common-mode gain at DC and its zero, taken in turn by the points with a common-mode run
+CM_GAINS = [(0.03, 2e5), (0.2, 1e7), (0.005, 1e4)]
+
+
+def common_gain(frequency, common, zero):
+    return common * (1 + 1j * frequency / zero)
+
+
+def write_run(path, frequency, inp, inn, out):
+    columns = [frequency]
+    for value in (inp, inn, out):
+        columns += [value.real, value.imag]
+    write_wrdata(path, RUN_NAMES, columns)
+
+
+def loop_drives(frequency):
+    """Node voltages of the single-ended and the common-mode drive.
+
+    The inputs are a little off the driven values, as behind the 1 kOhm
+    sources, so neither run is purely differential or common.
+    """
+    skew = 1e-3 * (1 + 1j * frequency / 1e5)
+    return {"dm": (1.0 + skew, 0.5 * skew), "cm": (1.0 + 0 * skew, 1.0 - 0.2 * skew)}
+
+
+def loop_gains(frequency, pole, cm_gain):
+    """Differential and common-mode gains behind a loop response h = v(out) / (inp - inn)."""
+    inp, inn = loop_drives(frequency)["dm"]
+    gain_cm = common_gain(frequency, *cm_gain)
+    gain_dm = two_pole(frequency, *pole) - gain_cm * 0.5 * (inp + inn) / (inp - inn)
+    return gain_dm, gain_cm
+
+
+def loop_rejection_answer(pole, cm_gain):
+    gain_dm, gain_cm = loop_gains(np.array([0.1, 1e6]), pole, cm_gain)
+    return list(20 * np.log10(np.abs(gain_dm / gain_cm)))
+
+
+def write_loop(folder, poles, vout=None, cm_gains=CM_GAINS, cm_frequency=CM_FREQUENCY):
     vcm = np.linspace(0, VDD, len(poles))
     if vout is None:
         vout = np.full(len(poles), VDD / 2)
@@ -127,6 +168,17 @@ def write_loop(folder, poles, vout=None):
         response = two_pole(LOOP_FREQUENCY, gain, pole1, pole2)
         write_wrdata(folder / f"loop_ac_{index}.txt", ["frequency", "h", "h"],
                      [LOOP_FREQUENCY, response.real, response.imag])
+
+    # every second point and the last with a common-mode run, as benches/loop.sp does
+    marked = np.union1d(np.arange(0, len(poles), 2), [len(poles) - 1])
+    write_wrdata(folder / "loop_cm.txt", ["index", "vcm"], [marked, vcm[marked]])
+    for number, index in enumerate(marked):
+        cm_gain = cm_gains[number % len(cm_gains)]
+        for run_name, frequency in (("dm", LOOP_FREQUENCY), ("cm", cm_frequency)):
+            inp, inn = loop_drives(frequency)[run_name]
+            gain_dm, gain_cm = loop_gains(frequency, poles[index], cm_gain)
+            out = gain_dm * (inp - inn) + gain_cm * 0.5 * (inp + inn)
+            write_run(folder / f"loop_{run_name}_{index}.txt", frequency, inp, inn, out)
 
 
 def write_step(folder, responses=(first_order(100e-9), first_order(150e-9)), offset=0.0):
@@ -158,9 +210,11 @@ def write_stability(folder, zetas):
     write_wrdata(folder / "stability.txt", ["time", "v(src)", "v(out)"], [time, src, out])
 
 
-def write_swing(folder, out_of_vin=lambda vin: np.clip(vin, 0.04, VDD - 0.07), stop=VDD):
+def write_swing(folder, out_of_vin=lambda vin: np.clip(vin, 0.04, VDD - 0.07), stop=VDD,
+                record=None):
     vin = np.linspace(0, stop, 331)
     write_wrdata(folder / "swing.txt", ["v-sweep", "v(out)"], [vin, out_of_vin(vin)])
+    write_quiescent(folder, quiescent_record() if record is None else record)
 
 
 def write_follower(folder, offset=-1e-3, slope=4e-3, start=0.2):
@@ -195,8 +249,22 @@ def write_input(folder, low_shift=0.05, high_shift=-0.02):
     write_wrdata(folder / "input_down.txt", names, input_sweep(up[::-1], low_shift, high_shift))
 
 
+def quiescent_record(idd=628e-6, offset=0.03e-3, stop=20e-6):
+    """Follower at mid-supply with ripple on the current and a start-up before 5 us."""
+    time = np.concatenate((np.linspace(0, 1e-6, 400, endpoint=False), np.arange(1e-6, stop + 5e-9, 10e-9)))
+    ripple = 20e-6 * np.sin(2 * math.pi * 1e6 * time)
+    supply_current = np.where(time < 5e-6, -1e-3, -idd) + ripple
+    inp = np.full_like(time, VDD / 2)
+    out = inp + offset
+    return time, supply_current, inp, out
+
+
+def write_quiescent(folder, record):
+    write_wrdata(folder / "quiescent.txt", ["time", "i(vsup)", "v(inp)", "v(out)"], record)
+
+
 WRITERS = {
-    "loop":      lambda folder: write_loop(folder, [(1e4, 1e3, 20e6), (2e4, 400.0, 30e6)]),
+    "loop":      lambda folder: write_loop(folder, [(1e4, 1e3, 20e6), (2e4, 400.0, 30e6), (1e4, 600.0, 15e6)]),
     "step":      write_step,
     "startup":   write_startup,
     "stability": lambda folder: write_stability(folder, [0.5] * 8),
@@ -207,11 +275,12 @@ WRITERS = {
 }
 
 FILES = {
-    "loop":      ["loop_vcm.txt", "loop_ac_0.txt", "loop_ac_1.txt"],
+    "loop":      ["loop_vcm.txt", "loop_ac_0.txt", "loop_ac_1.txt", "loop_cm.txt",
+                  "loop_dm_0.txt", "loop_cm_2.txt"],
     "step":      ["step.txt"],
     "startup":   ["startup.txt"],
     "stability": ["stability.txt"],
-    "swing":     ["swing.txt"],
+    "swing":     ["swing.txt", "quiescent.txt"],
     "follower":  ["follower.txt"],
     "cmshift":   ["cmshift.txt"],
     "input":     ["input_up.txt", "input_down.txt"],
@@ -364,7 +433,8 @@ def test_loop_points_and_ratio(order, tmp_path, capsys):
     assert figures(out, "ugb_ratio") == pytest.approx([max(unities) / min(unities)], rel=2e-3)
 
     names = [line.split(" = ")[0] if "=" in line else "info" for line in out.splitlines()]
-    assert names == ["info", "gain_db", "ugb_mhz", "pm_deg"] * 3 + ["ugb_ratio"]
+    assert names == (["info", "gain_db", "ugb_mhz", "pm_deg"] * 3 + ["ugb_ratio"]
+                     + ["info"] * 3 + ["cmrr_dc_db", "cmrr_1mhz_db"])
 
 
 @pytest.mark.parametrize("frequency, response, phrase", [
@@ -455,6 +525,45 @@ def test_step_without_edge_fails(tmp_path, capsys):
     assert_fails("step", tmp_path, capsys, "no edge")
 
 
+def slew_limited(rate, size):
+    return lambda t: np.clip(1 - rate * t / size, 0, 1)
+
+
+@pytest.mark.parametrize("rates", [(20e6, 10e6), (10e6, 20e6)])
+def test_step_slew_ramp(rates, tmp_path, capsys):
+    size = VDD - 1.0
+    write_step(tmp_path, [slew_limited(rate, size) for rate in rates])
+    code, out, err = run("step", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out, "slew_rise_vus") == pytest.approx([rates[0] * 1e-6], rel=1e-3)
+    assert figures(out, "slew_fall_vus") == pytest.approx([rates[1] * 1e-6], rel=1e-3)
+
+
+def test_step_slew_first_order(tmp_path, capsys):
+    write_step(tmp_path, [first_order(100e-9), first_order(150e-9)])
+    code, out, err = run("step", tmp_path, capsys)
+    assert code == 0, err
+    expected = [0.8 * (VDD - 1.0) / (tau * math.log(9)) * 1e-6 for tau in (100e-9, 150e-9)]
+    assert figures(out, "slew_rise_vus") + figures(out, "slew_fall_vus") == pytest.approx(expected, rel=1e-3)
+
+
+def test_step_slew_named_by_direction():
+    levels = [VDD - 0.5, 0.5, VDD - 0.5]
+    size = VDD - 1.0
+    responses = [slew_limited(8e6, size), slew_limited(16e6, size)]
+    time, src, out = follower_record(levels, [1e-6, 6e-6], responses, 11e-6)
+    rates = measure.step_slew(time, src, out)
+    assert [direction for direction, rate in rates] == [-1.0, 1.0]
+    assert [rate for direction, rate in rates] == pytest.approx([8e6, 16e6], rel=1e-3)
+
+
+def test_step_slew_against_src_fails():
+    levels = [0.5, VDD - 0.5, 0.5]
+    time, src, out = follower_record(levels, [1e-6, 6e-6], [first_order(1e-7)] * 2, 11e-6)
+    with pytest.raises(measure.MeasureError, match="against"):
+        measure.step_slew(time, src, 2 * VDD / 2 - out)
+
+
 # ----------------------------------------------------------------------------
 # startup
 # ----------------------------------------------------------------------------
@@ -465,6 +574,29 @@ def test_startup_first_order(tau, tmp_path, capsys):
     code, out, err = run("startup", tmp_path, capsys)
     assert code == 0, err
     assert figures(out, "settle_us") == pytest.approx([tau * math.log(VDD / 2 / 0.01) * 1e6], rel=1e-4)
+
+
+def startup_second_order(zeta, initial):
+    time = np.arange(0, 30e-6 + 2.5e-9, 5e-9)
+    start = 1e-6 + RAMP / 2
+    error = second_order(zeta, 1e6)(np.maximum(time - start, 0))
+    return np.where(time < start, initial, VDD / 2 + (initial - VDD / 2) * error)
+
+
+@pytest.mark.parametrize("zeta, initial", [(0.5, 0.0), (0.3, 0.0), (0.5, VDD), (0.3, VDD)])
+def test_startup_overshoot_second_order(zeta, initial, tmp_path, capsys):
+    write_startup(tmp_path, out=startup_second_order(zeta, initial))
+    code, out, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    expected = VDD / 2 * overshoot(zeta) / 100 * 1e3
+    assert figures(out, "overshoot_mv") == pytest.approx([expected], rel=1e-3)
+
+
+def test_startup_overshoot_monotonic_is_zero(tmp_path, capsys):
+    write_startup(tmp_path, 0.4e-6)
+    code, out, err = run("startup", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out, "overshoot_mv") == [0.0]
 
 
 def test_startup_dead_amplifier_fails(tmp_path, capsys):
@@ -625,3 +757,143 @@ def test_input_down_sweep_direction_checked(tmp_path, capsys):
     write_input(tmp_path)
     shutil.copy(tmp_path / "input_up.txt", tmp_path / "input_down.txt")
     assert_fails("input", tmp_path, capsys, "downward")
+
+
+# ----------------------------------------------------------------------------
+# common-mode rejection in the loop bench
+# ----------------------------------------------------------------------------
+
+LOOP_POLES = [(1e4, 1e3, 20e6), (3e4, 150.0, 40e6), (1e4, 600.0, 15e6),
+              (2e4, 400.0, 30e6), (1e4, 800.0, 20e6)]
+
+
+def test_drive_gains_solved_from_skewed_drives():
+    frequency = CM_FREQUENCY
+    gain_dm = two_pole(frequency, 3e4, 200.0, 20e6)
+    gain_cm = common_gain(frequency, 0.3, 2e3)
+    drives = [((0.5 + 0.01j), (-0.5 + 0.002j)), ((1.0 + 0.003j), (0.99 + 0j))]
+    records = [(np.full(frequency.size, inp), np.full(frequency.size, inn),
+                gain_dm * (inp - inn) + gain_cm * 0.5 * (inp + inn)) for inp, inn in drives]
+    solved_dm, solved_cm = measure.drive_gains(records)
+    assert solved_dm == pytest.approx(gain_dm, rel=1e-9)
+    assert solved_cm == pytest.approx(gain_cm, rel=1e-9)
+
+
+@pytest.mark.parametrize("cm_gains", [CM_GAINS, CM_GAINS[::-1]])
+def test_loop_rejection_known_worst(cm_gains, tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES, cm_gains=cm_gains)
+    code, out, err = run("loop", tmp_path, capsys)
+    assert code == 0, err
+
+    marked = [0, 2, 4]
+    answers = np.array([loop_rejection_answer(LOOP_POLES[index], cm_gain)
+                        for index, cm_gain in zip(marked, cm_gains)])
+    assert figures(out, "cmrr_dc_db") == pytest.approx([answers[:, 0].min()], abs=1e-3)
+    assert figures(out, "cmrr_1mhz_db") == pytest.approx([answers[:, 1].min()], abs=1e-3)
+    assert answers[:, 0].argmin() != answers[:, 1].argmin()
+
+    vcm = np.linspace(0, VDD, len(LOOP_POLES))[marked]
+    assert (f"least rejection at DC at vcm {vcm[answers[:, 0].argmin()]:.4f} V, "
+            f"at 1 MHz at vcm {vcm[answers[:, 1].argmin()]:.4f} V") in out
+
+
+def test_loop_rejection_short_of_last_point_fails(tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES)
+    write_wrdata(tmp_path / "loop_cm.txt", ["index", "vcm"], [[0, 2], [0.0, VDD / 2]])
+    assert_fails("loop", tmp_path, capsys, "sweep runs")
+
+
+def test_loop_rejection_on_odd_point_count(tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES[:4])
+    code, out, err = run("loop", tmp_path, capsys)
+    assert code == 0, err
+    assert "vcm 3.3000 V:" in out
+
+
+def test_loop_rejection_without_high_point_fails(tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES[:3], cm_frequency=np.logspace(-1, 5, 7))
+    assert_fails("loop", tmp_path, capsys, "no sweep point")
+
+
+def test_loop_rejection_without_low_point_fails(tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES[:3], cm_frequency=np.logspace(0, 6, 7))
+    assert_fails("loop", tmp_path, capsys, "lowest frequency")
+
+
+def test_loop_rejection_frequency_missing_in_loop_run_fails(tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES[:3], cm_frequency=CM_FREQUENCY * 1.05)
+    assert_fails("loop", tmp_path, capsys, "no point at")
+
+
+def swap_inputs(path):
+    table = np.loadtxt(path, skiprows=1)
+    table[:, [1, 2, 3, 4]] = table[:, [3, 4, 1, 2]]
+    write_wrdata(path, RUN_NAMES, table.T)
+
+
+def test_loop_rejection_swapped_inputs_fail(tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES[:3])
+    for run_name in ("dm", "cm"):
+        swap_inputs(tmp_path / f"loop_{run_name}_2.txt")
+    assert_fails("loop", tmp_path, capsys, "swapped")
+
+
+def test_loop_rejection_same_drive_twice_fails(tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES[:3])
+    shutil.copy(tmp_path / "loop_dm_2.txt", tmp_path / "loop_cm_2.txt")
+    assert_fails("loop", tmp_path, capsys, "independently")
+
+
+def test_loop_rejection_unknown_point_fails(tmp_path, capsys):
+    write_loop(tmp_path, LOOP_POLES[:3])
+    write_wrdata(tmp_path / "loop_cm.txt", ["index", "vcm"], [[0, 1], [0.0, VDD]])
+    assert_fails("loop", tmp_path, capsys, "no point of loop_vcm.txt")
+
+
+# ----------------------------------------------------------------------------
+# supply current and offset in the swing bench
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("idd, offset", [(628e-6, 0.03e-3), (540e-6, -0.03e-3)])
+def test_quiescent_known(idd, offset, tmp_path, capsys):
+    write_swing(tmp_path, record=quiescent_record(idd, offset))
+    code, out, err = run("swing", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out, "idd_ua") == pytest.approx([idd * 1e6], abs=1e-3)
+    assert figures(out, "vos_mv") == pytest.approx([offset * 1e3], abs=1e-9)
+
+
+def test_quiescent_mean_weighted_by_time():
+    time = np.array([0, 10e-6, 10.001e-6, 20e-6])
+    values = np.array([1.0, 1.0, 3.0, 3.0])
+    assert measure.time_mean(time, values, 10e-6, 20e-6) == pytest.approx(2.9999, abs=1e-6)
+
+
+def test_quiescent_current_into_supply_fails(tmp_path, capsys):
+    time, supply_current, inp, out = quiescent_record()
+    write_swing(tmp_path, record=(time, -supply_current, inp, out))
+    assert_fails("swing", tmp_path, capsys, "does not supply")
+
+
+def test_quiescent_dead_follower_fails(tmp_path, capsys):
+    time, supply_current, inp, out = quiescent_record()
+    write_swing(tmp_path, record=(time, supply_current, inp, np.zeros_like(out)))
+    assert_fails("swing", tmp_path, capsys, "does not follow")
+
+
+def test_quiescent_input_off_mid_supply_fails(tmp_path, capsys):
+    time, supply_current, inp, out = quiescent_record()
+    write_swing(tmp_path, record=(time, supply_current, inp - 1.6, out - 1.6))
+    assert_fails("swing", tmp_path, capsys, "not at mid-supply")
+
+
+def test_quiescent_ringing_output_fails(tmp_path, capsys):
+    time, supply_current, inp, out = quiescent_record()
+    out = out + 2e-3 * np.sin(2 * math.pi * 3e6 * time)
+    write_swing(tmp_path, record=(time, supply_current, inp, out))
+    assert_fails("swing", tmp_path, capsys, "not settled")
+
+
+def test_quiescent_short_record_fails(tmp_path, capsys):
+    write_swing(tmp_path, record=quiescent_record(stop=8e-6))
+    assert_fails("swing", tmp_path, capsys, "before")

@@ -25,7 +25,7 @@ The signal path runs left to right, and the bias block feeds every other block.
 
 ## 2 Results
 
-The table below gives the figures of the sign-off run of the five corners (`make test`, 2026-12-25). Every bench simulates the drawn input stage extracted, as the project's own netlist (Magic's extraction with the ptail well's junction capacitance added), and the bias, summing and output stages as schematic with estimated wire loads. The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
+The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode rejection, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`make test`, 2026-12-25). Every bench simulates the drawn input stage extracted, as the project's own netlist (Magic's extraction with the ptail well's junction capacitance added), and the bias, summing and output stages as schematic with estimated wire loads. The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
 
 | Row | Limit | typ | Worst over corners |
 |-----|-------|-----|--------------------|
@@ -44,15 +44,7 @@ The table below gives the figures of the sign-off run of the five corners (`make
 | Stretch: bandwidth ratio | at most 1.15 | 1.196 | 1.230 (fast_cold), unmet |
 | Stretch: systematic offset shift | at most 1 mV | 0.10 mV | typ only |
 
-Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), and every binding row was met there (doc/crossings.rst). The offset sigma is 1.76 mV on the seed of CI, 1.76 mV with `--seed 2` and 1.72 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows hold the input stage and the disabled state, from the same run.
-
-| Row | Limit | typ | Worst over corners |
-|-----|-------|-----|--------------------|
-| Switch transition separation | at least 0.5 V | 1.17 V | 0.77 V (slow_cold) |
-| Switch transition separation, 30 mismatch samples | at least 0.5 V | 1.16 V | 0.76 V (slow_cold) |
-| Hysteresis of the pair currents, up against down sweep | at most 0.1 uA | 0.003 uA | 0.003 uA (typ) |
-| Supply current with en low | at most 1 uA | 0.3 nA | 10 nA (fast_hot) |
-| Output leakage with en low | at most 100 nA | 0.04 nA | 5.8 nA (fast_hot) |
+Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), and every binding row was met there (doc/crossings.rst). The offset sigma is 1.76 mV on the seed of CI, 1.76 mV with `--seed 2` and 1.72 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows, which hold the switch separation, the hysteresis of the input stage and the disabled state, are met and listed in the datasheet.
 
 The unity-gain bandwidth and phase margin across the common mode are plotted below for the five corners, from the same run.
 
@@ -109,8 +101,9 @@ The commands below cover daily work.
 | `make rules` | measures LU.b and the wide-metal spacing rules on the built layout |
 | `make test` | runs the tests, builds and checks the layout, then the whole sign-off of both configurations as CI does |
 | `make crossings` | runs each block's shortest bench at the crossings of the specified ranges and writes doc/crossings.rst |
+| `make plots` | redraws the datasheet curves from the last sign-off run and the layout plot, and fails naming any run file that is missing |
 
-`make plots` and `make layout-plot` redraw the plots from the last sign-off run and the built layout. CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
 ## 6 Layout of the repository
 
@@ -122,7 +115,7 @@ The commands below cover daily work.
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | design review, design notes, crossing results and plots |
+| doc/ | datasheet, design review, design notes, crossing results and plots |
 | scripts/ | the rule, well-capacitance, crossing-table and plot scripts |
 
 The design review, with the test or run that covers each finding, the design notes, which keep each failure met during design with its cause and fix, and the crossing results are in doc/.
