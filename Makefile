@@ -37,7 +37,8 @@ signoff: extract
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-plots:
+# curves of the last sign-off run and the layout plot, failing on any missing run file
+plots: layout-plot
 	$(PYTHON) scripts/plot_curves.py
 
 # the model's bandwidth ratio for changed input stages, from the last sign-off run
