@@ -237,26 +237,25 @@ junction added (``make extract``).
 7 Electrical characteristics
 ============================
 
-Every figure in sections 6 to 9 comes from one sign-off run of both
-configurations, made on 2026-12-25 in this form::
+Every figure in sections 6 to 10 comes from one sign-off run of both
+configurations, ``make test`` on 2026-12-25, which builds and extracts the
+input stage and then runs ``signoff run signoff/casrail_input.toml`` and
+``signoff run signoff/casrail.toml``. The run named casrail gave every row of
+the amplifier and of the model, and the run named casrail_input gave the input
+stage's row, DRC, LVS and area. Both ended in SIGNOFF PASS, with the stretch
+bandwidth ratio printed as missed. The typical column is the typical corner
+(the worst value there where a row has several), and the worst column is the
+worst over the five corners with its corner.
 
-    make extract
-    signoff run signoff/casrail_input.toml -j 3
-    signoff run signoff/casrail.toml -j 3
-
-The run named casrail gave every row of the amplifier and ended in SIGNOFF
-OPEN, because the model row is pending. The run named casrail_input gave the
-input stage's row, DRC, LVS and area, and ended in SIGNOFF PASS. The typical
-column is the typical corner (the worst value there where a row has several),
-and the worst column is the worst over the five corners with its corner.
-
-The loop rows, which the specification holds on the extracted layout, and the
-input stage's own row are marked extracted. Every
-transistor bench, including those of the rows marked schematic, simulates the
-drawn input stage extracted and the bias, summing and output stages as
-schematic with estimated wire loads. A row marked model is judged on the
-Python model. Rows limited to the typical corner are run there alone, and a
-stretch row gates nothing. The rows of the specification and those of the
+Every transistor bench simulates the drawn input stage extracted and the
+bias, summing and output stages as schematic with estimated wire loads, so
+every transistor figure is marked extracted. The specification asks this of
+the loop rows, and the other rows are held on the same netlist. A row marked
+model is judged on the Python model. Rows limited to the typical corner are
+run there alone, and a stretch row gates nothing. Note that signoff's own
+results table labels every row of this configuration "on the schematic",
+while the cells file of each run names casrail_input as extracted by the
+project, the netlist of ``make extract``. The rows of the specification and those of the
 project are given in the following table.
 
 .. list-table::
@@ -305,101 +304,115 @@ project are given in the following table.
      - at most 3 mV
      - 1.76 mV
      - typ only
-     - schematic
+     - extracted
      - casrail
    * - ``offset_shift``, systematic offset shift from 0 V to vdd of common
        mode, stretch
      - at most 1 mV
      - 0.097 mV
      - typ only
-     - schematic
+     - extracted
      - casrail
    * - ``swing_low``, lowest follower output into 10 kOhm
      - at most 0.2 V
      - 3.1 mV
      - 4.4 mV (slow_hot)
-     - schematic
+     - extracted
      - casrail
    * - ``swing_high``, highest follower output below vdd, into 10 kOhm
      - at most 0.2 V
      - 5.8 mV
      - 8.2 mV (slow_hot)
-     - schematic
+     - extracted
      - casrail
    * - ``supply_current``, follower at mid-supply, load included, from a
        transient
      - at most 700 uA
      - 628 uA
      - typ only
-     - schematic
+     - extracted
      - casrail
    * - ``function_typ``, follower tracking error from 0.2 V to vdd - 0.2 V
      - at most 5 mV
      - 0.057 mV
      - typ only
-     - schematic
+     - extracted
      - casrail
    * - ``function``, follower settling to 0.1 % after a step from 0.5 V to
        vdd - 0.5 V and back
      - at most 1 us
      - 0.185 us
      - 0.187 us (slow_hot)
-     - schematic
+     - extracted
      - casrail
    * - ``stability``, follower overshoot of 100 mV steps at low, middle and
        high common mode
      - at most 25 %
      - 3.5 %
      - 7.8 % (fast_hot)
-     - schematic
+     - extracted
      - casrail
    * - ``startup``, follower output within 10 mV of its final value after en
        rises
      - at most 10 us
      - 2.30 us
      - 2.34 us (slow_hot)
-     - schematic
+     - extracted
      - casrail
    * - ``model_agreement``, largest difference of the model's unity-gain
        bandwidth from the transistors' across the common mode
      - at most 10 %
-     - (model bench)
-     - (model bench)
+     - 4.44 %
+     - 6.48 % (slow_cold)
      - model
-     - (model bench)
+     - casrail
+   * - ``model_ugb_ratio``, the model's predicted bandwidth ratio across the
+       common mode
+     - at most 1.3
+     - 1.175
+     - 1.211 (fast_cold)
+     - model
+     - casrail
+   * - ``rsil_thermal_noise``, noise density of an rsil resistor over that of
+       4kTR in the noise run
+     - 0.9 to 1.1
+     - 1.000
+     - 1.000 (every corner)
+     - schematic
+     - casrail
    * - ``switch_separation``, distance between the two switch transition
        centres
      - at least 0.5 V
      - 1.17 V
      - 0.77 V (slow_cold)
-     - schematic
+     - extracted
      - casrail
    * - ``switch_separation_mismatch``, the same distance in each of 30
        mismatch samples at typ and slow_cold
      - at least 0.5 V
      - 1.16 V
      - 0.76 V (slow_cold, sample 18)
-     - schematic
+     - extracted
      - casrail
    * - ``switch_hysteresis``, largest difference of the pair currents between
        upward and downward common-mode sweeps
      - at most 0.1 uA
      - 0.003 uA
      - 0.003 uA (typ)
-     - schematic
+     - extracted
      - casrail
    * - ``disabled_supply``, supply current with en low, output at either rail
      - at most 1 uA
      - 0.26 nA
      - 10 nA (fast_hot)
-     - schematic
+     - extracted
      - casrail
    * - ``disabled_leakage``, output current with en low, output forced to
        either rail
      - at most 100 nA
      - 0.039 nA
      - 5.8 nA (fast_hot)
-     - schematic
+     - extracted
      - casrail
    * - ``gm_ratio``, largest over smallest input transconductance of the input
        stage alone, drains held at the fold's voltages
@@ -442,21 +455,21 @@ from the run casrail of section 7, and the following table gives its source.
      - swing bench. After the swing sweep, the follower input is set to
        vdd / 2 and a 20 us transient is averaged over its last 10 us. The
        offset is v(out) - v(inp) without mismatch, the systematic offset.
-     - schematic
+     - extracted
    * - Slew rate
      - step bench. 10 % to 90 % of the output step of the follower stepped
        from 0.5 V to vdd - 0.5 V and back through 1 kOhm, with 10 ns edges
-     - schematic
+     - extracted
    * - Step settling
      - step bench, the row ``function``. The slower of the two edges is given.
-     - schematic
+     - extracted
    * - Start-up overshoot
      - startup bench. Largest excursion of the output past its final value
        after en rises, follower at vdd / 2, load to vss
-     - schematic
+     - extracted
    * - Output swing
      - swing bench, the rows ``swing_low`` and ``swing_high``
-     - schematic
+     - extracted
 
 The figures at each corner are given in the following table.
 
@@ -549,60 +562,145 @@ every corner the least rejection at DC lies 0.2 V to 0.3 V above the centre of
 the high transition, and the least at 1 MHz within 0.1 V of the centre of the
 low transition (transition centres from the input bench of the same run).
 
-9 Model figures
-===============
+9 Model
+=======
 
-The Python model covers transconductance against common mode, offset, gain
-error in a non-inverting gain of 4, and input noise from ngspice .noise, and
-takes its parameters from block simulations that its bench runs at each
-corner. The model bench is not built yet, so its cells read (model bench).
-The model figures are given in the following table, each beside the
-transistor figure that it is compared with where there is one.
+The Python model in ``model/`` computes the input transconductance against
+common mode from the pair and switch equations, the unity-gain bandwidth from
+a two-pole transfer with its zero, the offset sigma from the matched groups,
+and the gain error of a non-inverting gain of 4. Its parameters come from
+block simulations that the model bench runs at each corner through the same
+netlists as the other benches, with the input stage extracted.
+
+* The input stage with the bias block is driven as the loop bench drives it,
+  inp alone through 1 kOhm, with its drains held at the summing stage's input
+  voltages. Its DC sweep gives the pair currents, to which the switch and
+  mirror equations are fitted, and its AC port currents give each pair's
+  transconductance, to which the pair equation (EKV interpolation) is fitted.
+  The common-mode share of the drain currents is kept as simulated, at every
+  frequency.
+* The bias, summing and output stages, fed with the pair currents of each
+  common-mode point, give the transimpedance from each drain port to the
+  output. A two-pole transfer with its zero is fitted to the direct path
+  between 100 kHz and 50 MHz, and a pole-zero pair to the fold's mirror.
+* The bench runs its own loop simulation of the whole amplifier every 0.1 V
+  of common mode, as the loop bench does, for the comparison, and a .noise
+  run of a follower at mid-supply for the input noise.
+
+The model's figures at each corner are given in the following table. The
+transistors' bandwidth ratio is the ``ugb_ratio`` row of the loop bench
+(extracted, 50 mV steps), and their offset sigma is the ``offset_sigma`` row,
+1.76 mV over 30 mismatch samples at typ.
 
 .. list-table::
    :header-rows: 1
-   :widths: 44 22 16 18
+   :widths: 34 13 13 13 13 14
 
    * - Figure
-     - Value
-     - Netlist
-     - Run
-   * - Predicted bandwidth ratio, worst corner
-     - (model bench)
-     - model
-     - (model bench)
-   * - Bandwidth ratio of the transistors, worst corner
-     - 1.230 (fast_cold)
-     - extracted
-     - casrail
-   * - Offset sigma at mid-supply
-     - (model bench)
-     - model
-     - (model bench)
-   * - Offset sigma of the transistors, 30 samples at typ
-     - 1.76 mV
-     - schematic
-     - casrail
-   * - Gain error, non-inverting gain of 4, 10 kHz
-     - (model bench)
-     - model
-     - (model bench)
-   * - Gain error, non-inverting gain of 4, 1 MHz
-     - (model bench)
-     - model
-     - (model bench)
-   * - Input noise density at 1 kHz
-     - (model bench)
-     - model
-     - (model bench)
-   * - Input noise density at 100 kHz
-     - (model bench)
-     - model
-     - (model bench)
-   * - Flicker corner
-     - (model bench)
-     - model
-     - (model bench)
+     - typ
+     - slow_hot
+     - slow_cold
+     - fast_cold
+     - fast_hot
+   * - Largest bandwidth difference, model against transistors (%)
+     - 4.44
+     - 4.76
+     - 6.48
+     - 4.63
+     - 4.09
+   * - Bandwidth ratio, model
+     - 1.175
+     - 1.180
+     - 1.158
+     - 1.211
+     - 1.136
+   * - Bandwidth ratio, transistors (extracted)
+     - 1.196
+     - 1.192
+     - 1.192
+     - 1.230
+     - 1.160
+   * - Offset sigma at mid-supply, model (mV)
+     - 1.84
+     - 1.73
+     - 1.79
+     - 1.84
+     - 1.83
+   * - Gain error, gain of 4, 10 kHz (%)
+     - 0.007
+     - 0.009
+     - 0.009
+     - 0.008
+     - 0.016
+   * - Gain error, gain of 4, 1 MHz (%)
+     - 7.3
+     - 10.5
+     - 6.9
+     - 4.4
+     - 7.4
+   * - Input noise density, 1 kHz (nV/rtHz)
+     - 258
+     - 288
+     - 219
+     - 212
+     - 288
+   * - Input noise density, 100 kHz (nV/rtHz)
+     - 62.5
+     - 70.0
+     - 50.4
+     - 50.2
+     - 73.2
+   * - Flicker corner (kHz)
+     - 12.3
+     - 12.3
+     - 13.8
+     - 12.9
+     - 11.2
+
+The model is 1 % to 3 % below the transistors at the transition peaks and
+up to 6.5 % above them just past the high transition, where the fitted switch
+equation lets the P pair cut off more slowly than the transistors do. Its
+bandwidth ratio is therefore about 0.02 below theirs. Without the
+common-mode share of the drain currents, the model would be 4.6 % to 5.9 %
+low at the peaks of fast_cold and fast_hot.
+
+The offset sigma of the model at typ splits by matched group as given in the
+following table. The fold's PMOS mirror refers its threshold mismatch to the
+input by its transconductance over that of the pairs, about 4, and it gives
+most of the offset. The kit's mismatch coefficients are those of its ngspice
+model library for the sg13_hv devices.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - Group
+     - Sigma (mV)
+     - Devices, one side
+   * - N pair
+     - 0.58
+     - 4 units of 2.5 um by 6 um
+   * - P pair
+     - 0.65
+     - 4 units of 3.75 um by 2 um
+   * - Fold sinks
+     - 0.66
+     - 6 units of 44 um by 20 um
+   * - Fold mirror
+     - 1.49
+     - 6 units of 15 um by 3.25 um
+   * - All, in power
+     - 1.84
+     - against 1.76 mV from the transistors' mismatch samples
+
+The gain error of a non-inverting gain of 4 is taken at mid-supply common
+mode from the model's open-loop gain, with the feedback divider returned to
+mid-supply. The input noise comes from ngspice .noise on the transistors, with
+the source resistor kept out of the sum and the sparse solver, because KLU
+gives wrong .noise results. An rsil resistor in the same run gives 1.000 times
+the density of 4kTR at every corner, so the poly resistors are not silent.
+The flicker corner is where the noise power is twice its white floor, taken
+as the mean from 300 kHz to 3 MHz.
 
 10 Curves
 =========
@@ -629,14 +727,14 @@ edges at the five corners.
 
 .. figure:: step_response.png
 
-   Follower step from 0.5 V to vdd - 0.5 V and back (schematic, run casrail)
+   Follower step from 0.5 V to vdd - 0.5 V and back (extracted, run casrail)
 
 The follower error against input comes from the follower bench at the
 typical corner.
 
 .. figure:: follower_error.png
 
-   Follower output minus input from 0.2 V to vdd - 0.2 V, typ (schematic, run
+   Follower output minus input from 0.2 V to vdd - 0.2 V, typ (extracted, run
    casrail)
 
 The layout of the drawn input stage is drawn by ``make layout-plot``.
@@ -645,11 +743,29 @@ The layout of the drawn input stage is drawn by ``make layout-plot``.
 
    Drawn input stage, 44.7 um by 67.27 um
 
-The transconductance of the model against that of the transistors across the
-common mode, and the input noise density, are drawn by ``make plots`` from the
-files that the model bench writes in its run folders. The model bench has not
-run yet, so ``make plots`` stops with the names of the missing files and these
-two curves are not shown.
+The model's bandwidth against common mode is drawn beside the transistors' at
+the five corners, from the model bench's own loop runs.
+
+.. figure:: model_ugb.png
+
+   Unity-gain bandwidth, model against transistors with the input stage
+   extracted (model bench, run casrail)
+
+The model's input transconductance from the pair and switch equations is
+drawn beside the one taken from the extracted stage's port currents.
+
+.. figure:: model_gm.png
+
+   Input transconductance against common mode, model against the extracted
+   stage's port currents (model bench, run casrail)
+
+The input noise density of a follower at mid-supply comes from ngspice
+.noise on the transistors.
+
+.. figure:: input_noise.png
+
+   Input-referred noise density of a follower at mid-supply (extracted, model
+   bench, run casrail)
 
 11 Logic
 ========

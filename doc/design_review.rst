@@ -13,13 +13,12 @@ The plan of Casrail was reviewed twice before and during the first transistor
 cut, and again with the first cut and the plan for the drawn input stage.
 Each finding below is a failing case worked through by hand or by a short
 simulation, with its severity, the fix taken and the test or run that covers
-it. A part that is not built yet is named with the run that will cover it,
-and the case stands in ``signoff/pending`` until then. A figure in a failing
-case comes from a hand calculation or from a run of the schematic of the
-version that was reviewed, and those of the second review from the input
-bench deck run by ngspice outside signoff. A figure in the covered-by column
-is from the last sign-off run (``make test``), with the input stage
-extracted, unless the row names its own run.
+it. Every test and run named there exists and runs in CI unless the row
+says otherwise. A figure in a failing case comes from a hand calculation or
+from a run of the schematic of the version that was reviewed, and those of
+the second review from the input bench deck run by ngspice outside signoff.
+A figure in the covered-by column is from the last sign-off run (``make
+test``), with the input stage extracted, unless the row names its own run.
 
 2 First review
 ==============
@@ -224,7 +223,8 @@ following table.
      - low
      - A clamp on lb holds the left branch near its operating point until
        nf has settled (Casrail design notes, section 17).
-     - ``startup`` bench; design notes
+     - ``startup`` bench, which prints the overshoot at every corner (17 mV
+       to 38 mV); design notes; Casrail datasheet, section 8
    * - R15
      - The input bench reads device probes, which the extracted netlist
        renumbers, so its rows fail on the drawn stage.

@@ -29,6 +29,7 @@ STEP_WINDOW_S = 0.6e-6
 
 MODEL_GM_COLUMNS = ["vcm", "gm_model_us", "gm_block_us"]
 NOISE_COLUMNS    = ["frequency", "noise_nv"]
+MODEL_UGB_COLUMNS = ["vcm", "ugb_model_mhz", "ugb_loop_mhz"]
 
 
 # ----------------------------------------------------------------------------
@@ -133,19 +134,33 @@ def plot_follower(runs, output, netlist):
 # Model bench
 # ----------------------------------------------------------------------------
 
-def plot_model_gm(runs, output):
-    tables = {corner: read_named(runs / "model" / corner / "model_gm.txt", MODEL_GM_COLUMNS)
-              for corner in CORNERS}
+def plot_against_model(runs, output, name, columns, label, title):
+    """Model (lines) against transistors (dots) across the common mode."""
+    tables = {corner: read_named(runs / "model" / corner / name, columns) for corner in CORNERS}
     figure, axis = plt.subplots(figsize=WIDE)
     for corner, table in tables.items():
-        vcm, model, block = table.T
+        vcm, model, transistors = table.T
         line, = axis.plot(vcm, model, label=corner)
-        axis.plot(vcm, block, color=line.get_color(), linestyle="none", marker=".", markersize=3)
+        axis.plot(vcm, transistors, color=line.get_color(), linestyle="none", marker=".",
+                  markersize=3)
     axis.set_xlabel("common mode (V)")
-    axis.set_ylabel("input transconductance (uS)")
-    axis.set_title("gm across the common mode: model (lines), transistors (dots)", fontsize=10)
+    axis.set_ylabel(label)
+    axis.set_title(title, fontsize=10)
     axis.legend(fontsize=8, ncol=2)
     finish(figure, [axis], output)
+
+
+def plot_model_gm(runs, output):
+    plot_against_model(runs, output, "model_gm.txt", MODEL_GM_COLUMNS,
+                       "input transconductance (uS)",
+                       "gm across the common mode: model (lines), transistors (dots)")
+
+
+def plot_model_ugb(runs, output):
+    plot_against_model(runs, output, "model_ugb.txt", MODEL_UGB_COLUMNS,
+                       "unity-gain bandwidth (MHz)",
+                       "Bandwidth: model (lines), transistors with the input stage "
+                       "extracted (dots)")
 
 
 def plot_noise(runs, output):
@@ -189,6 +204,7 @@ def main(argv=None):
         ("step_response.png",  lambda path: plot_step(runs, path, netlist)),
         ("follower_error.png", lambda path: plot_follower(runs, path, netlist)),
         ("model_gm.png",       lambda path: plot_model_gm(runs, path)),
+        ("model_ugb.png",      lambda path: plot_model_ugb(runs, path)),
         ("input_noise.png",    lambda path: plot_noise(runs, path)),
     ]
 

@@ -17,7 +17,9 @@ sys.path.insert(0, str(ROOT / "benches"))
 import measure      # noqa: E402
 import plot_curves  # noqa: E402
 
-MODEL_FILES = ["model_gm.txt", "noise.txt"]
+MODEL_FILES = ["model_gm.txt", "model_ugb.txt", "noise.txt"]
+DRAW = {"model_gm.txt": plot_curves.plot_model_gm, "model_ugb.txt": plot_curves.plot_model_ugb,
+        "noise.txt": plot_curves.plot_noise}
 VDD = 3.3
 
 
@@ -86,6 +88,7 @@ def test_noise_columns_read_by_name():
 
 
 @pytest.mark.parametrize("draw, name", [(plot_curves.plot_model_gm, "model_gm.png"),
+                                        (plot_curves.plot_model_ugb, "model_ugb.png"),
                                         (plot_curves.plot_noise, "input_noise.png")])
 def test_model_plot_written_small(draw, name, model_runs, tmp_path):
     output = tmp_path / name
@@ -96,13 +99,14 @@ def test_model_plot_written_small(draw, name, model_runs, tmp_path):
 
 @pytest.mark.parametrize("name, columns", [
     ("model_gm.txt", "vcm gm_block_us gm_model_us"),
+    ("model_ugb.txt", "vcm ugb_loop_mhz ugb_model_mhz"),
     ("noise.txt", "frequency noise_uv"),
 ])
 def test_model_file_with_other_columns_fails(name, columns, model_runs, tmp_path):
     path = model_runs / "model" / "slow_cold" / name
     lines = path.read_text().splitlines(keepends=True)
     path.write_text(columns + "\n" + "".join(lines[1:]))
-    draw = plot_curves.plot_model_gm if name == "model_gm.txt" else plot_curves.plot_noise
+    draw = DRAW[name]
     with pytest.raises(measure.MeasureError, match="header"):
         draw(model_runs, tmp_path / "out.png")
 
@@ -118,7 +122,7 @@ def test_noise_not_positive_fails(model_runs, tmp_path):
 def test_garbled_model_file_fails(name, model_runs, tmp_path):
     shutil.copy(ROOT / "tests" / "cases" / "measure" / "garbled_text.txt",
                 model_runs / "model" / "typ" / name)
-    draw = plot_curves.plot_model_gm if name == "model_gm.txt" else plot_curves.plot_noise
+    draw = DRAW[name]
     with pytest.raises(measure.MeasureError, match=name):
         draw(model_runs, tmp_path / "out.png")
 
@@ -135,7 +139,8 @@ def test_every_plot_drawn_from_a_whole_run(model_runs, tmp_path, capsys):
     assert code == 0, err
     names = sorted(path.name for path in out.glob("*.png"))
     assert names == sorted(["loop_vs_vcm.png", "pair_currents.png", "step_response.png",
-                            "follower_error.png", "model_gm.png", "input_noise.png"])
+                            "follower_error.png", "model_gm.png", "model_ugb.png",
+                            "input_noise.png"])
     for path in out.glob("*.png"):
         assert path.stat().st_size < 100_000
 
@@ -160,6 +165,7 @@ def test_missing_benches_fail_but_model_plots_drawn(model_runs, tmp_path, capsys
         assert f"{name} not drawn" in err
         assert not (tmp_path / name).exists()
     assert (tmp_path / "model_gm.png").is_file()
+    assert (tmp_path / "model_ugb.png").is_file()
     assert (tmp_path / "input_noise.png").is_file()
 
 

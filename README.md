@@ -41,10 +41,13 @@ The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification 
 | Step settling to 0.1 %, each edge | at most 1 us | 0.18 us | 0.19 us (slow_hot) |
 | Overshoot of 100 mV steps | at most 25 % | 3.5 % | 7.8 % (fast_hot) |
 | Start-up from enable | at most 10 us | 2.30 us | 2.34 us (slow_hot) |
+| Model bandwidth against the transistors, largest difference (model) | at most 10 % | 4.44 % | 6.48 % (slow_cold) |
 | Stretch: bandwidth ratio | at most 1.15 | 1.196 | 1.230 (fast_cold), unmet |
 | Stretch: systematic offset shift | at most 1 mV | 0.10 mV | typ only |
 
 Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), and every binding row was met there (doc/crossings.rst). The offset sigma is 1.76 mV on the seed of CI, 1.76 mV with `--seed 2` and 1.72 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows, which hold the switch separation, the hysteresis of the input stage and the disabled state, are met and listed in the datasheet.
+
+The Python model in `model/` takes its parameters from block simulations at each corner (the input stage extracted and driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.5 % of the transistors' at every corner, and it predicts a bandwidth ratio of 1.136 to 1.211 against the transistors' 1.160 to 1.230. It also gives an offset sigma of 1.84 mV at typ against the transistors' 1.76 mV, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (datasheet, section 9).
 
 The unity-gain bandwidth and phase margin across the common mode are plotted below for the five corners, from the same run.
 
@@ -66,6 +69,8 @@ The input stage casrail_input is drawn by the Magic Tcl script `layout/casrail_i
 | Transconductance ratio, drains held at the fold's voltages (project row, at most 1.3) | 1.158 to 1.211 over the five corners (extracted) |
 | LU.b and wide-metal spacing, own script | no violation |
 | Planted fault: one N pair unit on the other input | caught by LVS |
+
+Two more planted faults are entries of `signoff/casrail.toml`, each a patch in tests/faults/ that signoff applies to a copy of the project. One leaves the 1:3 NMOS mirror with a single output unit in the schematic and the layout script together, and it fails the bandwidth ratio of the transistors (1.627 to 1.731) and that of the model (1.631 at typ). The other draws both Miller capacitors with half their side, and it fails the overshoot row at every corner (49.8 % to 61.9 %).
 
 Magic gives the ptail well (344.5 um2, 75.0 um around) no junction capacitance, so `scripts/well_cap.py` adds 65.1 fF, its zero-bias value from the kit's diode models, to the extraction before any bench simulates it.
 
@@ -102,6 +107,7 @@ The commands below cover daily work.
 | `make test` | runs the tests, builds and checks the layout, then the whole sign-off of both configurations as CI does |
 | `make crossings` | runs each block's shortest bench at the crossings of the specified ranges and writes doc/crossings.rst |
 | `make plots` | redraws the datasheet curves from the last sign-off run and the layout plot, and fails naming any run file that is missing |
+| `make stretch` | predicts with the model, from the last sign-off run, the bandwidth ratio of changed mirrors, pair inversion and switch transfer |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 
@@ -112,6 +118,7 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`.
 | ip/ | one hand-written subcircuit per block and the top level |
 | layout/ | the Magic Tcl script of the drawn input stage |
 | benches/ | ngspice decks and the measurement script that turns their waveforms into figures |
+| model/ | the Python model, its command bench and the block-simulation decks that it runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
