@@ -8,8 +8,8 @@ Casrail design notes
 
 Each note records a failure met while building Casrail, the run that showed
 it, its cause and its fix. Notes 1 to 7 belong to the first transistor cut,
-notes 8 and 14 to 18 to the closure of the five corners, and notes 9 to 13 to
-the drawn input stage. A figure is from the schematic with estimated wire
+notes 8 and 14 to 18 to the closure of the five corners, notes 9 to 13 and 19
+to the drawn input stage, and notes 20 to 22 to the model and the datasheet. A figure is from the schematic with estimated wire
 loads unless the note says extracted. Runs named "sign-off run" are whole
 runs of ``signoff run signoff/casrail.toml``; "bench sim" and ``signoff sim``
 are runs of one bench; "direct ngspice" is a bench deck run by ngspice outside
@@ -307,3 +307,25 @@ the two transitions lie closest, and the mirror loop then lifts the middle.
 A mirror ratio other than 1:3 also departs from the specified input stage.
 Because every change either misses 1.15 or costs a binding row, none was
 made, and the stretch row stays listed in ``signoff/pending`` with 1.230.
+
+21 Model bench on the extracted stage
+=====================================
+
+The first runs of the model bench (``signoff sim``, typ) stopped three
+times. The stage deck gets its operating points as ngspice vectors, and a
+vector of one point can't be indexed, so the balanced point is now given
+twice. Its four AC runs loop over the test sources with ``alter
+@it{$port}[acmag]``, and without the braces ngspice left every source at
+zero, which the bench caught as a zero transimpedance. The extraction writes
+some pair devices with their source first, so the bench now finds a matched
+group by its gate and by either diffusion net.
+
+22 Figures of benches with no row
+=================================
+
+Common-mode rejection and the mid-supply current and offset at every corner
+were first put in two decks of their own with no row. A whole ``signoff run``
+left both out, because it runs only benches that a row names, and it runs a
+bench whose rows are limited to typ at typ alone. The figures are now measured
+by the loop and swing benches, whose rows hold at every corner, and the loop
+rows' waveform files stayed byte-identical (sign-off run before and after).

@@ -292,3 +292,30 @@ def test_stage_output_off_mid_supply_fails(tmp_path, monkeypatch):
     monkeypatch.setattr(bench, "run_ngspice", fake)
     with pytest.raises(bench.BenchError, match="not at mid-supply"):
         bench.simulate_blocks(tmp_path, tmp_path / "header.spice", CASES / "cells.spice", 0.2)
+
+
+def block_outputs(folder, vdd=0.2):
+    sweep = "\n".join(f"{vcm:.2f} 1e-6 1e-6 1e-6 1e-6" for vcm in np.arange(0, vdd + 0.001, 0.01))
+    (folder / "input_dc.txt").write_text("v n_plus n_minus p_plus p_minus\n" + sweep + "\n")
+    for index in range(3):
+        (folder / f"input_ac_{index}.txt").write_text(
+            "f a b c d e f g h\n1e3 1 0 1 0 1 0 1 0\n1e4 1 0 1 0 1 0 1 0\n")
+
+
+def test_garbled_input_stage_output_fails(tmp_path):
+    block_outputs(tmp_path)
+    (tmp_path / "input_ac_1.txt").write_text("f a b c d e f g h\n1e3 1 0 1 0 1 0 1\n")
+    with pytest.raises(measure.MeasureError, match="input_ac_1.txt"):
+        bench.read_blocks(tmp_path, CASES / "cells.spice", 0.2)
+
+
+def test_missing_stage_output_fails(tmp_path):
+    block_outputs(tmp_path)
+    with pytest.raises(measure.MeasureError, match="stage_op.txt"):
+        bench.read_blocks(tmp_path, CASES / "cells.spice", 0.2)
+
+
+def test_input_sweep_short_of_the_supply_fails(tmp_path):
+    block_outputs(tmp_path)
+    with pytest.raises(measure.MeasureError, match="sweep runs"):
+        bench.read_blocks(tmp_path, CASES / "cells.spice", 0.3)
