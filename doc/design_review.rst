@@ -111,9 +111,8 @@ Its findings are listed in the following table.
        project). Reported caught by ``signoff run signoff/casrail.toml
        --only faults`` with the same figures. Fault
        ``mirror_one_to_one_model``, row ``model_ugb_ratio``: the model
-       predicts 1.631 (typ) and 1.597 (fast_hot) from the patched stage's
-       block simulations (``signoff sim`` of the model bench on a patched
-       copy).
+       predicts 1.597 to 1.691 over the five corners from the patched
+       stage's block simulations (fault run of ``make test``).
    * - R10
      - A Miller capacitor at half area escapes once the clean margin exceeds
        about 63 degrees.

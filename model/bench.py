@@ -91,7 +91,7 @@ def complex_columns(table, count):
 # ----------------------------------------------------------------------------
 
 def read_devices(netlist):
-    """MOS devices of each subcircuit: name, nodes, model, w and l."""
+    """MOS devices of each subcircuit: name, nodes, kind, w and l."""
     devices = {}
     cell = None
     lines = []

@@ -5,7 +5,7 @@
 
 vsup   vdd  0    {vdd}
 itest  0    top  dc 10u ac 1
-xres   top  0    0    rsil w=1u l=60u
+xres   top  0    0    rsil w=1u l=60u     ; as the Miller nulling resistors
 
 * KLU gives wrong .noise results, so this deck stays on the sparse solver.
 .option sparse

@@ -47,7 +47,7 @@ The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification 
 
 Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), and every binding row was met there (doc/crossings.rst). The offset sigma is 1.76 mV on the seed of CI, 1.76 mV with `--seed 2` and 1.72 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows, which hold the switch separation, the hysteresis of the input stage and the disabled state, are met and listed in the datasheet.
 
-The Python model in `model/` takes its parameters from block simulations at each corner (the input stage extracted and driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.5 % of the transistors' at every corner, and it predicts a bandwidth ratio of 1.136 to 1.211 against the transistors' 1.160 to 1.230. It also gives an offset sigma of 1.84 mV at typ against the transistors' 1.76 mV, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (datasheet, section 9).
+The Python model in `model/` takes its parameters from block simulations at each corner (the input stage extracted and driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.5 % of the transistors' at every corner, and it predicts a bandwidth ratio of 1.136 to 1.211 against the transistors' 1.160 to 1.230. It also gives an offset sigma of 1.84 mV at typ against the transistors' 1.76 mV, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model bench of the same run, datasheet section 9).
 
 The unity-gain bandwidth and phase margin across the common mode are plotted below for the five corners, from the same run.
 
@@ -70,7 +70,7 @@ The input stage casrail_input is drawn by the Magic Tcl script `layout/casrail_i
 | LU.b and wide-metal spacing, own script | no violation |
 | Planted fault: one N pair unit on the other input | caught by LVS |
 
-Two more planted faults are entries of `signoff/casrail.toml`, each a patch in tests/faults/ that signoff applies to a copy of the project. One leaves the 1:3 NMOS mirror with a single output unit in the schematic and the layout script together, and it fails the bandwidth ratio of the transistors (1.627 to 1.731) and that of the model (1.631 at typ). The other draws both Miller capacitors with half their side, and it fails the overshoot row at every corner (49.8 % to 61.9 %).
+Two more planted faults are entries of `signoff/casrail.toml`, each a patch in tests/faults/ that signoff applies to a copy of the project. One leaves the 1:3 NMOS mirror with a single output unit in the schematic and the layout script together, and it fails the bandwidth ratio of the transistors (1.627 to 1.731, extracted) and that predicted by the model (1.597 to 1.691). The other draws both Miller capacitors with half their side, and it fails the overshoot row (61.9 % at slow_hot, extracted). These are the fault runs of `make test`, over the five corners.
 
 Magic gives the ptail well (344.5 um2, 75.0 um around) no junction capacitance, so `scripts/well_cap.py` adds 65.1 fF, its zero-bias value from the kit's diode models, to the extraction before any bench simulates it.
 
