@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/casrail.toml
-INPUT   := signoff/casrail_input.toml
+BLOCKS  := casrail_input casrail_fold casrail_output casrail_bias
 BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model
 PYTHON  ?= python3
 JOBS    ?= 8
@@ -32,7 +32,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 signoff: extract
-	signoff run $(INPUT)
+	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
 	signoff run $(CONFIG)
 	@echo "--- signoff/pending"
 	@cat signoff/pending
@@ -58,34 +58,46 @@ $(addprefix crossing-,$(CROSSINGS)): crossing-%:
 	  test -s build/crossings/$*/spec/table.md || { cat build/crossings/$*.log; exit 1; }
 	@echo "crossing $*: $$(grep '^row .* missed' build/crossings/$*.log | grep -vc stretch) binding rows missed"
 
-# drawn input stage, GDS and its plot
-layout: build/layout/casrail_input.gds
+# drawn blocks, GDS and plots
+GDS       := $(BLOCKS:%=build/layout/%.gds)
+EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 
-build/layout/casrail_input.gds: layout/casrail_input.tcl
+layout: $(GDS)
+
+.SECONDARY: $(EXTRACTED)
+
+build/layout/%.gds: layout/%.tcl layout/casrail_units.tcl
 	@mkdir -p build/layout
 	@rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/casrail_input.log 2>&1 < /dev/null || { cat build/layout/casrail_input.log; exit 1; }
-	@test -s $@ || { cat build/layout/casrail_input.log; echo "layout: $@ was not written"; exit 1; }
-	@grep "casrail_input:" build/layout/casrail_input.log
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/layout/$*.log 2>&1 < /dev/null || { cat build/layout/$*.log; exit 1; }
+	@test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
+	@grep "^$*:" build/layout/$*.log
 
 layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py
 
-# extraction with the ptail well junction, the netlist that the benches simulate
-extract: build/extracted/casrail_input_well.spice
+# Magic's extraction of each block, then the junctions of the wells that sit on
+# a signal net, which Magic leaves out: the netlists that the benches simulate
+extract: build/extracted/casrail_input_well.spice build/extracted/casrail_fold_well.spice \
+         build/extracted/casrail_bias_well.spice build/extracted/casrail_output.spice
 
-build/extracted/casrail_input.spice: build/layout/casrail_input.gds ip/casrail_input.spice
+build/extracted/%.spice: build/layout/%.gds ip/%.spice
 	@mkdir -p build/extracted
-	signoff extract $(INPUT) casrail_input > build/extracted/extract.log 2>&1 || { cat build/extracted/extract.log; exit 1; }
-	@test -s $@ || { cat build/extracted/extract.log; echo "extract: $@ was not written"; exit 1; }
+	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+	@test -s $@ || { cat build/extracted/$*.log; echo "extract: $@ was not written"; exit 1; }
 
-build/extracted/casrail_input_well.spice: build/extracted/casrail_input.spice scripts/well_cap.py
-	$(PYTHON) scripts/well_cap.py --gds build/layout/casrail_input.gds --cell casrail_input \
-	  --netlist build/extracted/casrail_input.spice --net ptail --substrate vss --out $@
+WELLS_casrail_input := ptail
+WELLS_casrail_fold  := lt gp lb
+WELLS_casrail_bias  := z2 z4
+
+build/extracted/%_well.spice: build/extracted/%.spice scripts/well_cap.py
+	$(PYTHON) scripts/well_cap.py --gds build/layout/$*.gds --cell $* \
+	  --netlist $< $(WELLS_$*:%=--net %) --substrate vss --out $@
 
 # the project's own measurement of LU.b and the wide-metal spacing rules
 rules: layout
-	$(PYTHON) scripts/check_rules.py build/layout/casrail_input.gds --cell casrail_input
+	@for block in $(BLOCKS); do \
+	  $(PYTHON) scripts/check_rules.py build/layout/$$block.gds --cell $$block || exit 1; done
 
 clean:
 	rm -rf build

@@ -33,6 +33,9 @@ CMRR_HIGH_HZ         = 1e6
 FREQUENCY_TOLERANCE  = 1e-3     # relative, a sweep point taken as CMRR_HIGH_HZ
 QUIESCENT_START_S    = 10e-6    # averaging starts here, after the bench settles
 QUIESCENT_SPREAD_V   = 1e-3     # out - inp may move this much while averaged
+BIAS_BAND            = 0.02     # of each bias line's step from its disabled rail
+BIAS_MINIMUM_STEP_V  = 0.1      # smallest step counted as a line that started
+BIAS_LINES           = ["nb", "nf", "nc", "pb", "pc", "swn", "swp", "abn", "abp", "fbn", "fbp"]
 
 
 class MeasureError(Exception):
@@ -220,16 +223,16 @@ def window(time, start, stop):
     return np.flatnonzero((time >= start) & (time <= stop))
 
 
-def last_exit(time, values, start, stop, final, band, where):
+def last_exit(time, values, start, stop, final, band, where, signal="v(out)"):
     inside = window(time, start, stop)
     deviation = values[inside] - final
     outside = np.flatnonzero(np.abs(deviation) > band)
     if outside.size == 0:
-        raise MeasureError(f"{where}: v(out) never left the band of {band * 1e3:.4g} mV "
+        raise MeasureError(f"{where}: {signal} never left the band of {band * 1e3:.4g} mV "
                            f"around {final:.4f} V (no response)")
     last = outside[-1]
     if last == inside.size - 1:
-        raise MeasureError(f"{where}: v(out) is outside the band of {band * 1e3:.4g} mV "
+        raise MeasureError(f"{where}: {signal} is outside the band of {band * 1e3:.4g} mV "
                            f"at the end of the record (not settled)")
 
     edge = math.copysign(band, deviation[last])
@@ -351,6 +354,24 @@ def startup_overshoot(time, enable, out, vdd):
     direction = 1.0 if final > initial else -1.0
     samples = out[window(time, start, time[-1])]
     return max(float(np.max(direction * (samples - final))), 0.0)
+
+
+def bias_settling(time, enable, lines, vdd):
+    """Time from enable rising until every bias line stays within BIAS_BAND of its
+    step from the disabled level, in seconds, with each line's own time."""
+    start = enable_time(time, enable, vdd)
+    times = {}
+    for name, values in lines.items():
+        before = float(np.interp(start, time, values))
+        final = tail_mean(time, values, start, time[-1])
+        step = final - before
+        if abs(step) < BIAS_MINIMUM_STEP_V:
+            raise MeasureError(f"{name} moves {step * 1e3:.4g} mV after enable, "
+                               f"the line did not start")
+        exit_time = last_exit(time, values, start, time[-1], final, BIAS_BAND * abs(step),
+                              f"enable at {start * 1e6:.4g} us", signal=f"v({name})")
+        times[name] = exit_time - start
+    return times
 
 
 def step_slew(time, src, out):
@@ -526,6 +547,21 @@ def bench_loop(folder, vdd):
     return results + loop_rejection(folder, points)
 
 
+def bench_margin(folder, vdd):
+    points = read_table(folder / "loop_vcm.txt", 3, minimum_rows=1)
+    if points.shape[0] != 1:
+        raise MeasureError(f"loop_vcm.txt: {points.shape[0]} points, expected one")
+    _, vcm, vout = points[0]
+    if abs(vcm - vdd / 2) > SPAN_TOLERANCE_V:
+        raise MeasureError(f"loop_vcm.txt: the common mode is {vcm:.4f} V, not mid-supply")
+    if abs(vout - vdd / 2) > SERVO_TOLERANCE_V:
+        raise MeasureError(f"loop_vcm.txt: the output sits at {vout:.4f} V, not at mid-supply")
+    table = read_table(folder / "loop_ac_0.txt", 3)
+    response = table[:, 1] + 1j * table[:, 2]
+    gain_db, ugb_hz, pm_deg = in_file("loop_ac_0.txt", lambda: loop_point(table[:, 0], response))
+    return [Figure("gain_db", gain_db), Figure("ugb_mhz", ugb_hz * 1e-6), Figure("pm_deg", pm_deg)]
+
+
 def complex_runs(table):
     """v(inp), v(inn) and v(out) of one AC run as complex arrays."""
     return tuple(table[:, column] + 1j * table[:, column + 1] for column in (1, 3, 5))
@@ -579,6 +615,19 @@ def bench_startup(folder, vdd):
     value = in_file("startup.txt", lambda: startup_settling(time, enable, inp, out, vdd))
     overshoot = in_file("startup.txt", lambda: startup_overshoot(time, enable, out, vdd))
     return [Figure("settle_us", value * 1e6), Figure("overshoot_mv", overshoot * 1e3)]
+
+
+def bench_bias_start(folder, vdd):
+    table = read_table(folder / "bias_start.txt", 3 + len(BIAS_LINES))
+    time, enable, supply = table[:, 0], table[:, 1], table[:, 2]
+    check_time("bias_start.txt", time)
+    if abs(float(np.median(supply)) - vdd) > SPAN_TOLERANCE_V:
+        raise MeasureError(f"bias_start.txt: v(vdd) sits at {np.median(supply):.4f} V, not {vdd:.4f} V")
+    lines = {name: table[:, 3 + index] for index, name in enumerate(BIAS_LINES)}
+    times = in_file("bias_start.txt", lambda: bias_settling(time, enable, lines, vdd))
+    slowest = max(times, key=times.get)
+    return ([f"{name}: {value * 1e6:.4g} us" for name, value in times.items()]
+            + [f"slowest line {slowest}", Figure("settle_us", times[slowest] * 1e6)])
 
 
 def bench_stability(folder, vdd):
@@ -638,6 +687,8 @@ def bench_input(folder, vdd):
 
 BENCHES = {
     "loop":      bench_loop,
+    "margin":    bench_margin,
+    "bias_start": bench_bias_start,
     "step":      bench_step,
     "startup":   bench_startup,
     "stability": bench_stability,

@@ -1,7 +1,7 @@
 # ----------------------------------------------------------------------------
 # well_cap.py  Drawn n-well junction capacitance added to a netlist
 # ----------------------------------------------------------------------------
-"""Add the junction capacitance of the n-well under a labelled net to an
+"""Add the junction capacitance of the n-well under each labelled net to an
 extracted netlist, from the drawn well's area and perimeter."""
 
 import argparse
@@ -166,23 +166,29 @@ def main():
     parser.add_argument("--gds", required=True)
     parser.add_argument("--cell", required=True)
     parser.add_argument("--netlist", required=True)
-    parser.add_argument("--net", required=True)
+    parser.add_argument("--net", required=True, action="append",
+                        help="net of a well; give it once for each well")
     parser.add_argument("--substrate", default="vss")
     parser.add_argument("--out", required=True)
     arguments = parser.parse_args()
 
+    lines = None
+    wells = []
     try:
-        well = labelled_well(arguments.gds, arguments.cell, arguments.net)
-        lines = add_capacitor(read_netlist(arguments.netlist), arguments.cell,
-                              arguments.net, arguments.substrate, well)
+        lines = read_netlist(arguments.netlist)
+        for net in arguments.net:
+            well = labelled_well(arguments.gds, arguments.cell, net)
+            lines = add_capacitor(lines, arguments.cell, net, arguments.substrate, well)
+            wells.append((net, well))
     except WellError as error:
         sys.exit(f"well_cap.py: {error}")
 
     out = Path(arguments.out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("".join(lines))
-    print(f"well_cap.py: {arguments.net} well {well.area_um2:.3f} um2, {well.perimeter_um:.3f} um,"
-          f" {well.capacitance_f * 1e15:.3f} fF to {arguments.substrate}")
+    for net, well in wells:
+        print(f"well_cap.py: {net} well {well.area_um2:.3f} um2, {well.perimeter_um:.3f} um,"
+              f" {well.capacitance_f * 1e15:.3f} fF to {arguments.substrate}")
 
 
 if __name__ == "__main__":
