@@ -77,9 +77,14 @@ layout-plot: layout
 	$(KLAYOUT_PYTHON) scripts/plot_layout.py
 
 # Magic's extraction of each block, then the junctions of the wells that sit on
-# a signal net, which Magic leaves out: the netlists that the benches simulate
+# a signal net, which Magic leaves out: the netlists that the benches simulate,
+# and the wiring match of each pair's two drains, which meet the two sides of
+# one fold node pair
 extract: build/extracted/casrail_input_well.spice build/extracted/casrail_fold_well.spice \
          build/extracted/casrail_bias_well.spice build/extracted/casrail_output.spice
+	@for block in casrail_input casrail_fold; do \
+	  $(PYTHON) scripts/drain_match.py build/extracted/$${block}_well.spice --cell $$block \
+	    --pair dn_p,dn_m --pair dp_p,dp_m || exit 1; done
 
 build/extracted/%.spice: build/layout/%.gds ip/%.spice
 	@mkdir -p build/extracted

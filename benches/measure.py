@@ -33,7 +33,10 @@ CMRR_HIGH_HZ         = 1e6
 FREQUENCY_TOLERANCE  = 1e-3     # relative, a sweep point taken as CMRR_HIGH_HZ
 QUIESCENT_START_S    = 10e-6    # averaging starts here, after the bench settles
 QUIESCENT_SPREAD_V   = 1e-3     # out - inp may move this much while averaged
+PSRR_HIGH_HZ         = 1e4
+SHORT_TOLERANCE_V    = 0.05     # shorted output against its rail
 BIAS_BAND            = 0.02     # of each bias line's step from its disabled rail
+BIAS_TAIL            = 0.1      # of the record after enable, where a line must stay inside its band
 BIAS_MINIMUM_STEP_V  = 0.1      # smallest step counted as a line that started
 BIAS_LINES           = ["nb", "nf", "nc", "pb", "pc", "swn", "swp", "abn", "abp", "fbn", "fbp"]
 
@@ -368,7 +371,13 @@ def bias_settling(time, enable, lines, vdd):
         if abs(step) < BIAS_MINIMUM_STEP_V:
             raise MeasureError(f"{name} moves {step * 1e3:.4g} mV after enable, "
                                f"the line did not start")
-        exit_time = last_exit(time, values, start, time[-1], final, BIAS_BAND * abs(step),
+        band = BIAS_BAND * abs(step)
+        tail = window(time, time[-1] - BIAS_TAIL * (time[-1] - start), time[-1])
+        drift = float(np.ptp(values[tail]))
+        if drift > band:
+            raise MeasureError(f"v({name}) still moves by {drift * 1e3:.4g} mV over the last "
+                               f"{BIAS_TAIL:.0%} of the record (not settled)")
+        exit_time = last_exit(time, values, start, time[-1], final, band,
                               f"enable at {start * 1e6:.4g} us", signal=f"v({name})")
         times[name] = exit_time - start
     return times
@@ -480,6 +489,37 @@ def matching_rows(frequency, wanted, name):
             raise MeasureError(f"{name}: no point at {value:.4g} Hz")
         rows.append(found[0])
     return np.array(rows)
+
+
+def supply_rejection(frequency, response):
+    """Rejection in dB at the lowest frequency and at PSRR_HIGH_HZ, from the
+    follower's output per volt on one supply."""
+    if frequency[0] > LOOP_START_HZ * (1 + 1e-9):
+        raise MeasureError(f"lowest frequency is {frequency[0]:.4g} Hz, "
+                           f"DC needs {LOOP_START_HZ} Hz or below")
+    high = np.flatnonzero(np.abs(frequency / PSRR_HIGH_HZ - 1) < FREQUENCY_TOLERANCE)
+    if high.size == 0:
+        raise MeasureError(f"no point at {PSRR_HIGH_HZ:.4g} Hz")
+    magnitude = np.abs(response[[0, high[0]]])
+    if np.any(magnitude == 0):
+        raise MeasureError("v(out) is exactly zero, the supply drives nothing")
+    return tuple(float(-20 * np.log10(value)) for value in magnitude)
+
+
+def short_circuit(rows, vdd):
+    """Sourcing and sinking currents in amperes, each with the output on its rail."""
+    if rows.shape[0] != 2 or not np.array_equal(rows[:, 0], [0, 1]):
+        raise MeasureError("expected the sourcing run (0) and the sinking run (1)")
+    (_, source, low), (_, sink, high) = rows
+    if abs(low) > SHORT_TOLERANCE_V:
+        raise MeasureError(f"v(out) sits at {low:.4f} V in the sourcing run, not held at vss")
+    if abs(high - vdd) > SHORT_TOLERANCE_V:
+        raise MeasureError(f"v(out) sits at {high:.4f} V in the sinking run, not held at vdd")
+    if source <= 0:
+        raise MeasureError(f"the output sources {source * 1e3:.4g} mA into a short to vss")
+    if sink >= 0:
+        raise MeasureError(f"the output sinks {-sink * 1e3:.4g} mA from a short to vdd")
+    return float(source), float(-sink)
 
 
 def quiescent_point(time, supply_current, inp, out, vdd):
@@ -649,10 +689,25 @@ def bench_swing(folder, vdd):
     idd, offset = in_file("quiescent.txt",
                           lambda: quiescent_point(time, supply_current, inp, follower, vdd))
 
+    rejections = []
+    for rail in ("vdd", "vss"):
+        name = f"psrr_{rail}.txt"
+        ac = read_table(folder / name, 3)
+        rejections.append(in_file(name, lambda: supply_rejection(ac[:, 0], ac[:, 1] + 1j * ac[:, 2])))
+
+    shorts = read_table(folder / "shorts.txt", 3)
+    source, sink = in_file("shorts.txt", lambda: short_circuit(shorts, vdd))
+
     return [Figure("out_low_v", float(out.min())),
             Figure("out_high_drop_v", vdd - float(out.max())),
             Figure("idd_ua", idd * 1e6),
-            Figure("vos_mv", offset * 1e3)]
+            Figure("vos_mv", offset * 1e3),
+            Figure("psrr_vdd_dc_db", rejections[0][0]),
+            Figure("psrr_vdd_10k_db", rejections[0][1]),
+            Figure("psrr_vss_dc_db", rejections[1][0]),
+            Figure("psrr_vss_10k_db", rejections[1][1]),
+            Figure("isc_source_ma", source * 1e3),
+            Figure("isc_sink_ma", sink * 1e3)]
 
 
 def bench_follower(folder, vdd):

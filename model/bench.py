@@ -1,8 +1,11 @@
 # ----------------------------------------------------------------------------
 # bench.py  Model bench: block simulations, model and its comparison
 # ----------------------------------------------------------------------------
-"""Simulate Casrail's blocks at one corner, build the model from them and
-compare its unity-gain bandwidth with a loop simulation of the transistors.
+"""Simulate Casrail's blocks at one corner and build the model from them.
+
+The blocks part prints the model's own figures. The agreement part also runs
+the whole amplifier's loop sweep and noise, and compares the model's
+unity-gain bandwidth with the transistors'.
 
 Run by signoff as a command bench: the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and run in $SIGNOFF_DIR."""
@@ -157,41 +160,75 @@ def matched_side(devices, cell, kind, gate, drain):
 # Block simulations
 # ----------------------------------------------------------------------------
 
-def stage_points(folder, header, netlist, n_half, p_half, probes):
+def stage_points(folder, header, netlist, n_half, p_half):
     text = (DECKS / "stage.sp").read_text()
     points = ("compose n_half values " + " ".join(f"{value:.6e}" for value in n_half) + "\n"
               "compose p_half values " + " ".join(f"{value:.6e}" for value in p_half))
     text = replace_line(text, "* @points", points, "stage.sp")
-    text = replace_line(text, "* @probes", probes, "stage.sp")
     run_ngspice(write_deck(folder, "stage", text, header, netlist), folder)
-    return measure.read_table(folder / "stage_op.txt", 4, minimum_rows=1)
+    return measure.read_table(folder / "stage_op.txt", 6, minimum_rows=1)
 
 
-def fold_probes(devices):
-    """Control lines that log gm and current of one side of the fold's groups."""
-    sinks = matched_side(devices, "casrail_fold", "nmos", "nf", "dp_p")
-    tops = matched_side(devices, "casrail_fold", "pmos", "lt", "dn_p")
+def check_servo(operating, vdd):
+    for index, vout in enumerate(operating[:, 1]):
+        if abs(vout - vdd / 2) > SERVO_TOLERANCE:
+            raise BenchError(f"stage_op.txt: the output sits at {vout:.4f} V "
+                             f"at point {index}, not at mid-supply")
 
-    def total(group, kind, quantity):
-        return " + ".join(f"abs(@n.xfold.{device['name']}.nsg13_hv_{kind}[{quantity}])"
-                          for device in group)
 
-    return "\n".join([
-        f"  let sink_gm = {total(sinks, 'nmos', 'gm')}",
-        f"  let sink_id = {total(sinks, 'nmos', 'ids')}",
-        f"  let top_gm = {total(tops, 'pmos', 'gm')}",
-        f"  let top_id = {total(tops, 'pmos', 'ids')}",
-        '  echo "$&k $&sink_gm $&sink_id $&top_gm $&top_id" >> stage_probes.txt',
-    ]), sinks, tops
+def fold_sides(devices):
+    """One side of the fold's sinks and of its top mirror, as the netlist has them."""
+    return (matched_side(devices, "casrail_fold", "nmos", "nf", "dp_p"),
+            matched_side(devices, "casrail_fold", "pmos", "lt", "dn_p"))
+
+
+def simulate_groups(folder, header, netlist, operating):
+    """The fold's matched groups at the mid-supply point of the summing stage.
+
+    Each side of the sinks and of the top mirror carries half of the fold's
+    ground and supply current, with its drain at the folding node's voltage.
+    """
+    sinks, tops = fold_sides(read_devices(netlist))
+    _, _, drain_n, drain_p, fold_idd, fold_iss = operating
+    if fold_idd <= 0 or fold_iss <= 0:
+        raise BenchError(f"the fold draws {fold_idd * 1e6:.4g} uA from vdd and gives "
+                         f"{fold_iss * 1e6:.4g} uA to vss at mid-supply")
+    values = {
+        "sink_current": fold_iss / 2, "sink_drain": drain_p,
+        "sink_w": sum(device["w"] for device in sinks), "sink_l": sinks[0]["l"],
+        "top_current": fold_idd / 2, "top_drain": drain_n,
+        "top_w": sum(device["w"] for device in tops), "top_l": tops[0]["l"],
+    }
+    text = (DECKS / "groups.sp").read_text()
+    for name, value in values.items():
+        text = text.replace(f"{{{name}}}", f"{value:.6e}")
+    run_ngspice(write_deck(folder, "groups", text, header, netlist), folder)
+
+
+def group_point(current, gm, target):
+    """gm where the swept |current| first reaches target."""
+    current = np.abs(current)
+    above = np.flatnonzero(current >= target)
+    if above.size == 0 or above[0] == 0:
+        raise BenchError(f"groups.txt: the swept current never rises through {target * 1e6:.4g} uA")
+    upper = above[0]
+    fraction = (target - current[upper - 1]) / (current[upper] - current[upper - 1])
+    return float(abs(gm[upper - 1] + fraction * (gm[upper] - gm[upper - 1])))
+
+
+def read_groups(folder, operating):
+    """gm and current of one side of the fold's sinks and of its top mirror."""
+    sink_current, top_current = operating[5] / 2, operating[4] / 2
+    sweep = measure.read_table(folder / "groups.txt", 5)
+    sink_gm = group_point(sweep[:, 1], sweep[:, 2], sink_current)
+    top_gm = group_point(sweep[:, 3], sweep[:, 4], top_current)
+    return np.array([sink_gm, sink_current, top_gm, top_current])
 
 
 def simulate_blocks(folder, header, netlist, vdd):
-    probes, _, _ = fold_probes(read_devices(netlist))
-
     # summing stage at the balanced point, for the drain voltages (given
     # twice, because ngspice can't index a vector of one)
-    (folder / "stage_probes.txt").write_text("index sink_gm sink_id top_gm top_id\n")
-    operating = stage_points(folder, header, netlist, [5e-6] * 2, [5e-6] * 2, probes)
+    operating = stage_points(folder, header, netlist, [5e-6] * 2, [5e-6] * 2)
     drain_n, drain_p = operating[0, 2], operating[0, 3]
 
     # input stage
@@ -200,9 +237,14 @@ def simulate_blocks(folder, header, netlist, vdd):
     run_ngspice(write_deck(folder, "input_stage", text, header, netlist), folder)
     vcm, _, n_pair, p_pair = read_sweep(folder, vdd)
 
-    # summing and output stages at every common-mode point
-    (folder / "stage_probes.txt").write_text("index sink_gm sink_id top_gm top_id\n")
-    stage_points(folder, header, netlist, n_pair / 2, p_pair / 2, probes)
+    # summing and output stages at every common-mode point, then the fold's
+    # matched groups at mid-supply
+    operating = stage_points(folder, header, netlist, n_pair / 2, p_pair / 2)
+    if operating.shape[0] != vcm.size:
+        raise BenchError(f"stage_op.txt: {operating.shape[0]} points, expected {vcm.size}")
+    check_servo(operating, vdd)
+    middle = int(np.argmin(np.abs(vcm - vdd / 2)))
+    simulate_groups(folder, header, netlist, operating[middle])
     return read_blocks(folder, netlist, vdd)
 
 
@@ -218,7 +260,7 @@ def read_sweep(folder, vdd):
 def read_blocks(folder, netlist, vdd):
     """Everything the model takes from one corner's block simulations."""
     devices = read_devices(netlist)
-    _, sinks, tops = fold_probes(devices)
+    sinks, tops = fold_sides(devices)
     vcm, sweep, n_pair, p_pair = read_sweep(folder, vdd)
 
     currents = []
@@ -228,13 +270,10 @@ def read_blocks(folder, netlist, vdd):
     if (folder / f"input_ac_{vcm.size}.txt").exists():
         raise BenchError(f"input_ac_{vcm.size}.txt: more AC points than the sweep has")
 
-    operating = measure.read_table(folder / "stage_op.txt", 4, minimum_rows=1)
+    operating = measure.read_table(folder / "stage_op.txt", 6, minimum_rows=1)
     if operating.shape[0] != vcm.size:
         raise BenchError(f"stage_op.txt: {operating.shape[0]} points, expected {vcm.size}")
-    for index, vout in enumerate(operating[:, 1]):
-        if abs(vout - vdd / 2) > SERVO_TOLERANCE:
-            raise BenchError(f"stage_op.txt: the output sits at {vout:.4f} V "
-                             f"at point {index}, not at mid-supply")
+    check_servo(operating, vdd)
     transimpedances = []
     for index in range(vcm.size):
         ports = {}
@@ -242,7 +281,7 @@ def read_blocks(folder, netlist, vdd):
             table = measure.read_table(folder / f"stage_{index}_{port}.txt", 3)
             ports[port] = table[:, 1] + 1j * table[:, 2]
         transimpedances.append((table[:, 0], ports))
-    fold = measure.read_table(folder / "stage_probes.txt", 5, minimum_rows=vcm.size)
+    fold = read_groups(folder, operating[int(np.argmin(np.abs(vcm - vdd / 2)))])
 
     return {"vcm": vcm, "sweep": sweep, "n_pair": n_pair, "p_pair": p_pair,
             "currents": currents, "transimpedances": transimpedances, "fold": fold,
@@ -331,9 +370,7 @@ def offset_groups(blocks, g_n, g_p, vdd):
     n_side = matched_side(devices, "casrail_input", "nmos", "inp", "dn_p")
     p_side = matched_side(devices, "casrail_input", "pmos", "inp", "dp_p")
     middle = vdd / 2
-    fold = blocks["fold"]
-    point = int(np.argmin(np.abs(blocks["vcm"] - middle)))
-    _, sink_gm, sink_id, top_gm, top_id = fold[point]
+    sink_gm, sink_id, top_gm, top_id = blocks["fold"]
 
     def group(name, side, gm, current):
         return model.MatchedGroup(name, side[0]["kind"], side[0]["w"], side[0]["l"],
@@ -354,22 +391,29 @@ def write_columns(path, header, columns):
     path.write_text(header + "\n" + "\n".join(rows) + "\n")
 
 
-def evaluate(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor):
+def model_bandwidth(folder, blocks, temp_c):
+    """The model's loop gain and unity-gain bandwidth at every common-mode point."""
     vcm = blocks["vcm"]
-    if loop_ugb.size != vcm.size:
-        raise BenchError(f"the loop run has {loop_ugb.size} points, the model {vcm.size}")
-
-    # input stage equations against the port currents
     input_stage, g_n, g_p = fit_input(blocks, temp_c)
     g_model_n, g_model_p = input_stage.gm(vcm)
     write_columns(folder / "model_gm.txt", "vcm gm_model_us gm_block_us",
                   [vcm, (g_model_n + g_model_p) * 1e6, (g_n + g_p) * 1e6])
-
-    # bandwidth against the transistors
     frequency, gains = model_loop(blocks, input_stage)
     model_ugb = np.array([model.unity_gain_frequency(frequency, gain) for gain in gains])
-    write_columns(folder / "model_ugb.txt", "vcm ugb_model_mhz ugb_loop_mhz",
-                  [vcm, model_ugb * 1e-6, loop_ugb * 1e-6])
+    return input_stage, g_n, g_p, frequency, gains, model_ugb
+
+
+def checked(figures):
+    for name, value in figures:
+        if not math.isfinite(value):
+            raise BenchError(f"{name} is not a finite number")
+    return [f"{name} = {value:.6g}" for name, value in figures]
+
+
+def evaluate_blocks(folder, vdd, temp_c, blocks):
+    """Predicted bandwidth ratio, offset and gain error from the block simulations alone."""
+    vcm = blocks["vcm"]
+    input_stage, g_n, g_p, frequency, gains, model_ugb = model_bandwidth(folder, blocks, temp_c)
 
     # gain of 4 at mid-supply
     middle = int(np.argmin(np.abs(vcm - vdd / 2)))
@@ -384,6 +428,33 @@ def evaluate(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor):
     sigma, terms = model.offset_sigma(offset_groups(blocks, g_n, g_p, vdd),
                                       float(np.interp(vdd / 2, vcm, g_n + g_p)))
 
+    lines = [f"input stage fit: tails {input_stage.tail_n * 1e6:.3f} and "
+             f"{input_stage.tail_p * 1e6:.3f} uA, mirrors {input_stage.ratio_low:.3f} and "
+             f"{input_stage.ratio_high:.3f}, switch centres {input_stage.low_centre:.3f} and "
+             f"{input_stage.high_centre:.3f} V"]
+    for index, value in enumerate(vcm):
+        lines.append(f"point {index}: vcm {value:.2f} V, model {model_ugb[index] * 1e-6:.4f} MHz")
+    for name, term in terms.items():
+        lines.append(f"offset sigma of the {name}: {term * 1e3:.3f} mV")
+    lines.append("the transistors' offset sigma is the offset row's, over 30 mismatch samples")
+
+    return lines + checked([
+        ("ugb_ratio", model.ratio(model_ugb)),
+        ("offset_sigma_mv", sigma * 1e3),
+        ("gain_error_10k_pct", errors["10k"]),
+        ("gain_error_1m_pct", errors["1m"]),
+    ])
+
+
+def evaluate_agreement(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor):
+    """The model's bandwidth against the transistors' loop, and the input noise."""
+    vcm = blocks["vcm"]
+    if loop_ugb.size != vcm.size:
+        raise BenchError(f"the loop run has {loop_ugb.size} points, the model {vcm.size}")
+    _, _, _, _, _, model_ugb = model_bandwidth(folder, blocks, temp_c)
+    write_columns(folder / "model_ugb.txt", "vcm ugb_model_mhz ugb_loop_mhz",
+                  [vcm, model_ugb * 1e-6, loop_ugb * 1e-6])
+
     # noise
     noise_frequency, density = spectrum[:, 0], spectrum[:, 1]
     write_columns(folder / "noise.txt", "frequency noise_nv", [noise_frequency, density * 1e9])
@@ -393,35 +464,22 @@ def evaluate(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor):
     resistance, resistor_density = resistor
     thermal = math.sqrt(4 * model.BOLTZMANN * (temp_c + 273.15) * resistance)
 
-    lines = [f"input stage fit: tails {input_stage.tail_n * 1e6:.3f} and "
-             f"{input_stage.tail_p * 1e6:.3f} uA, mirrors {input_stage.ratio_low:.3f} and "
-             f"{input_stage.ratio_high:.3f}, switch centres {input_stage.low_centre:.3f} and "
-             f"{input_stage.high_centre:.3f} V"]
+    lines = []
     for index, value in enumerate(vcm):
         lines.append(f"point {index}: vcm {value:.2f} V, model {model_ugb[index] * 1e-6:.4f} MHz, "
                      f"transistors {loop_ugb[index] * 1e-6:.4f} MHz")
-    lines.append(f"transistor loop ratio {model.ratio(loop_ugb):.4f}")
-    for name, term in terms.items():
-        lines.append(f"offset sigma of the {name}: {term * 1e3:.3f} mV")
-    lines.append("the transistors' offset sigma is the offset row's, over 30 mismatch samples")
+    lines.append(f"transistor loop ratio {model.ratio(loop_ugb):.4f}, "
+                 f"model {model.ratio(model_ugb):.4f}")
     lines.append(f"rsil {resistance:.1f} Ohm: {resistor_density * 1e9:.4f} nV/rtHz "
                  f"against 4kTR {thermal * 1e9:.4f} nV/rtHz")
 
-    figures = [
+    return lines + checked([
         ("ugb_err_pct", model.worst_error(model_ugb, loop_ugb)),
-        ("ugb_ratio", model.ratio(model_ugb)),
-        ("offset_sigma_mv", sigma * 1e3),
-        ("gain_error_10k_pct", errors["10k"]),
-        ("gain_error_1m_pct", errors["1m"]),
         ("noise_1k_nv", float(np.interp(1e3, noise_frequency, density)) * 1e9),
         ("noise_100k_nv", float(np.interp(1e5, noise_frequency, density)) * 1e9),
         ("flicker_corner_khz", corner * 1e-3),
         ("rsil_noise_ratio", resistor_density / thermal),
-    ]
-    for name, value in figures:
-        if not math.isfinite(value):
-            raise BenchError(f"{name} is not a finite number")
-    return lines + [f"{name} = {value:.6g}" for name, value in figures]
+    ])
 
 
 # ----------------------------------------------------------------------------
@@ -450,8 +508,10 @@ def number(name):
 
 def main(argv=None):
     parser = Parser(prog="bench.py", description="Casrail model bench at one corner.")
-    parser.parse_args(argv)
+    parser.add_argument("part", choices=["blocks", "agreement"],
+                        help="the block simulations alone, or with the transistors' loop and noise")
     try:
+        arguments = parser.parse_args(argv)
         folder = Path(environment("SIGNOFF_DIR"))
         header = Path(environment("SIGNOFF_HEADER"))
         netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -462,9 +522,12 @@ def main(argv=None):
                 raise BenchError(f"{path} does not exist")
 
         blocks = simulate_blocks(folder, header, netlist, vdd)
-        loop_ugb = simulate_loop(folder, header, netlist, vdd)
-        spectrum, resistor = simulate_noise(folder, header, netlist)
-        lines = evaluate(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor)
+        if arguments.part == "blocks":
+            lines = evaluate_blocks(folder, vdd, temp_c, blocks)
+        else:
+            loop_ugb = simulate_loop(folder, header, netlist, vdd)
+            spectrum, resistor = simulate_noise(folder, header, netlist)
+            lines = evaluate_agreement(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor)
     except (BenchError, model.ModelError, measure.MeasureError) as error:
         print(f"bench.py: error: {error}", file=sys.stderr)
         return 1

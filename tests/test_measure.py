@@ -210,11 +210,70 @@ def write_stability(folder, zetas):
     write_wrdata(folder / "stability.txt", ["time", "v(src)", "v(out)"], [time, src, out])
 
 
+PSRR_FREQUENCY = np.logspace(-1, 4, 51)
+
+
+def supply_response(frequency, rejection_db, zero_hz):
+    """Follower output per volt of supply: the DC rejection, falling from a zero."""
+    return 10 ** (-rejection_db / 20) * (1 + 1j * frequency / zero_hz)
+
+
+def supply_answer(rejection_db, zero_hz):
+    return rejection_db, rejection_db - 20 * math.log10(abs(1 + 1j * 1e4 / zero_hz))
+
+
+def write_psrr(folder, rail, rejection_db, zero_hz, frequency=PSRR_FREQUENCY):
+    response = supply_response(frequency, rejection_db, zero_hz)
+    write_wrdata(folder / f"psrr_{rail}.txt", ["frequency", "v(out)", "v(out)"],
+                 [frequency, response.real, response.imag])
+
+
+def write_shorts(folder, source=30e-3, sink=-42e-3, low=3e-5, high=VDD - 1e-5):
+    (folder / "shorts.txt").write_text(f"index current vout\n0 {source!r} {low!r}\n"
+                                       f"1 {sink!r} {high!r}\n")
+
+
 def write_swing(folder, out_of_vin=lambda vin: np.clip(vin, 0.04, VDD - 0.07), stop=VDD,
-                record=None):
+                record=None, rejections=((100, 300.0), (90, 1e3))):
     vin = np.linspace(0, stop, 331)
     write_wrdata(folder / "swing.txt", ["v-sweep", "v(out)"], [vin, out_of_vin(vin)])
     write_quiescent(folder, quiescent_record() if record is None else record)
+    for rail, (rejection_db, zero_hz) in zip(("vdd", "vss"), rejections):
+        write_psrr(folder, rail, rejection_db, zero_hz)
+    write_shorts(folder)
+
+
+def write_margin(folder, pole=(10 ** 4.5, 300.0, 15e6), vcm=VDD / 2, vout=VDD / 2):
+    write_wrdata(folder / "loop_vcm.txt", ["index", "vcm", "vout"], [[0], [vcm], [vout]])
+    response = two_pole(LOOP_FREQUENCY, *pole)
+    write_wrdata(folder / "loop_ac_0.txt", ["frequency", "h", "h"],
+                 [LOOP_FREQUENCY, response.real, response.imag])
+
+
+BIAS_NAMES = ["time", "v(en)", "v(vdd)"] + [f"v(xdut.{name})" for name in measure.BIAS_LINES]
+
+
+def bias_record(taus=None, finals=None, stop=16e-6):
+    """Each bias line leaves its disabled rail at the enable edge, first order."""
+    time = np.arange(0, stop + 2.5e-9, 5e-9)
+    enable = np.interp(time, [0, 1e-6, 1e-6 + RAMP, 1], [0, 0, VDD, VDD])
+    start = 1e-6 + RAMP / 2
+    count = len(measure.BIAS_LINES)
+    taus = taus or [0.1e-6 * (index + 1) for index in range(count)]
+    finals = finals or [0.6 if name.startswith("n") or name in ("swn", "abn", "fbn") else VDD - 1.0
+                        for name in measure.BIAS_LINES]
+    columns = [time, enable, np.full_like(time, VDD)]
+    for name, tau, final in zip(measure.BIAS_LINES, taus, finals):
+        rail = VDD if final > VDD / 2 else 0.0
+        rise = np.where(time < start, 0.0, 1 - np.exp(-(time - start) / tau))
+        columns.append(rail + (final - rail) * rise)
+    return columns, start
+
+
+def write_bias_start(folder, taus=None, finals=None, stop=16e-6):
+    columns, start = bias_record(taus, finals, stop)
+    write_wrdata(folder / "bias_start.txt", BIAS_NAMES, columns)
+    return start
 
 
 def write_follower(folder, offset=-1e-3, slope=4e-3, start=0.2):
@@ -269,6 +328,8 @@ WRITERS = {
     "startup":   write_startup,
     "stability": lambda folder: write_stability(folder, [0.5] * 8),
     "swing":     write_swing,
+    "margin":    write_margin,
+    "bias_start": write_bias_start,
     "follower":  write_follower,
     "cmshift":   write_cmshift,
     "input":     write_input,
@@ -280,7 +341,9 @@ FILES = {
     "step":      ["step.txt"],
     "startup":   ["startup.txt"],
     "stability": ["stability.txt"],
-    "swing":     ["swing.txt", "quiescent.txt"],
+    "swing":     ["swing.txt", "quiescent.txt", "psrr_vdd.txt", "psrr_vss.txt", "shorts.txt"],
+    "margin":    ["loop_vcm.txt", "loop_ac_0.txt"],
+    "bias_start": ["bias_start.txt"],
     "follower":  ["follower.txt"],
     "cmshift":   ["cmshift.txt"],
     "input":     ["input_up.txt", "input_down.txt"],
@@ -364,9 +427,10 @@ def garble(kind, path):
         cut = len(lines) // 2
         path.write_text("".join(lines[:cut]) + lines[cut][:10])
     elif kind == "nan":
-        fields = lines[2].split()
+        row = min(2, len(lines) - 1)
+        fields = lines[row].split()
         fields[-1] = "-nan"
-        lines[2] = " " + "  ".join(fields) + "\n"
+        lines[row] = " " + "  ".join(fields) + "\n"
         path.write_text("".join(lines))
     elif kind == "no_header":
         path.write_text("".join(lines[1:]))
@@ -897,3 +961,124 @@ def test_quiescent_ringing_output_fails(tmp_path, capsys):
 def test_quiescent_short_record_fails(tmp_path, capsys):
     write_swing(tmp_path, record=quiescent_record(stop=8e-6))
     assert_fails("swing", tmp_path, capsys, "before")
+
+
+# ----------------------------------------------------------------------------
+# supply rejection and short-circuit current in the swing bench
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("rejections", [((100, 300.0), (90, 1e3)), ((90, 1e3), (100, 300.0))])
+def test_supply_rejection_known(rejections, tmp_path, capsys):
+    write_swing(tmp_path, rejections=rejections)
+    code, out, err = run("swing", tmp_path, capsys)
+    assert code == 0, err
+    for rail, (rejection_db, zero_hz) in zip(("vdd", "vss"), rejections):
+        low, high = supply_answer(rejection_db, zero_hz)
+        assert figures(out, f"psrr_{rail}_dc_db") == pytest.approx([low], abs=1e-3)
+        assert figures(out, f"psrr_{rail}_10k_db") == pytest.approx([high], abs=1e-3)
+
+
+def test_supply_rejection_without_10k_point_fails(tmp_path, capsys):
+    write_swing(tmp_path)
+    write_psrr(tmp_path, "vss", 90, 1e3, frequency=np.logspace(-1, 3.9, 50))
+    assert_fails("swing", tmp_path, capsys, "no point at 1e+04 Hz")
+
+
+def test_supply_rejection_without_low_point_fails(tmp_path, capsys):
+    write_swing(tmp_path)
+    write_psrr(tmp_path, "vdd", 90, 1e3, frequency=np.logspace(0, 4, 41))
+    assert_fails("swing", tmp_path, capsys, "DC needs")
+
+
+@pytest.mark.parametrize("source, sink", [(30e-3, -42e-3), (45e-3, -12e-3)])
+def test_short_circuit_known(source, sink, tmp_path, capsys):
+    write_swing(tmp_path)
+    write_shorts(tmp_path, source, sink)
+    code, out, err = run("swing", tmp_path, capsys)
+    assert code == 0, err
+    assert figures(out, "isc_source_ma") == pytest.approx([source * 1e3])
+    assert figures(out, "isc_sink_ma") == pytest.approx([-sink * 1e3])
+
+
+@pytest.mark.parametrize("shorts, phrase", [
+    ({"source": -30e-3}, "sources"),
+    ({"sink": 42e-3}, "sinks"),
+    ({"low": 0.2}, "not held at vss"),
+    ({"high": VDD - 0.2}, "not held at vdd"),
+])
+def test_short_circuit_errors(shorts, phrase, tmp_path, capsys):
+    write_swing(tmp_path)
+    write_shorts(tmp_path, **shorts)
+    assert_fails("swing", tmp_path, capsys, phrase)
+
+
+def test_short_circuit_runs_swapped_fail(tmp_path, capsys):
+    write_swing(tmp_path)
+    (tmp_path / "shorts.txt").write_text("index current vout\n1 -0.04 3.3\n0 0.03 0.0\n")
+    assert_fails("swing", tmp_path, capsys, "sourcing run (0)")
+
+
+# ----------------------------------------------------------------------------
+# margin
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("pole", [(10 ** 4.5, 300.0, 15e6), (10 ** 4.0, 800.0, 8e6)])
+def test_margin_known(pole, tmp_path, capsys):
+    write_margin(tmp_path, pole)
+    code, out, err = run("margin", tmp_path, capsys)
+    assert code == 0, err
+    unity, margin = two_pole_answer(*pole)
+    assert figures(out, "pm_deg") == pytest.approx([margin], abs=0.05)
+    assert figures(out, "ugb_mhz") == pytest.approx([unity * 1e-6], rel=2e-3)
+    assert figures(out, "gain_db") == pytest.approx([20 * math.log10(pole[0])], abs=1e-3)
+
+
+@pytest.mark.parametrize("where, phrase", [({"vcm": 0.3}, "not mid-supply"),
+                                           ({"vout": VDD / 2 + 0.05}, "output sits")])
+def test_margin_off_point_fails(where, phrase, tmp_path, capsys):
+    write_margin(tmp_path, **where)
+    assert_fails("margin", tmp_path, capsys, phrase)
+
+
+def test_margin_two_points_fail(tmp_path, capsys):
+    write_margin(tmp_path)
+    write_wrdata(tmp_path / "loop_vcm.txt", ["index", "vcm", "vout"],
+                 [[0, 1], [VDD / 2, VDD / 2], [VDD / 2, VDD / 2]])
+    assert_fails("margin", tmp_path, capsys, "expected one")
+
+
+# ----------------------------------------------------------------------------
+# bias_start
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("slowest", [0, len(measure.BIAS_LINES) - 1])
+def test_bias_start_known(slowest, tmp_path, capsys):
+    taus = [0.2e-6] * len(measure.BIAS_LINES)
+    taus[slowest] = 0.9e-6
+    write_bias_start(tmp_path, taus=taus)
+    code, out, err = run("bias_start", tmp_path, capsys)
+    assert code == 0, err
+    expected = 0.9e-6 * math.log(1 / measure.BIAS_BAND) * 1e6
+    assert figures(out, "settle_us") == pytest.approx([expected], rel=2e-3)
+    assert f"slowest line {measure.BIAS_LINES[slowest]}" in out
+
+
+def test_bias_start_line_that_never_starts_fails(tmp_path, capsys):
+    finals = [0.6] * len(measure.BIAS_LINES)
+    finals[1] = 0.02
+    write_bias_start(tmp_path, finals=finals)
+    assert_fails("bias_start", tmp_path, capsys, "did not start")
+
+
+def test_bias_start_unsettled_line_fails(tmp_path, capsys):
+    taus = [0.2e-6] * len(measure.BIAS_LINES)
+    taus[2] = 20e-6
+    write_bias_start(tmp_path, taus=taus)
+    assert_fails("bias_start", tmp_path, capsys, "not settled")
+
+
+def test_bias_start_without_enable_fails(tmp_path, capsys):
+    columns, _ = bias_record()
+    columns[1] = np.zeros_like(columns[0])
+    write_wrdata(tmp_path / "bias_start.txt", BIAS_NAMES, columns)
+    assert_fails("bias_start", tmp_path, capsys, "never rises")

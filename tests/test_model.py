@@ -235,8 +235,13 @@ def test_spice_numbers():
 
 def test_bench_needs_signoff_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main([]) == 1
+    assert bench.main(["blocks"]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
+
+
+def test_bench_needs_its_part(capsys):
+    assert bench.main([]) == 1
+    assert "part" in capsys.readouterr().err
 
 
 def noise_run(folder, monkeypatch, spectrum, resistor, solver="SPARSE 1.3"):
@@ -280,9 +285,8 @@ def test_noise_run_on_klu_fails(tmp_path, monkeypatch):
 
 def test_stage_output_off_mid_supply_fails(tmp_path, monkeypatch):
     def fake(deck, where):
-        rows = "".join(f"{index} 3.29 2.9 0.3\n" for index in range(3))
-        (where / "stage_op.txt").write_text("index vout drain_n drain_p\n" + rows)
-        (where / "stage_probes.txt").write_text("index a b c d\n")
+        rows = "".join(f"{index} 3.29 2.9 0.3 1.2e-4 1.4e-4\n" for index in range(3))
+        (where / "stage_op.txt").write_text("index vout drain_n drain_p fold_idd fold_iss\n" + rows)
         if deck.name == "input_stage.sp":
             sweep = "\n".join(f"{vcm:.2f} 1e-6 1e-6 1e-6 1e-6" for vcm in np.arange(0, 0.21, 0.01))
             (where / "input_dc.txt").write_text("v n_plus n_minus p_plus p_minus\n" + sweep + "\n")

@@ -7,9 +7,13 @@ vsup   vdd  0    {vdd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 xbias   ibias en nb nf nc pb pc swn swp abn abp fbn fbp enb vdd 0 casrail_bias
-xfold   dn_p dn_m dp_p dp_m nf nc pc abn abp fbn fbp en enb gp gn vdd 0 casrail_fold
+xfold   dn_p dn_m dp_p dp_m nf nc pc abn abp fbn fbp en enb gp gn vddf vssf casrail_fold
 xoutput gp gn out vdd 0 casrail_output
 xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn 0 casrail_wires
+
+* the fold's supply currents are those of its top mirror and its sinks
+vmfdd  vdd  vddf 0
+vmfss  vssf 0    0
 
 * pair currents at the operating point
 idnp   dn_p 0    5u
@@ -40,7 +44,7 @@ set wr_vecnames
 set base = $curplot
 let npts = length(n_half)
 let k = 0
-echo "index vout drain_n drain_p" > stage_op.txt
+echo "index vout drain_n drain_p fold_idd fold_iss" > stage_op.txt
 
 while k < npts
   set kk = "$&k"
@@ -49,8 +53,7 @@ while k < npts
   alter idpp dc = p_half[k]
   alter idpm dc = p_half[k]
   op
-  echo "$&k $&v(out) $&v(dn_p) $&v(dp_p)" >> stage_op.txt
-* @probes
+  echo "$&k $&v(out) $&v(dn_p) $&v(dp_p) $&i(vmfdd) $&i(vmfss)" >> stage_op.txt
   destroy
   setplot $base
 
