@@ -323,3 +323,46 @@ def test_input_sweep_short_of_the_supply_fails(tmp_path):
     block_outputs(tmp_path)
     with pytest.raises(measure.MeasureError, match="sweep runs"):
         bench.read_blocks(tmp_path, CASES / "cells.spice", 0.3)
+
+
+# ----------------------------------------------------------------------------
+# Fold groups
+# ----------------------------------------------------------------------------
+
+def square_law_sweep(folder, sink_k, top_k, threshold=0.5):
+    """A gate sweep of both group devices in square law, gm = 2 sqrt(k I)."""
+    drive = np.arange(0, 3.3, 0.002)
+    overdrive = np.maximum(drive - threshold, 0)
+    rows = [f"{v:.6e} {-sink_k * o ** 2:.6e} {2 * sink_k * o:.6e} {top_k * o ** 2:.6e} "
+            f"{-2 * top_k * o:.6e}" for v, o in zip(drive, overdrive)]
+    (folder / "groups.txt").write_text("v-sweep i(vsd) gm i(vtd) gm\n" + "\n".join(rows) + "\n")
+
+
+@pytest.mark.parametrize("sink_k, top_k", [(1e-3, 2e-4), (2e-4, 1e-3)])
+def test_group_gm_at_the_side_current(tmp_path, sink_k, top_k):
+    square_law_sweep(tmp_path, sink_k, top_k)
+    operating = np.array([16, 1.65, 2.9, 0.35, 2 * 60e-6, 2 * 70e-6])
+    sink_gm, sink_id, top_gm, top_id = bench.read_groups(tmp_path, operating)
+    assert (sink_id, top_id) == (70e-6, 60e-6)
+    assert sink_gm == pytest.approx(2 * math.sqrt(sink_k * 70e-6), rel=1e-3)
+    assert top_gm == pytest.approx(2 * math.sqrt(top_k * 60e-6), rel=1e-3)
+
+
+def test_group_current_out_of_reach_fails(tmp_path):
+    square_law_sweep(tmp_path, 1e-6, 1e-6)
+    with pytest.raises(bench.BenchError, match="never rises"):
+        bench.read_groups(tmp_path, np.array([16, 1.65, 2.9, 0.35, 1e-4, 1e-4]))
+
+
+def test_garbled_group_sweep_fails(tmp_path):
+    square_law_sweep(tmp_path, 1e-3, 1e-3)
+    text = (tmp_path / "groups.txt").read_text().splitlines()
+    (tmp_path / "groups.txt").write_text("\n".join(text[:5] + ["0.01 1e-6 gm"]) + "\n")
+    with pytest.raises(measure.MeasureError, match="groups.txt"):
+        bench.read_groups(tmp_path, np.array([16, 1.65, 2.9, 0.35, 1e-4, 1e-4]))
+
+
+def test_fold_without_supply_current_fails(tmp_path):
+    operating = np.array([16, 1.65, 2.9, 0.35, 0.0, 1e-4])
+    with pytest.raises(bench.BenchError, match="draws 0 uA"):
+        bench.simulate_groups(tmp_path, tmp_path / "header.spice", CASES / "cells.spice", operating)

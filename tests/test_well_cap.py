@@ -252,3 +252,41 @@ def test_substrate_missing_from_subcircuit_fails(tmp_path):
     netlist = NETLIST.replace("+ vss\n", "").replace("C0 dp_p vss", "C0 dp_p vdd")
     completed, out = run(tmp_path, good_layout(tmp_path), netlist=netlist)
     assert_fails(completed, out, "net vss appears on no line")
+
+
+# ----------------------------------------------------------------------------
+# Several wells
+# ----------------------------------------------------------------------------
+
+TWO_WELLS = NETLIST.replace("X2 ptail pb vdd vdd sg13_hv_pmos w=8u l=1u ng=4",
+                            "X2 ptail pb vdd vdd sg13_hv_pmos w=8u l=1u ng=4\n"
+                            "X3 mn swp mw mw sg13_hv_pmos w=2u l=3u")
+
+
+def run_nets(tmp_path, gds, nets):
+    netlist_path = tmp_path / "casrail_input.spice"
+    netlist_path.write_text(TWO_WELLS)
+    out = tmp_path / "out" / "casrail_input_well.spice"
+    arguments = [sys.executable, str(SCRIPT), "--gds", str(gds), "--cell", "casrail_input",
+                 "--netlist", str(netlist_path), "--substrate", "vss", "--out", str(out)]
+    for net in nets:
+        arguments += ["--net", net]
+    return subprocess.run(arguments, capture_output=True, text=True, timeout=60), out
+
+
+@pytest.mark.parametrize("nets", [["ptail", "mw"], ["mw", "ptail"]])
+def test_each_well_gets_its_own_capacitor(tmp_path, nets):
+    gds = write_layout(tmp_path / "two.gds", [RECTANGLE, (40, 0, 50, 30)],
+                       [("ptail", 13, 11, TEXT), ("mw", 45, 15, TEXT)])
+    completed, out = run_nets(tmp_path, gds, nets)
+    assert completed.returncode == 0, completed.stderr
+    found = {line.split()[1]: float(line.split()[3][:-1])
+             for line in out.read_text().splitlines() if line.startswith("Cwell_")}
+    assert found["ptail"] == pytest.approx(hand_capacitance(27 * 23, 100), rel=1e-3)
+    assert found["mw"] == pytest.approx(hand_capacitance(10 * 30, 80), rel=1e-3)
+
+
+def test_one_missing_well_label_fails_the_whole_run(tmp_path):
+    gds = write_layout(tmp_path / "one.gds", [RECTANGLE], [("ptail", 13, 11, TEXT)])
+    completed, out = run_nets(tmp_path, gds, ["ptail", "mw"])
+    assert_fails(completed, out, "no metal label mw")
