@@ -74,7 +74,7 @@ build/layout/%.gds: layout/%.tcl layout/casrail_units.tcl
 	@grep "^$*:" build/layout/$*.log
 
 layout-plot: layout
-	$(KLAYOUT_PYTHON) scripts/plot_layout.py
+	@for block in $(BLOCKS); do $(KLAYOUT_PYTHON) scripts/plot_layout.py --cell $$block || exit 1; done
 
 # Magic's extraction of each block, then the junctions of the wells that sit on
 # a signal net, which Magic leaves out: the netlists that the benches simulate,
@@ -88,7 +88,7 @@ extract: build/extracted/casrail_input_well.spice build/extracted/casrail_fold_w
 
 build/extracted/%.spice: build/layout/%.gds ip/%.spice
 	@mkdir -p build/extracted
-	signoff extract signoff/$*.toml $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
+	signoff extract layout/extract.toml $* > build/extracted/$*.log 2>&1 || { cat build/extracted/$*.log; exit 1; }
 	@test -s $@ || { cat build/extracted/$*.log; echo "extract: $@ was not written"; exit 1; }
 
 WELLS_casrail_input := ptail

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ----------------------------------------------------------------------------
-# plot_layout.py  Draws the PNG of the input stage layout
+# plot_layout.py  Draws the PNG of a block layout
 # ----------------------------------------------------------------------------
 
 import argparse
@@ -17,16 +17,22 @@ LAYERS = [
     (8, 0, 0x1E88E5, 0x0D47A1, 2, "Metal1"),
     (10, 0, 0x8E24AA, 0x4A148C, 2, "Metal2"),
     (30, 0, 0xFB8C00, 0xE65100, 2, "Metal3"),
+    (50, 0, 0x00ACC1, 0x006064, 2, "Metal4"),
+    (67, 0, 0xFDD835, 0xF57F17, 2, "Metal5"),
+    (36, 0, 0x8D6E63, 0x3E2723, 1, "MIM"),
+    (126, 0, 0x9E9E9E, 0x212121, 3, "TopMetal1"),
 ]
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(description="Draw the input stage layout as a PNG.")
-    parser.add_argument("--gds", default=str(ROOT / "build/layout/casrail_input.gds"))
+    parser = argparse.ArgumentParser(description="Draw a block's layout as a PNG.")
     parser.add_argument("--cell", default="casrail_input")
-    parser.add_argument("--out", default=str(ROOT / "doc/casrail_input_layout.png"))
+    parser.add_argument("--gds", help="default build/layout/CELL.gds")
+    parser.add_argument("--out", help="default doc/CELL_layout.png")
     parser.add_argument("--width", type=int, default=900)
     args = parser.parse_args(argv)
+    args.gds = args.gds or str(ROOT / "build" / "layout" / f"{args.cell}.gds")
+    args.out = args.out or str(ROOT / "doc" / f"{args.cell}_layout.png")
 
     gds = Path(args.gds)
     if not gds.is_file():
