@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/casrail.toml
 BLOCKS  := casrail_input casrail_fold casrail_output casrail_bias
-BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model
+BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model model_blocks
 PYTHON  ?= python3
 JOBS    ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc

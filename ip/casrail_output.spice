@@ -71,11 +71,7 @@ xmn30 out gn vss vss sg13_hv_nmos w=3u l=0.5u    ; as xmn1
 * Miller compensation
 xcmp  out cp  cap_cmim w=20.8u l=20.8u           ; 0.65 pF, half of Cm
 xrzp  cp  gp  vss rsil w=1u l=60u                ; near 1/gm of the output PMOS
-xcmn  out cn  cap_cmim w=20.8u l=20.8u
-xrzn  cn  gn  vss rsil w=1u l=60u
-
-* wire loads, 20 um each
-xwcp  cp  vss cparasitic c=3f
-xwcn  cn  vss cparasitic c=3f
+xcmn  out cn  cap_cmim w=20.8u l=20.8u           ; as xcmp
+xrzn  cn  gn  vss rsil w=1u l=60u                ; as xrzp
 
 .ends casrail_output
