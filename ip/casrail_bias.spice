@@ -21,7 +21,7 @@ xpb    pb    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, 0.12 V ov
 * nf: fold sink line
 xsr1   r1    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, 10 uA copy
 xrc1   nf    pc   r1   vdd  sg13_hv_pmos w=20u l=1u     ; PMOS cascode unit
-xnf    nf    nf   vss  vss  sg13_hv_nmos w=44u l=20u    ; fold sink unit
+xnf    nf    nf   vss  vss  sg13_hv_nmos w=44u l=20u ng=2 ; fold sink unit, two fingers as drawn there
 
 * nc: NMOS cascode gate, self-cascode stack
 xsr2   nc    pb   vdd  vdd  sg13_hv_pmos w=56u l=2u     ; P tail unit, no cascode
@@ -42,7 +42,8 @@ xswnb  y1    swn  vss  vss  sg13_hv_nmos w=2u  l=1u     ; y1 near 60 mV, the swi
 * swp: high switch reference
 xsk3   k3    nb   vss  vss  sg13_hv_nmos w=20u l=2u     ; tail unit
 xkc3   swp   nc   k3   vss  sg13_hv_nmos w=10u l=1u     ; NMOS cascode unit
-xswpa  swp   swp  y2   vdd  sg13_hv_pmos w=4u  l=3u     ; switch replica
+xswpa1 swp   swp  y2   vdd  sg13_hv_pmos w=2u  l=3u     ; switch replica, one high switch unit
+xswpa2 swp   swp  y2   vdd  sg13_hv_pmos w=2u  l=3u     ; as xswpa1
 xswpb  y2    swp  vdd  vdd  sg13_hv_pmos w=5u  l=1u     ; y2 near vdd - 60 mV, the switch step keeps ptail below the tail edge
 
 * abn: class-AB NMOS loop
