@@ -102,7 +102,7 @@ build/extracted/%_well.spice: build/extracted/%.spice scripts/well_cap.py
 # the project's own measurement of LU.b and the wide-metal spacing rules
 rules: layout
 	@for block in $(BLOCKS); do \
-	  $(PYTHON) scripts/check_rules.py build/layout/$$block.gds --cell $$block || exit 1; done
+	  echo "$$block:"; $(PYTHON) scripts/check_rules.py build/layout/$$block.gds --cell $$block || exit 1; done
 
 clean:
 	rm -rf build
