@@ -102,18 +102,6 @@ proc beside {x l0 l1 gap} {
     return [ongrid [expr {$x + ([unit_width $l0 1] + [unit_width $l1 1]) / 2.0 + $gap}]]
 }
 
-# The generator's gate contact Metal1 on a gate under 0.61 um is below the
-# minimum area (M1.d), so both contacts get a taller pad.
-proc gate_pads {x y w l nf} {
-    if {$l >= 0.61} return
-    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
-    foreach fx [fingers $x $l $nf] {
-        foreach gy [list [expr {$y + $w / 2.0 + $::pc_offset}] [expr {$y - $w / 2.0 - $::pc_offset}]] {
-            rect m1 [expr {$fx - $half}] [expr {$gy - 0.105}] [expr {$fx + $half}] [expr {$gy + 0.105}]
-        }
-    }
-}
-
 # A unit with each S/D stripe on a line and its gates on the gate line of one
 # side. Lines map nets to line names, "*" giving the default. The group keeps
 # apart pieces of one net on a shared line. The supplies take none, so each

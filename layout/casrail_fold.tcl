@@ -199,16 +199,6 @@ proc gate_up {x y} {
     via2 $x $y
 }
 
-# The poly contacts of a short gate hold too little Metal1 for the minimum
-# area, so each is widened outwards.
-proc widen_contacts {x y spec} {
-    lassign $spec kind w l nf
-    set c [expr {$w / 2.0 + $::pc_offset}]
-    set h [expr {max($l, 0.46) / 2.0}]
-    rect m1 [expr {$x - $h}] [expr {$y + $c - 0.08}] [expr {$x + $h}] [expr {$y + $c + 0.18}]
-    rect m1 [expr {$x - $h}] [expr {$y - $c - 0.18}] [expr {$x + $h}] [expr {$y - $c + 0.08}]
-}
-
 # Metal1 from a source stripe sideways onto a tap strip.
 proc bridge {x0 x1 y} {
     rect m1 [expr {min($x0, $x1) - 0.13}] [expr {$y - 0.13}] [expr {max($x0, $x1) + 0.13}] [expr {$y + 0.13}]
@@ -297,7 +287,7 @@ riser  $fold_x $dp_p_y [low $dp_all] [high $dp_all]
 
 # xoffgn beside the class-AB row, its source onto the ring
 set offgn_y [level offgn 0]
-widen_contacts $offgn_x $offgn_y $offgn_unit
+gate_pads $offgn_x $offgn_y {*}[lrange $offgn_unit 1 end]
 set offgn_source [lindex [pins offgn vss] 0]
 bridge $offgn_source [expr {$mid_ring_x - 0.2}] $offgn_y
 set enb_y [expr {$offgn_y + [lindex $offgn_unit 1] / 2.0 + $pc_offset}]
@@ -395,8 +385,8 @@ foreach name {pcas mirror1 mirror2} {
     via1 -$vdd_ring_x $y vert
     via1  $vdd_ring_x $y vert
 }
-widen_contacts -$off_x [level offlt 0] $offlt_unit
-widen_contacts  $off_x [level offgp 0] $offgp_unit
+gate_pads -$off_x [level offlt 0] {*}[lrange $offlt_unit 1 end]
+gate_pads  $off_x [level offgp 0] {*}[lrange $offgp_unit 1 end]
 bridge [lindex [pins offlt vdd] 0] [expr {-$vdd_ring_x + 0.2}] [level offlt 0]
 bridge [lindex [pins offgp vdd] 0] [expr {$vdd_ring_x - 0.2}] [level offgp 0]
 

@@ -152,6 +152,18 @@ proc fingers {x l nf} {
     return $out
 }
 
+# The generator's gate contact Metal1 on a gate under 0.61 um is below the
+# minimum area (M1.d), so both contacts of every finger get a taller pad.
+proc gate_pads {x y w l nf} {
+    if {$l >= 0.61} return
+    set half [expr {max($l / 2.0 - 0.02, 0.145)}]
+    foreach fx [fingers $x $l $nf] {
+        foreach gy [list [expr {$y + $w / 2.0 + $::pc_offset}] [expr {$y - $w / 2.0 - $::pc_offset}]] {
+            rect m1 [expr {$fx - $half}] [expr {$gy - 0.105}] [expr {$fx + $half}] [expr {$gy + 0.105}]
+        }
+    }
+}
+
 # Dummy: gate, drain and source joined in Metal1 above the diffusion.
 proc tie_dummy {x y w l nf} {
     set top [expr {$y + $w / 2.0 + $::pc_offset}]
