@@ -9,8 +9,9 @@ Casrail design notes
 Each note records a failure met while building Casrail, the run that showed
 it, its cause and its fix. Notes 1 to 7 belong to the first transistor cut,
 notes 8 and 14 to 18 to the closure of the five corners, notes 9 to 13 and 19
-to the drawn input stage, and notes 20 to 22 to the model and the datasheet. A figure is from the schematic with estimated wire
-loads unless the note says extracted. Runs named "sign-off run" are whole
+to the drawn input stage, notes 20 to 22 to the model and the datasheet, and
+notes 23 onwards to the drawn summing, output and bias stages. A figure is
+from the schematic with estimated wire loads unless the note says extracted. Runs named "sign-off run" are whole
 runs of ``signoff run signoff/casrail.toml``; "bench sim" and ``signoff sim``
 are runs of one bench; "direct ngspice" is a bench deck run by ngspice outside
 signoff with the same models and options.
@@ -329,3 +330,82 @@ left both out, because it runs only benches that a row names, and it runs a
 bench whose rows are limited to typ at typ alone. The figures are now measured
 by the loop and swing benches, whose rows hold at every corner, and the loop
 rows' waveform files stayed byte-identical (sign-off run before and after).
+
+23 Extraction overwritten by the project's netlist
+==================================================
+
+The block configurations of the summing stage and the bias block name the
+project's netlist (Magic's extraction with the well junctions) in their
+``extracted`` key. ``make extract`` first ran ``signoff extract`` on those
+configurations, which stopped while that netlist did not exist yet and,
+once it did, wrote it back as Magic's netlist. The well script then
+refused it ("already holds a device Cwell_lt"). ``make extract`` now runs
+``signoff extract`` on ``layout/extract.toml``, a configuration of the four
+drawn blocks that names no project netlist.
+
+24 Metal1 area of short gates
+=============================
+
+The kit's DRC deck found M1.d errors on every gate of 0.5 um: 6 in the
+summing stage, 32 in the bias block and 64 in the output stage (``signoff
+run --only drc,lvs``). The generator's lone poly contact carries 0.074 um2
+of Metal1 against the 0.09 um2 minimum. A shared procedure now adds a taller
+pad to both gate contacts of every finger under 0.61 um, and the output
+stage joins the gate contacts of each row into one strip.
+
+25 Folding nodes unequal by the cascode stripes
+===============================================
+
+The first extraction of the summing stage gave dn_m 6 % more capacitance
+than dn_p and dp_m 2 % more than dp_p (``signoff extract``). The cascodes
+are placed A B B A, and with their sources on the outer stripes an outer
+stripe of A faced a dummy on the rail while the matching stripe of B faced
+the other B. With the sources on the inner stripes the two sides match
+within 0.11 % (dn, 27.26 fF and 27.23 fF) and 0.02 % (dp, 51.72 fF and
+51.73 fF), extracted, ``make extract``.
+
+26 Gate area in the extracted capacitance
+=========================================
+
+The kit's Magic rules count the area under every gate as poly over
+substrate, about 87 aF/um2, although the device model already holds the
+gate capacitance. A lone 10 um by 10 um device gave 11.2 fF from gate to
+substrate (``signoff extract``). nf therefore carries about 0.92 pF of the
+sink gates twice and lt about 51 fF of the top mirror. The error is on the
+slow side, and the summing stage loses only 0.3 deg of phase margin at
+fast_cold against its schematic (``signoff sim`` of the margin bench), so
+the extraction is taken as it is. The rsil bodies are extracted as nodes of
+their own, tied to nothing but their capacitance, so about 2 fF to 10 fF of
+each body's capacitance to the substrate is left off the Miller and bias
+nets. That is under 2 % of the 0.65 pF Miller capacitors.
+
+27 Shared procedure replaced by a block's own
+=============================================
+
+The first bias script defined its own ``trunk`` procedure for Metal3
+connectors, which silently replaced the shared one of that name, as in note
+10. It is now called ``link``. Block scripts keep the names of the shared
+procedures (rect, track, trunk, ring and the others) free.
+
+28 Miller fault with the capacitors moving
+==========================================
+
+With the capacitor positions taken from their size, the half-side fault
+moved the resistor heads off the gp and gn tracks, so the faulty layout was
+no longer connected as the schematic and LVS failed. The capacitors now sit
+in fixed 22 um slots, and the fault keeps each small capacitor centred in its
+slot. With the fault the output stage passes DRC and LVS, and the margin
+bench gives 26.0 deg at typ, extracted (``signoff sim``).
+
+29 Fold devices on the extracted summing stage
+==============================================
+
+The model took the transconductance and current of the fold's sinks and top
+mirror from device probes (``@n.xfold.xsl1...``), which the extracted
+netlist does not have. The model bench now meters the summing stage's
+supply and ground currents with 0 V sources, gives each side half of them,
+and reads each group's transconductance from a gate sweep of one kit device
+of the side's whole width with its drain at the folding node's voltage. The
+model's offset sigma at typ stayed at 1.84 mV (schematic, ``signoff sim`` of
+the model_blocks bench).
+
