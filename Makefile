@@ -37,7 +37,7 @@ signoff: extract
 	@echo "--- signoff/pending"
 	@cat signoff/pending
 
-# curves of the last sign-off run and the layout plot, failing on any missing run file
+# curves of the last sign-off run and the layout plots, failing on any missing run file
 plots: layout-plot
 	$(PYTHON) scripts/plot_curves.py
 

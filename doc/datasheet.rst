@@ -20,10 +20,9 @@ therefore compensates every region, and the unity-gain bandwidth moves by at
 most 1.3 to 1 from 0 V to the supply.
 
 The amplifier is hand-written SPICE built from the kit's sg13_hv_nmos,
-sg13_hv_pmos, rsil and cap_cmim. The input stage is drawn in Magic from the
-kit's device generators, and the bias, summing and output stages are
-schematics with estimated wire loads. Enable is a static pin and there is no
-trim, so every offset in this datasheet is untrimmed.
+sg13_hv_pmos, rsil and cap_cmim. All four blocks are drawn in Magic from the
+kit's device generators and simulated extracted. Enable is a static pin and
+there is no trim, so every offset in this datasheet is untrimmed.
 
 2 Block diagram
 ===============
@@ -204,58 +203,142 @@ supply current counts the vdd pin alone. The rows ``disabled_supply`` and
 ``disabled_leakage`` of section 7 hold the supply current and the output
 current with the output forced to either rail.
 
-6 Drawn input stage
-===================
+6 Drawn blocks
+==============
 
-The input stage is drawn by the Magic Tcl script ``layout/casrail_input.tcl``.
-Both pairs are cross-quads, the 1:3 mirrors are common-centroid rows of half
-units, every row ends in a dummy, and the P pair sits with the high switch in
-an n-well of its own on ptail. The run casrail_input of section 7 and the
-``make extract`` before it gave the figures in the following table.
+Each block is drawn by its own Magic Tcl script in ``layout/``, and the four
+scripts share the unit, via and label procedures of
+``layout/casrail_units.tcl``. Every row of matched units ends in a dummy
+tied whole to its own well's net, and every N+ area lies within 20 um of a
+substrate tie. The placement of each block follows its matching needs.
+
+* The input stage has both pairs as cross-quads and the 1:3 mirrors as
+  common-centroid rows of half units, B B A B B A B B. The P pair sits with
+  the high switch in an n-well of its own on ptail.
+* The summing stage has its sinks and its top mirror as two rows of six in
+  A B B A A B over B A A B B A, each sink as two fingers of 22 um. Each
+  cascode is split in two, A B B A. The floating source, the class-AB PMOS
+  and the start-up clamp sit in n-wells of their own on lt, gp and lb.
+* The output stage has one row of 30 PMOS and one of 30 NMOS units with out
+  on a Metal2 and Metal3 bus between them, and its Miller capacitors and
+  nulling resistors beside the rows. The out bus and the vdd and vss rails
+  (Metal4 and Metal5) are 12 um wide on each of two metals, 48 mA at the
+  DC current-density limit of 2 mA/um for Metal2 to Metal5 at 105 C (SG13G2
+  Process Specification, section 2.15). The largest short-circuit current at
+  105 C, 46.3 mA sinking at ff and 3.6 V, was taken from a follower deck run
+  in ngspice outside signoff. The swing bench prints it at every corner
+  (section 8).
+* The bias block has the reference units at the centres of the N tail and P
+  tail rows, and draws every replica unit with the size and orientation of
+  the device it copies in the other blocks. The two PMOS replica units of the
+  class-AB loops sit in n-wells of their own on z2 and z4.
+
+The runs casrail_input, casrail_fold, casrail_output and casrail_bias of
+section 7, and the ``make extract`` before them, gave the figures in the
+following table.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 60
+   :widths: 28 18 18 18 18
 
    * - Check
-     - Result
-   * - Area
-     - 3007 um2 (44.7 um by 67.27 um), reported and not bound
+     - casrail_input
+     - casrail_fold
+     - casrail_output
+     - casrail_bias
+   * - Size (um)
+     - 44.7 by 67.3
+     - 333.4 by 112.0
+     - 101.0 by 30.0
+     - 44.0 by 153.1
+   * - Area (um2), reported and not bound
+     - 3007
+     - 37494
+     - 3033
+     - 6741
    * - DRC, kit deck
-     - No violation
+     - no violation
+     - no violation
+     - no violation
+     - no violation
    * - LVS, netgen
-     - 47 devices and 12 ports match
-   * - Wiring capacitance, Magic extraction
-     - 218.9 fF
-   * - ptail well junction, added by ``scripts/well_cap.py``
-     - 65.1 fF to vss (344.5 um2, 75.0 um around)
+     - match
+     - match
+     - match
+     - match
+   * - LU.b and wide-metal spacing, own script
+     - no violation
+     - no violation
+     - no violation
+     - no violation
+   * - Well junctions added by ``scripts/well_cap.py`` (fF to vss)
+     - ptail 65.1
+     - lt 46.9, gp 52.4, lb 20.8
+     - none
+     - z2 41.4, z4 41.4
 
-Magic's extraction gives the ptail well no junction capacitance, so the netlist
-that every bench simulates is the extraction with that well's zero-bias
-junction added (``make extract``).
+Magic's extraction gives a well no junction capacitance, so the netlist that
+every bench simulates is the extraction with the zero-bias junction of each
+well on a signal net added from the drawn area and perimeter (``make
+extract``). The extraction also counts the area under each gate as poly over
+substrate, so every gate net carries its gate capacitance twice. That errs on
+the slow side and is left in (Casrail design notes, note 26).
+
+The two drains of each input pair meet the two sides of one fold node pair,
+so ``make extract`` checks that each pair's two drains match within 1 % of
+their wiring capacitance, on the input stage and on the same nets of the
+summing stage, as given in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - Block
+     - Nets
+     - Wiring (fF)
+     - Difference
+   * - casrail_input
+     - dn_p, dn_m
+     - 12.669, 12.664
+     - 0.04 %
+   * - casrail_input
+     - dp_p, dp_m
+     - 11.934, 11.942
+     - 0.07 %
+   * - casrail_fold
+     - dn_p, dn_m
+     - 27.258, 27.229
+     - 0.11 %
+   * - casrail_fold
+     - dp_p, dp_m
+     - 51.723, 51.734
+     - 0.02 %
 
 7 Electrical characteristics
 ============================
 
-Every figure in sections 6 to 10 comes from one sign-off run of both
+Every figure in sections 6 to 10 comes from one sign-off run of the five
 configurations, ``make test`` on 2026-12-25, which builds and extracts the
-input stage and then runs ``signoff run signoff/casrail_input.toml`` and
-``signoff run signoff/casrail.toml``. The run named casrail gave every row of
-the amplifier and of the model, and the run named casrail_input gave the input
-stage's row, DRC, LVS and area. Both ended in SIGNOFF PASS, with the stretch
-bandwidth ratio printed as missed. The typical column is the typical corner
+four blocks and then runs ``signoff run`` on ``signoff/casrail_input.toml``,
+``signoff/casrail_fold.toml``, ``signoff/casrail_output.toml``,
+``signoff/casrail_bias.toml`` and ``signoff/casrail.toml``. The run named
+casrail gave every row of the amplifier and of the model, and each block's
+run gave that block's own row, DRC, LVS and area. All five ended in SIGNOFF
+PASS, with the stretch bandwidth ratio printed as missed. The typical column is the typical corner
 (the worst value there where a row has several), and the worst column is the
 worst over the five corners with its corner.
 
-Every transistor bench simulates the drawn input stage extracted and the
-bias, summing and output stages as schematic with estimated wire loads, so
-every transistor figure is marked extracted. The specification asks this of
-the loop rows, and the other rows are held on the same netlist. A row marked
+Every transistor bench of the run casrail simulates all four blocks
+extracted, so every transistor figure of that run is marked extracted, and
+a loop figure is extracted in the full sense. The specification asks this of
+the loop rows, and the other rows are held on the same netlists. The rows of
+the block runs simulate their own block extracted and the others as
+schematic, and are marked so. A row marked
 model is judged on the Python model. Rows limited to the typical corner are
 run there alone, and a stretch row gates nothing. Note that signoff's own
 results table labels every row of this configuration "on the schematic",
-while the cells file of each run names casrail_input as extracted by the
-project, the netlist of ``make extract``. The rows of the specification and those of the
+while the cells file of each run holds the four extracted blocks, the
+netlists of ``make extract``. The rows of the specification and those of the
 project are given in the following table.
 
 .. list-table::
@@ -271,45 +354,45 @@ project are given in the following table.
    * - ``ugb_ratio``, maximum over minimum unity-gain bandwidth across the
        common mode
      - at most 1.3
-     - 1.196
-     - 1.230 (fast_cold)
+     - 1.197
+     - 1.229 (fast_cold)
      - extracted
      - casrail
    * - ``ugb_ratio_stretch``, the same ratio, stretch
      - at most 1.15
-     - 1.196
-     - 1.230 (fast_cold), missed
+     - 1.197
+     - 1.229 (fast_cold), missed
      - extracted
      - casrail
    * - ``phase_margin``, every common-mode level
      - at least 55 deg
      - 66.1 deg
-     - 62.0 deg (fast_cold)
+     - 62.2 deg (fast_cold)
      - extracted
      - casrail
    * - ``ugb``, unity-gain bandwidth, every common-mode level
      - at least 5 MHz
-     - 8.20 MHz
-     - 6.32 MHz (slow_hot)
+     - 8.26 MHz
+     - 6.34 MHz (slow_hot)
      - extracted
      - casrail
    * - ``dc_gain``, DC open-loop gain, every common-mode level
      - at least 75 dB
-     - 91.5 dB
-     - 80.5 dB (fast_hot)
+     - 92.2 dB
+     - 80.7 dB (fast_hot)
      - extracted
      - casrail
    * - ``offset_sigma``, input offset sigma at mid-supply, 30 fixed-seed
        mismatch samples
      - at most 3 mV
-     - 1.76 mV
+     - 2.15 mV
      - typ only
      - extracted
      - casrail
    * - ``offset_shift``, systematic offset shift from 0 V to vdd of common
        mode, stretch
      - at most 1 mV
-     - 0.097 mV
+     - 0.092 mV
      - typ only
      - extracted
      - casrail
@@ -334,43 +417,43 @@ project are given in the following table.
      - casrail
    * - ``function_typ``, follower tracking error from 0.2 V to vdd - 0.2 V
      - at most 5 mV
-     - 0.057 mV
+     - 0.055 mV
      - typ only
      - extracted
      - casrail
    * - ``function``, follower settling to 0.1 % after a step from 0.5 V to
        vdd - 0.5 V and back
      - at most 1 us
-     - 0.185 us
-     - 0.187 us (slow_hot)
+     - 0.184 us
+     - 0.186 us (slow_hot)
      - extracted
      - casrail
    * - ``stability``, follower overshoot of 100 mV steps at low, middle and
        high common mode
      - at most 25 %
-     - 3.5 %
+     - 3.6 %
      - 7.8 % (fast_hot)
      - extracted
      - casrail
    * - ``startup``, follower output within 10 mV of its final value after en
        rises
      - at most 10 us
-     - 2.30 us
-     - 2.34 us (slow_hot)
+     - 2.40 us
+     - 2.45 us (slow_hot)
      - extracted
      - casrail
    * - ``model_agreement``, largest difference of the model's unity-gain
        bandwidth from the transistors' across the common mode
      - at most 10 %
-     - 4.44 %
-     - 6.48 % (slow_cold)
+     - 4.50 %
+     - 6.49 % (slow_cold)
      - model
      - casrail
    * - ``model_ugb_ratio``, the model's predicted bandwidth ratio across the
        common mode
      - at most 1.3
-     - 1.175
-     - 1.211 (fast_cold)
+     - 1.172
+     - 1.206 (fast_cold)
      - model
      - casrail
    * - ``rsil_thermal_noise``, noise density of an rsil resistor over that of
@@ -383,47 +466,68 @@ project are given in the following table.
    * - ``switch_separation``, distance between the two switch transition
        centres
      - at least 0.5 V
-     - 1.17 V
-     - 0.77 V (slow_cold)
+     - 1.18 V
+     - 0.78 V (slow_cold)
      - extracted
      - casrail
    * - ``switch_separation_mismatch``, the same distance in each of 30
        mismatch samples at typ and slow_cold
      - at least 0.5 V
      - 1.16 V
-     - 0.76 V (slow_cold, sample 18)
+     - 0.76 V (slow_cold, sample 9)
      - extracted
      - casrail
    * - ``switch_hysteresis``, largest difference of the pair currents between
        upward and downward common-mode sweeps
      - at most 0.1 uA
-     - 0.003 uA
-     - 0.003 uA (typ)
+     - 0.002 uA
+     - 0.003 uA (slow_hot)
      - extracted
      - casrail
    * - ``disabled_supply``, supply current with en low, output at either rail
      - at most 1 uA
      - 0.26 nA
-     - 10 nA (fast_hot)
+     - 8.6 nA (fast_hot)
      - extracted
      - casrail
    * - ``disabled_leakage``, output current with en low, output forced to
        either rail
      - at most 100 nA
-     - 0.039 nA
-     - 5.8 nA (fast_hot)
+     - 0.018 nA
+     - 5.0 nA (fast_hot)
      - extracted
      - casrail
    * - ``gm_ratio``, largest over smallest input transconductance of the input
        stage alone, drains held at the fold's voltages
      - at most 1.3
      - 1.184
-     - 1.211 (slow_cold)
-     - extracted
+     - 1.219 (slow_cold)
+     - input stage extracted, others schematic
      - casrail_input
+   * - ``phase_margin_fold``, loop phase margin at mid-supply common mode
+     - at least 55 deg
+     - 65.9 deg
+     - 62.1 deg (fast_cold)
+     - summing stage extracted, others schematic
+     - casrail_fold
+   * - ``phase_margin_output``, loop phase margin at mid-supply common mode
+     - at least 55 deg
+     - 66.1 deg
+     - 62.3 deg (fast_cold)
+     - output stage extracted, others schematic
+     - casrail_output
+   * - ``bias_settling``, time from en rising until every bias line stays
+       within 2 % of its step from the disabled rail
+     - at most 5 us
+     - 2.82 us
+     - 3.17 us (slow_hot)
+     - bias block extracted, others schematic
+     - casrail_bias
 
-The stretch bandwidth ratio is missed at every corner (1.160 to 1.230). The
-offset sigma is 1.76 mV on the seed of CI, and the mismatch of the switch
+The stretch bandwidth ratio is missed at every corner (1.164 to 1.229). The
+offset sigma is 2.15 mV on the seed of CI, 1.73 mV with ``--seed 2`` and
+1.48 mV with ``--seed 3`` (``signoff sim`` of the offset bench, same
+netlists), and the mismatch of the switch
 separation is sampled at typ and at slow_cold, where the transitions lie
 closest.
 
@@ -470,6 +574,17 @@ from the run casrail of section 7, and the following table gives its source.
    * - Output swing
      - swing bench, the rows ``swing_low`` and ``swing_high``
      - extracted
+   * - Supply rejection from vdd and from vss at DC and 10 kHz
+     - swing bench. The follower at vdd / 2 gets 1 V of AC on vdd, and then
+       on vss, and the rejection is the inverse of the output's response. DC
+       is taken at 0.1 Hz.
+     - extracted
+   * - Output short-circuit current, sourcing and sinking
+     - swing bench. The output pin is held at vss through 1 mOhm with the
+       input at vdd (sourcing), and then at vdd with the input at vss
+       (sinking). The current is metered at the output pin, and the run
+       fails unless the output sits within 50 mV of its rail.
+     - extracted
 
 The figures at each corner are given in the following table.
 
@@ -487,50 +602,86 @@ The figures at each corner are given in the following table.
      - 628
      - 612
      - 602
-     - 665
+     - 664
      - 623
    * - Systematic offset at mid-supply (uV)
-     - 24.7
-     - 32.7
-     - 22.4
-     - 44.2
-     - 63.1
+     - 23.7
+     - 31.9
+     - 19.7
+     - 42.8
+     - 61.9
    * - Common-mode rejection at DC, least (dB)
-     - 78.3 (2.5 V)
-     - 76.3 (2.2 V)
-     - 78.9 (2.1 V)
-     - 75.9 (2.8 V)
-     - 71.0 (2.3 V)
+     - 78.4 (2.5 V)
+     - 76.4 (2.2 V)
+     - 79.5 (2.1 V)
+     - 76.2 (2.8 V)
+     - 71.1 (2.3 V)
    * - Common-mode rejection at 1 MHz, least (dB)
      - 34.3 (1.0 V)
      - 33.0 (1.0 V)
      - 35.6 (1.0 V)
      - 35.8 (0.9 V)
-     - 33.0 (0.9 V)
+     - 32.9 (0.9 V)
+   * - Supply rejection from vdd at DC (dB)
+     - 99.1
+     - 98.5
+     - 97.5
+     - 76.2
+     - 95.2
+   * - Supply rejection from vdd at 10 kHz (dB)
+     - 65.1
+     - 64.7
+     - 66.3
+     - 66.6
+     - 65.8
+   * - Supply rejection from vss at DC (dB)
+     - 101.5
+     - 86.9
+     - 101.4
+     - 76.6
+     - 91.5
+   * - Supply rejection from vss at 10 kHz (dB)
+     - 65.5
+     - 65.5
+     - 66.4
+     - 67.3
+     - 66.1
+   * - Short-circuit current, sourcing (mA)
+     - 30.4
+     - 18.1
+     - 23.9
+     - 48.9
+     - 24.4
+   * - Short-circuit current, sinking (mA)
+     - 41.9
+     - 26.0
+     - 35.8
+     - 61.9
+     - 33.3
    * - Slew rate, rising (V/us)
-     - 15.6
-     - 15.0
-     - 14.6
-     - 16.7
-     - 17.7
+     - 15.7
+     - 15.1
+     - 14.7
+     - 16.9
+     - 17.9
    * - Slew rate, falling (V/us)
-     - 17.1
+     - 17.3
+     - 16.1
      - 16.0
-     - 15.9
-     - 18.9
-     - 19.5
+     - 19.2
+     - 19.7
    * - Settling to 0.1 % (us)
-     - 0.185
-     - 0.187
-     - 0.170
-     - 0.179
-     - 0.182
+     - 0.184
+     - 0.186
+     - 0.169
+     - 0.178
+     - 0.181
    * - Start-up overshoot (mV)
-     - 27.3
-     - 23.4
-     - 20.7
-     - 17.4
-     - 37.7
+     - 32.4
+     - 23.7
+     - 22.0
+     - 21.9
+     - 38.9
    * - Swing from vss (mV)
      - 3.1
      - 4.4
@@ -544,13 +695,21 @@ The figures at each corner are given in the following table.
      - 4.3
      - 6.1
 
-The supply current is highest at fast_cold, 665 uA, and the specification
+The supply current is highest at fast_cold, 664 uA, and the specification
 bounds it at the typical corner only. The systematic offset at mid-supply
-spans 40.7 uV over the five corners, from 22.4 uV at slow_cold to 63.1 uV at
+spans 42.2 uV over the five corners, from 19.7 uV at slow_cold to 61.9 uV at
 fast_hot. Between slow_cold and slow_hot, which differ in temperature alone,
-it moves by 10.3 uV over 145 C, about 0.07 uV/C. These are the systematic
+it moves by 12.2 uV over 145 C, about 0.08 uV/C. These are the systematic
 offset and its drift. The random offset (section 7) was not simulated across
 temperature.
+
+The short-circuit current is given at -40 C by slow_cold and fast_cold and at
+105 C by slow_hot and fast_hot. The largest, 61.9 mA sinking, flows at
+fast_cold, where the kit's current-density limits are looser than at 105 C.
+At 105 C the largest is 33.3 mA at fast_hot (3.0 V), and 46.3 mA at ff and
+3.6 V (section 6), which the output stage's wires carry at the 105 C limit.
+The supply rejection at DC is lowest at fast_cold, 76 dB from either rail,
+and near 65 dB at 10 kHz at every corner.
 
 At typ, where one pair carries the whole tail current (below 0.6 V and above
 2.8 V of common mode), the common-mode rejection lies between 107 dB and
@@ -569,8 +728,11 @@ The Python model in ``model/`` computes the input transconductance against
 common mode from the pair and switch equations, the unity-gain bandwidth from
 a two-pole transfer with its zero, the offset sigma from the matched groups,
 and the gain error of a non-inverting gain of 4. Its parameters come from
-block simulations that the model bench runs at each corner through the same
-netlists as the other benches, with the input stage extracted.
+block simulations that the model benches run at each corner through the same
+netlists as the other benches, with all four blocks extracted. The
+model_blocks bench runs the block simulations alone and prints the model's
+own figures. The model bench runs them again with the loop sweep and the
+noise run below, for the comparison with the transistors.
 
 * The input stage with the bias block is driven as the loop bench drives it,
   inp alone through 1 kOhm, with its drains held at the summing stage's input
@@ -583,14 +745,19 @@ netlists as the other benches, with the input stage extracted.
   common-mode point, give the transimpedance from each drain port to the
   output. A two-pole transfer with its zero is fitted to the direct path
   between 100 kHz and 50 MHz, and a pole-zero pair to the fold's mirror.
-* The bench runs its own loop simulation of the whole amplifier every 0.1 V
-  of common mode, as the loop bench does, for the comparison, and a .noise
-  run of a follower at mid-supply for the input noise.
+* The fold's sinks and top mirror are taken at the mid-supply point. The
+  supply and ground currents of the summing stage are metered, each side of
+  a group is given half of them, and its transconductance is read from a
+  gate sweep of one kit device of the side's whole width with its drain at
+  the folding node's voltage, because the extraction has no device probes.
+* The model bench runs its own loop simulation of the whole amplifier every
+  0.1 V of common mode, as the loop bench does, for the comparison, and a
+  .noise run of a follower at mid-supply for the input noise.
 
 The model's figures at each corner are given in the following table. The
 transistors' bandwidth ratio is the ``ugb_ratio`` row of the loop bench
 (extracted, 50 mV steps), and their offset sigma is the ``offset_sigma`` row,
-1.76 mV over 30 mismatch samples at typ.
+2.15 mV over 30 mismatch samples at typ.
 
 .. list-table::
    :header-rows: 1
@@ -603,66 +770,67 @@ transistors' bandwidth ratio is the ``ugb_ratio`` row of the loop bench
      - fast_cold
      - fast_hot
    * - Largest bandwidth difference, model against transistors (%)
-     - 4.44
-     - 4.76
-     - 6.48
-     - 4.63
-     - 4.09
+     - 4.50
+     - 4.79
+     - 6.49
+     - 4.61
+     - 4.10
    * - Bandwidth ratio, model
-     - 1.175
-     - 1.180
-     - 1.158
-     - 1.211
-     - 1.136
+     - 1.172
+     - 1.183
+     - 1.166
+     - 1.206
+     - 1.134
    * - Bandwidth ratio, transistors (extracted)
-     - 1.196
-     - 1.192
-     - 1.192
-     - 1.230
-     - 1.160
+     - 1.197
+     - 1.195
+     - 1.200
+     - 1.229
+     - 1.164
    * - Offset sigma at mid-supply, model (mV)
      - 1.84
      - 1.73
      - 1.79
-     - 1.84
+     - 1.83
      - 1.83
    * - Gain error, gain of 4, 10 kHz (%)
      - 0.007
-     - 0.009
-     - 0.009
      - 0.008
+     - 0.007
+     - 0.006
      - 0.016
    * - Gain error, gain of 4, 1 MHz (%)
-     - 7.3
-     - 10.5
-     - 6.9
-     - 4.4
-     - 7.4
+     - 7.2
+     - 10.3
+     - 6.8
+     - 4.3
+     - 7.2
    * - Input noise density, 1 kHz (nV/rtHz)
      - 258
      - 288
-     - 219
+     - 220
      - 212
      - 288
    * - Input noise density, 100 kHz (nV/rtHz)
-     - 62.5
-     - 70.0
+     - 62.4
+     - 70.1
      - 50.4
-     - 50.2
+     - 50.1
      - 73.2
    * - Flicker corner (kHz)
      - 12.3
      - 12.3
      - 13.8
-     - 12.9
-     - 11.2
+     - 13.0
+     - 11.3
 
 The model is 1 % to 3 % below the transistors at the transition peaks and
 up to 6.5 % above them just past the high transition, where the fitted switch
 equation lets the P pair cut off more slowly than the transistors do. Its
 bandwidth ratio is therefore about 0.02 below theirs. Without the
 common-mode share of the drain currents, the model would be 4.6 % to 5.9 %
-low at the peaks of fast_cold and fast_hot.
+low at the peaks of fast_cold and fast_hot (model runs of ``signoff sim`` made
+with the input stage alone drawn, not repeated).
 
 The offset sigma of the model at typ splits by matched group as given in the
 following table. The fold's PMOS mirror refers its threshold mismatch to the
@@ -685,13 +853,13 @@ model library for the sg13_hv devices.
      - 4 units of 3.75 um by 2 um
    * - Fold sinks
      - 0.66
-     - 6 units of 44 um by 20 um
+     - 6 units of 44 um by 20 um, each as two fingers
    * - Fold mirror
      - 1.49
      - 6 units of 15 um by 3.25 um
    * - All, in power
      - 1.84
-     - against 1.76 mV from the transistors' mismatch samples
+     - against 2.15 mV from the transistors' mismatch samples
 
 The gain error of a non-inverting gain of 4 is taken at mid-supply common
 mode from the model's open-loop gain, with the feedback divider returned to
@@ -700,7 +868,9 @@ the source resistor kept out of the sum and the sparse solver, because KLU
 gives wrong .noise results. An rsil resistor in the same run gives 1.000 times
 the density of 4kTR at every corner, so the poly resistors are not silent.
 The flicker corner is where the noise power is twice its white floor, taken
-as the mean from 300 kHz to 3 MHz.
+as the mean from 300 kHz to 3 MHz. The noise, gain error and bandwidth
+figures come from the model bench and the model_blocks bench of the run
+casrail.
 
 10 Curves
 =========
@@ -737,18 +907,32 @@ typical corner.
    Follower output minus input from 0.2 V to vdd - 0.2 V, typ (extracted, run
    casrail)
 
-The layout of the drawn input stage is drawn by ``make layout-plot``.
+The layouts of the four drawn blocks are drawn by ``make layout-plot`` from
+the GDS of ``make layout``.
 
 .. figure:: casrail_input_layout.png
 
-   Drawn input stage, 44.7 um by 67.27 um
+   Drawn input stage, 44.7 um by 67.3 um
+
+.. figure:: casrail_fold_layout.png
+
+   Drawn summing stage, 333.4 um by 112.0 um
+
+.. figure:: casrail_output_layout.png
+
+   Drawn output stage, 101.0 um by 30.0 um, with the Metal4 and Metal5 rails
+   over the two device rows and the Miller capacitors on the right
+
+.. figure:: casrail_bias_layout.png
+
+   Drawn bias block, 44.0 um by 153.1 um
 
 The model's bandwidth against common mode is drawn beside the transistors' at
 the five corners, from the model bench's own loop runs.
 
 .. figure:: model_ugb.png
 
-   Unity-gain bandwidth, model against transistors with the input stage
+   Unity-gain bandwidth, model against transistors with all four blocks
    extracted (model bench, run casrail)
 
 The model's input transconductance from the pair and switch equations is

@@ -10,7 +10,9 @@ Casrail design review
 =======
 
 The plan of Casrail was reviewed twice before and during the first transistor
-cut, and again with the first cut and the plan for the drawn input stage.
+cut, again with the first cut and the plan for the drawn input stage, and
+again with the landed amplifier and the plan for the drawn summing, output
+and bias stages and the offset trim.
 Each finding below is a failing case worked through by hand or by a short
 simulation, with its severity, the fix taken and the test or run that covers
 it. Every test and run named there exists and runs in CI unless the row
@@ -18,7 +20,7 @@ says otherwise. A figure in a failing case comes from a hand calculation or
 from a run of the schematic of the version that was reviewed, and those of
 the second review from the input bench deck run by ngspice outside signoff.
 A figure in the covered-by column is from the last sign-off run (``make
-test``), with the input stage extracted, unless the row names its own run.
+test``), with all four blocks extracted, unless the row names its own run.
 
 2 First review
 ==============
@@ -278,3 +280,115 @@ others are listed in the following table.
      - Every dummy has gate, source, drain and bulk on the net of its own
        well.
      - LVS of casrail_input; ``input`` bench at slow_hot
+
+6 Review of the drawing and trim plan
+=====================================
+
+The plan for the drawn summing, output and bias stages and for the offset
+trim was read with the specification, the lock and the landed amplifier,
+and three short runs were made: a follower at fast_cold and at slow_hot with
+an ideal trim current and a resistor for the series gate, and single hv
+devices at ss, -40 C and 3.6 V. N6 to N8 come from the review of the landed
+amplifier, and N9 and N10 were found afterwards by working the readout and
+the gates through normal use and mode changes. The trim is not built yet,
+so the rows of N1 to N5, N9 and N10 are covered when the trim lands, by the
+rows named there. The findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - N1
+     - An ideal 0.5 uA full scale moves the offset by 4.9 mV at fast_cold
+       and 6.7 mV at slow_hot, against a trim range of 7 mV.
+     - high
+     - Full scale of about 0.8 uA sized at fast_cold, with six magnitude
+       bits, so the step is 0.12 mV to 0.19 mV.
+     - rows ``trim_range`` and ``trim_step`` at every corner, when the trim
+       lands
+   * - N2
+     - The trim current follows the constant bias current while the input
+       transconductance falls 15 % to 105 C and rises 22 % to -40 C, so a
+       code found at 27 C is off by 0.6 mV to 1.3 mV at the ends for a
+       sample at 2.3 sigma.
+     - high
+     - The DAC stays on pb, and the drift row is set at 1.5 mV from this
+       analysis. A reference that tracks the transconductance is left as a
+       later improvement.
+     - row ``trimmed_drift``, 30 samples at -40 C and 105 C, when the trim
+       lands
+   * - N3
+     - A resistor between the inn pin and the pair gates sits inside a
+       follower's loop but outside the loop bench, which drives the pins.
+       30 kOhm gives 53.0 deg at fast_cold.
+     - high
+     - The series gate is sized for at most 3 kOhm at every common-mode
+       level and corner.
+     - row ``follower_phase_margin`` at 0.3 V, mid-supply and vdd - 0.3 V,
+       when the trim lands
+   * - N4
+     - A successive approximation leaves up to one step of residual of one
+       sign, and a readout inverter on vddd adds about 0.1 mV. A step row on
+       nominal devices cannot find a non-monotonic ladder.
+     - medium
+     - A half-step unit during the search, the first readout inverter on
+       vdd, and units sized for a current sigma of about 2.5 %, with the
+       step row also run on 30 mismatch samples.
+     - rows ``trimmed_offset`` and ``trim_step`` with samples, when the
+       trim lands
+   * - N5
+     - With vddd absent or rising after vdd, no level shifter pulls down, so
+       the code and cal power up in any state.
+     - medium
+     - Every shifted bit and cal are held low by a vdd-domain signal that an
+       hv NMOS gated by vddd pulls down against a weak pull-up.
+     - row ``vddd_absent``, when the trim lands
+   * - N6
+     - Both mirror faults reran long benches at every corner. A clean-clone
+       CI run took 30 min of wall time and 162 min of CPU time, 53 min of it
+       in the two faults, before three more configurations were added.
+     - medium
+     - The 1:1 mirror fault fails ``gm_ratio`` of casrail_input, the block
+       bench. The model's predicted ratio comes from the model_blocks bench,
+       which runs the block simulations alone, and the model bench keeps the
+       loop sweep and the agreement row.
+     - wall and CPU time of the last CI run, in the README (``make test`` on 8 cores, 22.7 min of wall time and 134 min of CPU time)
+   * - N7
+     - The plan asked for the four drain nets of the input stage within
+       5 % of each other, although the N and P drains meet different fold
+       nodes, so 6.1 % stood as a pending row with nothing wrong.
+     - low
+     - Each pair's two drains match within 1 % of their wiring capacitance.
+     - ``make extract``, ``scripts/drain_match.py`` on the input and summing
+       stages (0.04 % and 0.07 % in the input stage, 0.11 % and 0.02 % in
+       the summing stage); ``tests/test_drain_match.py``
+   * - N8
+     - The datasheet gave no supply rejection and no output short-circuit
+       current, and the output stage's metal is to be sized from the latter.
+     - low
+     - The swing bench measures both at every corner, and the output rails
+       are sized for the short-circuit current at 105 C.
+     - ``swing`` bench, every corner (supply rejection 76 dB to 102 dB at DC and 65 dB to 67 dB at 10 kHz, short-circuit current 18 mA to 62 mA); Casrail datasheet, section 8
+   * - N9
+     - The readout inverter on vdd has its input on out, which rests near
+       mid-supply, so it conducts from rail to rail in normal use.
+     - high
+     - The readout is powered only while cal and en are both high, and
+       calout is held low otherwise.
+     - rows ``supply_current`` and ``disabled_supply`` with the trim blocks
+       in, when the trim lands
+   * - N10
+     - The series and shunt gates can conduct together while cal changes,
+       and a half-step unit added to the magnitude would leave 0.5 to 1.5
+       steps of residual.
+     - medium
+     - The gates break before they make, and the half-step unit takes half a
+       step off the magnitude during the search only.
+     - ``cal_recovery`` bench and ``trimmed_offset`` over 30 samples, when
+       the trim lands
+

@@ -159,7 +159,7 @@ def plot_model_gm(runs, output):
 def plot_model_ugb(runs, output):
     plot_against_model(runs, output, "model_ugb.txt", MODEL_UGB_COLUMNS,
                        "unity-gain bandwidth (MHz)",
-                       "Bandwidth: model (lines), transistors with the input stage "
+                       "Bandwidth: model (lines), transistors with all four blocks "
                        "extracted (dots)")
 
 
@@ -188,7 +188,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/casrail/spec")
     parser.add_argument("--out", default="doc")
-    parser.add_argument("--netlist", default="input stage extracted",
+    parser.add_argument("--netlist", default="all four blocks extracted",
                         help="what the run simulated, for the titles")
     arguments = parser.parse_args(argv)
     runs = Path(arguments.runs)

@@ -25,29 +25,31 @@ The signal path runs left to right, and the bias block feeds every other block.
 
 ## 2 Results
 
-The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode rejection, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`make test`, 2026-12-25). Every bench simulates the drawn input stage extracted, as the project's own netlist (Magic's extraction with the ptail well's junction capacitance added), and the bias, summing and output stages as schematic with estimated wire loads. The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
+The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode and supply rejection, output short-circuit current, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`make test`, 2026-12-25). Every bench simulates all four blocks extracted: Magic's extraction of each drawn block, with the junctions of the wells on signal nets added (the ptail well of the input stage, the lt, gp and lb wells of the summing stage and the z2 and z4 wells of the bias block). The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
 
 | Row | Limit | typ | Worst over corners |
 |-----|-------|-----|--------------------|
-| Unity-gain bandwidth ratio over common mode | at most 1.3 | 1.196 | 1.230 (fast_cold) |
-| Phase margin, every common mode | at least 55 deg | 66.1 deg | 62.0 deg (fast_cold) |
-| Unity-gain bandwidth, worst common mode | at least 5 MHz | 8.20 MHz | 6.32 MHz (slow_hot) |
-| DC open-loop gain, every common mode | at least 75 dB | 91.5 dB | 80.5 dB (fast_hot) |
-| Input offset sigma, 30 samples | at most 3 mV | 1.76 mV | typ only |
+| Unity-gain bandwidth ratio over common mode | at most 1.3 | 1.197 | 1.229 (fast_cold) |
+| Phase margin, every common mode | at least 55 deg | 66.1 deg | 62.2 deg (fast_cold) |
+| Unity-gain bandwidth, worst common mode | at least 5 MHz | 8.26 MHz | 6.34 MHz (slow_hot) |
+| DC open-loop gain, every common mode | at least 75 dB | 92.2 dB | 80.7 dB (fast_hot) |
+| Input offset sigma, 30 samples | at most 3 mV | 2.15 mV | typ only |
 | Follower swing from the low rail, 10 kOhm | at most 0.2 V | 3.1 mV | 4.4 mV (slow_hot) |
 | Follower swing from the high rail, 10 kOhm | at most 0.2 V | 5.8 mV | 8.2 mV (slow_hot) |
 | Supply current, mid-supply, load included | at most 700 uA | 628 uA | typ only |
-| Follower tracking error, 0.2 V to vdd - 0.2 V | at most 5 mV | 0.06 mV | typ only |
+| Follower tracking error, 0.2 V to vdd - 0.2 V | at most 5 mV | 0.055 mV | typ only |
 | Step settling to 0.1 %, each edge | at most 1 us | 0.18 us | 0.19 us (slow_hot) |
-| Overshoot of 100 mV steps | at most 25 % | 3.5 % | 7.8 % (fast_hot) |
-| Start-up from enable | at most 10 us | 2.30 us | 2.34 us (slow_hot) |
-| Model bandwidth against the transistors, largest difference (model) | at most 10 % | 4.44 % | 6.48 % (slow_cold) |
-| Stretch: bandwidth ratio | at most 1.15 | 1.196 | 1.230 (fast_cold), unmet |
-| Stretch: systematic offset shift | at most 1 mV | 0.10 mV | typ only |
+| Overshoot of 100 mV steps | at most 25 % | 3.6 % | 7.8 % (fast_hot) |
+| Start-up from enable | at most 10 us | 2.40 us | 2.45 us (slow_hot) |
+| Model bandwidth against the transistors, largest difference (model) | at most 10 % | 4.50 % | 6.49 % (slow_cold) |
+| Stretch: bandwidth ratio | at most 1.15 | 1.197 | 1.229 (fast_cold), unmet |
+| Stretch: systematic offset shift | at most 1 mV | 0.09 mV | typ only |
 
-Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), and every binding row was met there (doc/crossings.rst). The offset sigma is 1.76 mV on the seed of CI, 1.76 mV with `--seed 2` and 1.72 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows, which hold the switch separation, the hysteresis of the input stage and the disabled state, are met and listed in the datasheet.
+Every loop figure above is extracted in the full sense, because every block in the run was extracted. The plan's margins for the drawn amplifier were a bandwidth ratio of 1.25, a phase margin of 60 deg, a bandwidth of 6 MHz, a DC gain of 78 dB and an offset sigma of 2.5 mV, and all are met. The offset sigma is 2.15 mV on the seed of CI, 1.73 mV with `--seed 2` and 1.48 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows, which hold the switch separation, the hysteresis of the input stage, the disabled state and each drawn block alone, are met and listed in the datasheet.
 
-The Python model in `model/` takes its parameters from block simulations at each corner (the input stage extracted and driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.5 % of the transistors' at every corner, and it predicts a bandwidth ratio of 1.136 to 1.211 against the transistors' 1.160 to 1.230. It also gives an offset sigma of 1.84 mV at typ against the transistors' 1.76 mV, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model bench of the same run, datasheet section 9).
+Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all four blocks extracted, and the results are in doc/crossings.rst.
+
+The Python model in `model/` takes its parameters from block simulations at each corner (the input stage driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.5 % of the transistors' at every corner, and it predicts a bandwidth ratio of 1.134 to 1.206 against the transistors' 1.164 to 1.229. It also gives an offset sigma of 1.84 mV at typ, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model and model_blocks benches of the same run, datasheet section 9).
 
 The unity-gain bandwidth and phase margin across the common mode are plotted below for the five corners, from the same run.
 
@@ -57,24 +59,28 @@ The two current switches hand the tail current from one pair to the other at two
 
 ![Pair currents](doc/pair_currents.png)
 
-## 3 Drawn input stage
+## 3 Drawn blocks
 
-The input stage casrail_input is drawn by the Magic Tcl script `layout/casrail_input.tcl` from the kit's device generators. Both pairs are cross-quads, the 1:3 mirrors are common-centroid rows of half units, every row ends in a dummy, and the P pair sits with the high switch in an n-well of its own on ptail. The run of `signoff run signoff/casrail_input.toml` in `make test` gives the figures below.
+Each block is drawn by its own Magic Tcl script in `layout/` from the kit's device generators, and the four scripts share the unit, via and label procedures of `layout/casrail_units.tcl`. Each block has a configuration of its own with DRC, LVS, its area and one row on the block alone, whose bench simulates that block extracted and the others as schematic. The runs of `make test` give the figures below.
 
-| Check | Result |
-|-------|--------|
-| DRC, kit deck | no violation |
-| LVS, netgen | match, 47 devices, dummies dropped |
-| Area | 3007 um2 (44.7 um by 67.3 um) |
-| Transconductance ratio, drains held at the fold's voltages (project row, at most 1.3) | 1.158 to 1.211 over the five corners (extracted) |
-| LU.b and wide-metal spacing, own script | no violation |
-| Planted fault: one N pair unit on the other input | caught by LVS |
+| Block | Size | Area | DRC, LVS | Own row (worst corner) |
+|-------|------|------|----------|------------------------|
+| casrail_input | 44.7 um by 67.3 um | 3007 um2 | no violation, match | transconductance ratio 1.219 (slow_cold), at most 1.3 |
+| casrail_fold | 333.4 um by 112.0 um | 37494 um2 | no violation, match | phase margin at mid-supply 62.1 deg (fast_cold), at least 55 deg |
+| casrail_output | 101.0 um by 30.0 um | 3033 um2 | no violation, match | phase margin at mid-supply 62.3 deg (fast_cold), at least 55 deg |
+| casrail_bias | 44.0 um by 153.1 um | 6741 um2 | no violation, match | bias lines within 2 % 3.17 us after enable (slow_hot), at most 5 us |
 
-Two more planted faults are entries of `signoff/casrail.toml`, each a patch in tests/faults/ that signoff applies to a copy of the project. One leaves the 1:3 NMOS mirror with a single output unit in the schematic and the layout script together, and it fails the bandwidth ratio of the transistors (1.627 to 1.731, extracted) and that predicted by the model (1.597 to 1.691). The other draws both Miller capacitors with half their side, and it fails the overshoot row (61.9 % at slow_hot, extracted). These are the fault runs of `make test`, over the five corners.
+The input stage has both pairs as cross-quads, the 1:3 mirrors as common-centroid rows of half units and the P pair with the high switch in an n-well of its own on ptail. The summing stage places its sinks and top mirror as two rows of six in A B B A A B over B A A B B A, splits each cascode in two as A B B A, and gives the floating source, the class-AB PMOS and the start-up clamp wells of their own. The output stage has one row of each output device with out on a Metal2 and Metal3 bus between the rows, and its out, vdd and vss wires are sized for the 46.3 mA short-circuit current at ff, 3.6 V and 105 C at the DC current-density limits of the SG13G2 Process Specification, section 2.15. The bias block has its references at the centres of the tail rows and draws every replica unit with the size and orientation of the device it copies. Every row ends in a dummy tied whole to its well's net.
 
-Magic gives the ptail well (344.5 um2, 75.0 um around) no junction capacitance, so `scripts/well_cap.py` adds 65.1 fF, its zero-bias value from the kit's diode models, to the extraction before any bench simulates it.
+`make extract` also checks that the two drains of each pair match within 1 % of their wiring capacitance: 0.04 % and 0.07 % in the input stage and 0.11 % and 0.02 % on the same nets of the summing stage. The project's own rule script finds no LU.b or wide-metal spacing violation in any of the four layouts. Three planted faults are caught in the fault runs of `make test`, each a patch in tests/faults/ that signoff applies to a copy of the project. One N pair unit of the input stage on the other input fails its LVS. The 1:3 NMOS mirror drawn 1:1 in the schematic and the layout script together fails the input stage's transconductance ratio (1.70 to 1.81 over the corners, block bench, extracted) and the model's predicted ratio (1.60 to 1.70). Both Miller capacitors drawn with half their side in the schematic and the layout script fail the overshoot row (62.9 % at slow_hot, extracted).
 
 ![Input stage layout](doc/casrail_input_layout.png)
+
+![Summing stage layout](doc/casrail_fold_layout.png)
+
+![Output stage layout](doc/casrail_output_layout.png)
+
+![Bias block layout](doc/casrail_bias_layout.png)
 
 ## 4 Pins
 
@@ -94,35 +100,35 @@ While en is low every bias line is clamped to its rail, the ibias current is sun
 
 ## 5 Use
 
-The project needs ngspice, Magic with the kit's setup, Python 3 with numpy, scipy, pytest, matplotlib and klayout, and `signoff`, the sign-off command installed on the design machines. `signoff` runs every bench at every corner and judges each figure against the limits of the specification, and for the drawn stage it also runs DRC, LVS and the extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
+The project needs ngspice, Magic with the kit's setup, Python 3 with numpy, scipy, pytest, matplotlib and klayout, and `signoff`, the sign-off command installed on the design machines. `signoff` runs every bench at every corner and judges each figure against the limits of the specification, and for each drawn block it also runs DRC, LVS and the extraction. Its last line is the verdict, and only SIGNOFF PASS is signed off. Rows and parts that are not met or not built yet are listed in `signoff/pending`, and a run with open items ends in SIGNOFF OPEN.
 
 The commands below cover daily work.
 
 | Command | What it does |
 |---------|--------------|
 | `make sim` | runs every bench at the typical corner and prints the results table |
-| `make layout` | draws the input stage into build/layout/casrail_input.gds |
-| `make extract` | extracts it and adds the ptail well, the netlist that the benches simulate |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the built layout |
-| `make test` | runs the tests, builds and checks the layout, then the whole sign-off of both configurations as CI does |
+| `make layout` | draws the four blocks into build/layout/ |
+| `make extract` | extracts them, adds the junctions of the wells on signal nets and checks the match of each pair's drains, giving the netlists that the benches simulate |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the four layouts |
+| `make test` | runs the tests, builds and checks the layouts, then the whole sign-off of the five configurations as CI does |
 | `make crossings` | runs each block's shortest bench at the crossings of the specified ranges and writes doc/crossings.rst |
-| `make plots` | redraws the datasheet curves from the last sign-off run and the layout plot, and fails naming any run file that is missing |
+| `make plots` | redraws the datasheet curves from the last sign-off run and the four layout plots, and fails naming any run file that is missing |
 | `make stretch` | predicts with the model, from the last sign-off run, the bandwidth ratio of changed mirrors, pair inversion and switch transfer |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. The last `make test` on 8 cores (2026-12-25, in a checkout, before the final commit of the documents) took 22.7 minutes of wall time and 134 minutes of CPU time (user and system), within the 30 minutes and 180 minutes that CI is held to. On a machine with 2 cores the same CPU time would take at least 67 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes. The main configuration took 19.0 minutes of wall time in a run of its own. Its model bench reruns the whole amplifier's loop sweep at each corner, and the model fault reruns only the shorter model_blocks bench.
 
 ## 6 Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
 | ip/ | one hand-written subcircuit per block and the top level |
-| layout/ | the Magic Tcl script of the drawn input stage |
+| layout/ | the Magic Tcl scripts of the four drawn blocks, their shared unit procedures and the extraction configuration |
 | benches/ | ngspice decks and the measurement script that turns their waveforms into figures |
 | model/ | the Python model, its command bench and the block-simulation decks that it runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, crossing results and plots |
-| scripts/ | the rule, well-capacitance, crossing-table and plot scripts |
+| scripts/ | the rule, well-capacitance, drain-match, crossing-table and plot scripts |
 
 The design review, with the test or run that covers each finding, the design notes, which keep each failure met during design with its cause and fix, and the crossing results are in doc/.
