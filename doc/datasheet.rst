@@ -190,7 +190,9 @@ at the slow corners and its bcs models at the fast ones.
      - bcs
 
 Each block's shortest bench was also run at six crossings of these ranges,
-outside CI, and every binding row was met there (Casrail crossings).
+outside CI, with all four blocks extracted, and every binding row was met
+there (Casrail crossings). At ff, 3.6 V and 105 C the swing bench gave
+36.2 mA of short-circuit current sourcing and 46.3 mA sinking.
 
 5 Disabled state
 ================
@@ -333,13 +335,13 @@ extracted, so every transistor figure of that run is marked extracted, and
 a loop figure is extracted in the full sense. The specification asks this of
 the loop rows, and the other rows are held on the same netlists. The rows of
 the block runs simulate their own block extracted and the others as
-schematic, and are marked so. A row marked
-model is judged on the Python model. Rows limited to the typical corner are
-run there alone, and a stretch row gates nothing. Note that signoff's own
-results table labels every row of this configuration "on the schematic",
-while the cells file of each run holds the four extracted blocks, the
-netlists of ``make extract``. The rows of the specification and those of the
-project are given in the following table.
+schematic, and are marked so. A row marked model is judged on the Python
+model. Rows limited to the typical corner are run there alone, and a stretch
+row gates nothing. signoff's own results table marks the rows of the run
+casrail as run on the configured netlists, and the cells file of each of its
+runs holds the four extracted blocks, the netlists of ``make extract``. The
+rows of the specification and those of the project are given in the
+following table.
 
 .. list-table::
    :header-rows: 1

@@ -47,7 +47,7 @@ The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification 
 
 Every loop figure above is extracted in the full sense, because every block in the run was extracted. The plan's margins for the drawn amplifier were a bandwidth ratio of 1.25, a phase margin of 60 deg, a bandwidth of 6 MHz, a DC gain of 78 dB and an offset sigma of 2.5 mV, and all are met. The offset sigma is 2.15 mV on the seed of CI, 1.73 mV with `--seed 2` and 1.48 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows, which hold the switch separation, the hysteresis of the input stage, the disabled state and each drawn block alone, are met and listed in the datasheet.
 
-Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all four blocks extracted, and the results are in doc/crossings.rst.
+Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all four blocks extracted, and every binding row was met there (doc/crossings.rst). The worst figures there are a bandwidth ratio of 1.222 (fast transistors with slow passives at -40 C) and a DC gain of 80.7 dB (fast transistors with slow passives at 105 C).
 
 The Python model in `model/` takes its parameters from block simulations at each corner (the input stage driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.5 % of the transistors' at every corner, and it predicts a bandwidth ratio of 1.134 to 1.206 against the transistors' 1.164 to 1.229. It also gives an offset sigma of 1.84 mV at typ, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model and model_blocks benches of the same run, datasheet section 9).
 
