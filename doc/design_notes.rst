@@ -409,3 +409,17 @@ of the side's whole width with its drain at the folding node's voltage. The
 model's offset sigma at typ stayed at 1.84 mV (schematic, ``signoff sim`` of
 the model_blocks bench).
 
+
+30 Finger counts in the schematic
+=================================
+
+The drawn sinks are two fingers of 22 um and the drawn cascode units four
+fingers, so the schematic now gives them ng=2 and ng=4, and the kit's
+subcircuit computes their shared-drain junctions. The finger count also
+enters the device model, and the loop's DC gain at typ rose from 95.5 dB to
+96.5 dB at mid-supply, with 0.3 deg more phase margin (``signoff sim`` of the
+margin bench, schematic, before and after). With the fold now extracted the
+offset sigma on the seed of CI is 2.15 mV against 1.76 mV before, because
+the extracted fingers draw their own mismatch values from the same seed, so
+the 30 samples are a new draw. The model gives 1.84 mV for both, and the
+seeds 2 and 3 give 1.73 mV and 1.48 mV (``signoff sim`` of the offset bench).

@@ -19,7 +19,7 @@ xsr5   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u ng=2   ; as xsl1
 xsr6   dp_p  nf   vss  vss  sg13_hv_nmos w=44u l=20u ng=2   ; as xsl1
 
 * NMOS cascodes, 2 units each of four 7.5 um fingers
-xcnl1  lb    nc   dp_m vss  sg13_hv_nmos w=30u l=0.8u ng=4  ; W/L 75 per device, 0.18 V saturation at 64 uA
+xcnl1  lb    nc   dp_m vss  sg13_hv_nmos w=30u l=0.8u ng=4  ; half of W/L 75, 0.18 V saturation at 64 uA
 xcnl2  lb    nc   dp_m vss  sg13_hv_nmos w=30u l=0.8u ng=4  ; as xcnl1
 xcnr1  gn    nc   dp_p vss  sg13_hv_nmos w=30u l=0.8u ng=4  ; matched to xcnl1
 xcnr2  gn    nc   dp_p vss  sg13_hv_nmos w=30u l=0.8u ng=4  ; as xcnl1
@@ -39,7 +39,7 @@ xtr5   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u      ; as xtl1
 xtr6   dn_p  lt   vdd  vdd  sg13_hv_pmos w=15u l=3.25u      ; as xtl1
 
 * PMOS cascodes, 2 units each of four 12.5 um fingers
-xcpl1  lt    pc   dn_m vdd  sg13_hv_pmos w=50u l=0.8u ng=4  ; W/L 125 per device, 0.20 V saturation at 64 uA
+xcpl1  lt    pc   dn_m vdd  sg13_hv_pmos w=50u l=0.8u ng=4  ; half of W/L 125, 0.20 V saturation at 64 uA
 xcpl2  lt    pc   dn_m vdd  sg13_hv_pmos w=50u l=0.8u ng=4  ; as xcpl1
 xcpr1  gp    pc   dn_p vdd  sg13_hv_pmos w=50u l=0.8u ng=4  ; matched to xcpl1
 xcpr2  gp    pc   dn_p vdd  sg13_hv_pmos w=50u l=0.8u ng=4  ; as xcpl1
