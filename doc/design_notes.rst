@@ -419,7 +419,8 @@ subcircuit computes their shared-drain junctions. The finger count also
 enters the device model, and the loop's DC gain at typ rose from 95.5 dB to
 96.5 dB at mid-supply, with 0.3 deg more phase margin (``signoff sim`` of the
 margin bench, schematic, before and after). With the fold now extracted the
-offset sigma on the seed of CI is 2.15 mV against 1.76 mV before, because
-the extracted fingers draw their own mismatch values from the same seed, so
-the 30 samples are a new draw. The model gives 1.84 mV for both, and the
+offset sigma on the seed of CI is 2.15 mV against 1.76 mV before. The
+extraction writes each finger as a device of its own (24 sink fingers where
+the schematic has 12 units), so the same seed gives each device other
+values and the 30 samples are a new draw. The model gives 1.84 mV for both, and the
 seeds 2 and 3 give 1.73 mV and 1.48 mV (``signoff sim`` of the offset bench).
