@@ -24,10 +24,10 @@ set res_l        60
 # ----------------------------------------------------------------------------
 
 # The follower sinks 46.3 mA with its input at vss and its output held at
-# vdd (ff, 3.6 V, 105 C), more than it sources. The out bus and both rails
-# are two metals stacked, each good for 2 mA/um, and a cut of any via level
-# passes 0.4 mA (SG13G2 Process Specification, 2.15). Each strap carries the
-# current of two units.
+# vdd (ff, 3.6 V, 105 C, swing bench at that crossing), more than it sources.
+# The out bus and both rails are two metals stacked, each good for 2 mA/um,
+# and a cut of any via level passes 0.4 mA (SG13G2 Process Specification,
+# section 2.15, limits at 105 C). Each strap carries the current of two units.
 set short_ma     46.3
 set metal_ma     2.0
 set via_ma       0.4
