@@ -357,7 +357,7 @@ rows named there. The findings are listed in the following table.
        bench. The model's predicted ratio comes from the model_blocks bench,
        which runs the block simulations alone, and the model bench keeps the
        loop sweep and the agreement row.
-     - wall and CPU time of the last CI run, in the README (``make test`` on 8 cores, 22.7 min of wall time and 134 min of CPU time)
+     - wall and CPU time of the last CI run, in the README (``.ci/run`` on a clean clone on 8 cores, 25.4 min of wall time and 148 min of CPU time)
    * - N7
      - The plan asked for the four drain nets of the input stage within
        5 % of each other, although the N and P drains meet different fold

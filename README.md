@@ -115,7 +115,7 @@ The commands below cover daily work.
 | `make plots` | redraws the datasheet curves from the last sign-off run and the four layout plots, and fails naming any run file that is missing |
 | `make stretch` | predicts with the model, from the last sign-off run, the bandwidth ratio of changed mirrors, pair inversion and switch transfer |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`. The last `make test` on 8 cores (2026-12-25, in a checkout, before the final commit of the documents) took 22.7 minutes of wall time and 134 minutes of CPU time (user and system), within the 30 minutes and 180 minutes that CI is held to. On a machine with 2 cores the same CPU time would take at least 67 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes. The main configuration took 19.0 minutes of wall time in a run of its own. Its model bench reruns the whole amplifier's loop sweep at each corner, and the model fault reruns only the shorter model_blocks bench.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (2026-12-25), took 25.4 minutes of wall time and 148 minutes of CPU time (user and system), within the 30 minutes and 180 minutes that CI is held to, and every figure it gave equals those in this README. On a machine with 2 cores the same CPU time would take at least 74 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes. The main configuration took 19.0 minutes of wall time in a run of its own. Its model bench reruns the whole amplifier's loop sweep at each corner, and the model fault reruns only the shorter model_blocks bench.
 
 ## 6 Layout of the repository
 
