@@ -105,16 +105,13 @@ Its findings are listed in the following table.
        leaves the NMOS mirror xmn with one output unit, the rest drawn as
        dummies, because that fails the ratio more clearly than the PMOS
        mirror (1.659 against 1.526 at typ, extracted).
-     - fault ``mirror_one_to_one``, row ``ugb_ratio``: 1.659 (typ), 1.688
-       (slow_hot), 1.731 (slow_cold), 1.648 (fast_cold) and 1.627
-       (fast_hot) against 1.196, 1.192, 1.192, 1.230 and 1.160 without
-       the patch (extracted input stage, ``signoff sim`` of the loop bench
-       at each corner, on a patched copy after ``make extract`` and on the
-       project). Reported caught by ``signoff run signoff/casrail.toml
-       --only faults`` with the same figures. Fault
-       ``mirror_one_to_one_model``, row ``model_ugb_ratio``: the model
-       predicts 1.597 to 1.691 over the five corners from the patched
-       stage's block simulations (fault run of ``make test``).
+     - fault ``mirror_one_to_one`` in ``signoff/casrail_input.toml``, row
+       ``gm_ratio`` of the block bench: 1.70 to 1.81 over the five corners
+       against 1.16 to 1.22 without the patch (fault run of ``make test``,
+       extracted). Fault ``mirror_one_to_one_model``, row
+       ``model_ugb_ratio``: the model predicts 1.60 to 1.70 from the patched
+       stage's block simulations (fault run of ``make test``). The fault was
+       moved from the loop rows to the block bench for CI time (N6).
    * - R10
      - A Miller capacitor at half area escapes once the clean margin exceeds
        about 63 degrees.
@@ -122,13 +119,10 @@ Its findings are listed in the following table.
      - Both Miller capacitors drawn with half their side. The fault is
        judged on the stability bench, the shortest bench that catches it.
      - fault ``miller_half_side``, row ``stability``: largest overshoot
-       49.8 % (typ), 61.9 % (slow_hot), 56.4 % (slow_cold), 54.0 %
-       (fast_cold) and 60.1 % (fast_hot) against 3.5 % to 7.8 % without
-       the patch (output stage as schematic, input stage extracted,
-       ``signoff sim`` of the stability bench at every corner, on a patched
-       copy and on the project). Reported caught by
-       ``signoff run signoff/casrail.toml --only faults`` with the same
-       figures.
+       62.9 % (slow_hot) against at most 7.8 % without the patch, with all
+       four blocks extracted (fault run of ``make test``). The patch changes
+       the schematic and the output stage's layout script together, so LVS
+       still matches.
 
 3 Second review
 ===============
