@@ -405,8 +405,12 @@ mirror from device probes (``@n.xfold.xsl1...``), which the extracted
 netlist does not have. The model bench now meters the summing stage's
 supply and ground currents with 0 V sources, gives each side half of them,
 and reads each group's transconductance from a gate sweep of one kit device
-of the side's whole width with its drain at the folding node's voltage. The
-model's offset sigma at typ stayed at 1.84 mV (schematic, ``signoff sim`` of
+of the side's whole width with its drain at the folding node's voltage. A
+first group deck set each gate by a loop of gain 1e5 that held the drain
+current. Its operating point ended on a false solution with the sink's drain
+at 12.9 V and 3 nA (``signoff sim`` of the model_blocks bench, typ), so the
+deck now sweeps the gate and the bench interpolates at the side's current.
+The model's offset sigma at typ stayed at 1.84 mV (schematic, ``signoff sim`` of
 the model_blocks bench).
 
 
