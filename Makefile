@@ -4,14 +4,15 @@
 
 CONFIG  := signoff/casrail.toml
 BLOCKS  := casrail_input casrail_fold casrail_output casrail_bias
-BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model model_blocks
+BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model model_blocks \
+           trim trim_dac trim_search follower_margin cal_recovery vddd_absent
 PYTHON  ?= python3
 JOBS    ?= 8
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CROSSINGS        := ss_cold_3v6 ff_hot_3v6 ss_bcs_hot ss_bcs_cold ff_wcs_cold ff_wcs_hot
-CROSSING_BENCHES := input startup loop swing
+CROSSING_BENCHES := input startup loop swing trim_dac
 
 .PHONY: sim test pytest signoff plots stretch crossings layout layout-plot extract rules clean \
         $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSINGS))

@@ -7,15 +7,19 @@
 .include ip/casrail_input.spice
 .include ip/casrail_fold.spice
 .include ip/casrail_output.spice
+.include ip/casrail_trim.spice
+.include ip/casrail_cal.spice
+.include ip/casrail_shift.spice
 
 vsup   vdd  0    {vdd}
+vcore  vddd 0    {vddd}
 ven    ensrc 0   pwl(0 0 1u 0 1.01u {vdd})
 renb   ensrc en  1k
 ibias  vdd  ibias 10u
 vin    src  0    {vdd/2}
 rsrc   src  inp  1k
 
-xdut   inp  out  out  en   ibias vdd 0 casrail
+xdut   inp  out  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
 rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}

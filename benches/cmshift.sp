@@ -6,6 +6,7 @@
 
 * supplies and bias
 vsup   vdd  0    {vdd}
+vcore  vddd 0    {vddd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 
@@ -18,7 +19,7 @@ rsrcn  srv  inn  1k
 esrv   srv  cm   out  mid  1
 
 * amplifier and load
-xdut   inp  inn  out  en   ibias vdd 0 casrail
+xdut   inp  inn  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
 rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}

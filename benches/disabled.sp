@@ -6,6 +6,7 @@
 
 * the bias source has its own supply, so only the vdd pin is counted
 vsup   vdd  0    {vdd}
+vcore  vddd 0    {vddd}
 vbsup  bsup 0    {vdd}
 ven    en   0    0
 ibias  bsup ibias 10u
@@ -13,7 +14,7 @@ vin    src  0    {vdd/2}
 rsrc   src  inp  1k
 
 * output forced to each rail in turn
-xdut   inp  out  out  en   ibias vdd 0 casrail
+xdut   inp  out  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
 vout   out  0    0
 
 .control

@@ -5,6 +5,7 @@
 .include ip/casrail.spice
 
 vsup   vdd  0    {vdd}
+vcore  vddd 0    {vddd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 
@@ -18,15 +19,17 @@ esrv   srv  cm   out  mid  1
 * 0 V sources can meter the four drain nets. The extracted input stage has
 * no device probes.
 xbias   ibias en nb nf nc pb pc swn swp abn abp fbn fbp enb vdd 0 casrail_bias
-xinput  inp inn nb pb swn swp dn_p dn_m dp_p dp_m vdd 0 casrail_input
+xinput  inp inm nb pb swn swp dn_p dn_m dp_p dp_m vdd 0 casrail_input
 vmdnp   dn_p_f dn_p 0
 vmdnm   dn_m_f dn_m 0
 vmdpp   dp_p dp_p_f 0
 vmdpm   dp_m dp_m_f 0
 xfold   dn_p_f dn_m_f dp_p_f dp_m_f nf nc pc abn abp fbn fbp en enb gp gn vdd 0 casrail_fold
 xoutput gp gn out vdd 0 casrail_output
+xtrim   0 0 0 0 0 0 0 0 pb pc dp_p_f dp_m_f vddd vdd 0 casrail_trim
+xcal    inn inm inp out 0 en calout vddd vdd 0 casrail_cal
 
-xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn 0 casrail_wires
+xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn inm 0 casrail_wires
 
 rload  out  mid  10k
 cload  out  0    10p
@@ -41,12 +44,14 @@ set top = "$&supply"
 
 * N pair current flows out of the fold into dn_p and dn_m, P pair current
 * from dp_p and dp_m into the fold
-dc vcm 0 $top 0.01
+* Steps of 20 mV place the transition centres within a few mV and halve the
+* time of the 60 mismatch runs.
+dc vcm 0 $top 0.02
 let i_n = i(vmdnp) + i(vmdnm)
 let i_p = i(vmdpp) + i(vmdpm)
 wrdata input_up.txt i_n i_p
 
-dc vcm $top 0 -0.01
+dc vcm $top 0 -0.02
 let i_n = i(vmdnp) + i(vmdnm)
 let i_p = i(vmdpp) + i(vmdpm)
 wrdata input_down.txt i_n i_p

@@ -7,9 +7,13 @@
 .include ip/casrail_input.spice
 .include ip/casrail_fold.spice
 .include ip/casrail_output.spice
+.include ip/casrail_trim.spice
+.include ip/casrail_cal.spice
+.include ip/casrail_shift.spice
 
 * supplies and bias
 vsup   vdd  0    {vdd}
+vcore  vddd 0    {vddd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 
@@ -26,7 +30,7 @@ rlp    lpi  lp   1k
 clp    lp   0    1meg
 
 * amplifier and load
-xdut   inp  inn  out  en   ibias vdd 0 casrail
+xdut   inp  inn  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
 rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}

@@ -5,6 +5,7 @@
 .include ip/casrail.spice
 
 vsup   vdd  0    {vdd}
+vcore  vddd 0    {vddd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 vin    src  0    pwl(0 0.45 2u 0.45 2.01u 0.55 4u 0.55 4.01u 0.45 6u 0.45
@@ -12,7 +13,7 @@ vin    src  0    pwl(0 0.45 2u 0.45 2.01u 0.55 4u 0.55 4.01u 0.45 6u 0.45
 +                    14u {vdd-0.55} 16u {vdd-0.55} 16.01u {vdd-0.45} 18u {vdd-0.45} 18.01u {vdd-0.55} 20u {vdd-0.55})
 rsrc   src  inp  1k
 
-xdut   inp  out  out  en   ibias vdd 0 casrail
+xdut   inp  out  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
 rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}

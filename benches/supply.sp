@@ -6,12 +6,13 @@
 
 * the bias current is drawn from the same supply, so it is counted
 vsup   vdd  0    {vdd}
+vcore  vddd 0    {vddd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 vin    src  0    {vdd/2}
 rsrc   src  inp  1k
 
-xdut   inp  out  out  en   ibias vdd 0 casrail
+xdut   inp  out  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
 rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}

@@ -6,13 +6,14 @@
 
 vsup   vdd  0    dc {vdd} ac 0
 vneg   vss  0    dc 0 ac 0
+vcore  vddd vss  {vddd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 vin    src  0    0
 rsrc   src  inp  1k
 
 * the output pin is metered, so that its own current is read in a short
-xdut   inp  pin  pin  en   ibias vdd vss casrail
+xdut   inp  pin  pin  en   ibias vdd vss vddd vss vss vss vss vss vss vss vss calout casrail
 vmout  pin  out  0
 rload  out  mid  10k
 cload  out  0    10p

@@ -21,8 +21,12 @@ most 1.3 to 1 from 0 V to the supply.
 
 The amplifier is hand-written SPICE built from the kit's sg13_hv_nmos,
 sg13_hv_pmos, rsil and cap_cmim. All four blocks are drawn in Magic from the
-kit's device generators and simulated extracted. Enable is a static pin and
-there is no trim, so every offset in this datasheet is untrimmed.
+kit's device generators and simulated extracted. Enable is a static pin. A
+7-bit sign-magnitude offset trim with a calibration mode is driven from the
+microcontroller's 1.2 V core (section 11), and every row of the specification
+is run with the trim code at 0 and cal low, so every offset outside section 11
+is untrimmed. The trim and calibration blocks are schematic with estimated
+wire loads.
 
 2 Block diagram
 ===============
@@ -45,7 +49,22 @@ block.
     en ------->| cascoded mirrors |
                +------------------+
 
-The four blocks are listed in the following table.
+The trim and calibration blocks sit beside the signal path. The trim DAC
+injects its current into the folding nodes, and the calibration gates sit
+between the inn pin and the pairs' inverting gates (inm).
+
+::
+
+    trim6..trim0, cal -->+------------------+  dp_p dp_m, trim current
+    vddd --------------->| casrail_trim     |--------------------------> casrail_fold
+    pb, pc ------------->| DAC, shifters    |
+                         +------------------+
+    inn ---------------->+------------------+  inm, the pairs' inverting gates
+    inp, out, cal, en -->| casrail_cal      |--------------------------> casrail_input
+    calout <-------------| gates, readout   |
+                         +------------------+
+
+The blocks are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -67,6 +86,17 @@ The four blocks are listed in the following table.
    * - casrail_output
      - 30 PMOS and 30 NMOS output units, two 0.65 pF Miller capacitors, each
        in series with an rsil nulling resistor
+   * - casrail_trim
+     - 6-bit PMOS current DAC on pb with its sign steering into dp_p or dp_m,
+       the half-step unit, and level shifters from vddd to vdd with the hold
+       of an absent vddd. Schematic.
+   * - casrail_cal
+     - Series gate from the inn pin to the pairs' gates (inm), shunt gate from
+       inm to inp, their break-before-make drives and the readout of out on
+       calout. Schematic.
+   * - casrail_shift
+     - Level shifter from vddd to vdd with hold, used by the two blocks above.
+       Schematic.
 
 3 Pins
 ======
@@ -102,6 +132,20 @@ order.
    * - vss
      - supply
      - Ground
+   * - vddd
+     - supply
+     - Core supply of the trim interface, 1.08 V to 1.32 V
+   * - cal
+     - in
+     - Calibration mode, active high, vddd level
+   * - trim6 to trim0
+     - in
+     - Offset trim code, sign in trim6 and magnitude in trim5 (most
+       significant) to trim0, vddd level
+   * - calout
+     - out
+     - Sign of the amplified offset during calibration, vddd level, low
+       outside calibration
 
 4 Operating conditions
 ======================

@@ -428,3 +428,90 @@ extraction writes each finger as a device of its own (24 sink fingers where
 the schematic has 12 units), so the same seed gives each device other
 values and the 30 samples are a new draw. The model gives 1.84 mV for both, and the
 seeds 2 and 3 give 1.73 mV and 1.48 mV (``signoff sim`` of the offset bench).
+
+31 Level shifter without a latch
+================================
+
+A first trim block shifted the code with a latch whose pull-downs sit on the
+pin and its complement. Every operating point of the amplifier then needed
+gmin stepping, and a sweep of all 127 codes took 4 min 8 s at typ, 2 s a
+code (``signoff sim`` of the trim bench, schematic). A shifter with one
+pull-down on the pin against a copy of the pb current and no feedback was
+tried next, so that every pin level has one solution. Its nodes carry 45 nA
+and the operating points got slower: 60 gmin-stepping failures in the 30
+offset samples and one sample with no operating point at all (``signoff
+sim`` of the offset bench, typ). The latch stays. The trim bench now reads
+code 0, each magnitude bit alone and the codes -63 and 63, nine operating
+points and about 30 s at typ, and builds every other code from its bits.
+Code -63 read whole matches the sum of its bits within 3.3 uV, 2 % of a
+step, which the trim_additivity row holds, and the largest step, 0.1478 mV,
+equals the 0.1475 mV of the full sweep.
+
+32 Transient stop at an edge of cal
+===================================
+
+The cal_recovery transient stopped with a timestep of 6e-19 s when cal
+rose, at typ, slow_hot and slow_cold (``signoff sim``, schematic). It passed
+with the half step's cal switch held off. That switch joined two nodes that
+had no DC path, the half-step source and the node before the bit-gating
+switches, which floats up to vdd while its source has nowhere to go. The
+half step is now steered to the DAC or to vss by a complementary pair of
+switches, driven by a NOR of the magnitude bits and of calhb, so its source
+always has a path. The stop then moved to the falling edge, where any
+shifter's switching could set it off. ``option trtol=1`` in the transient
+decks, a tighter truncation-error bound than the default of 7, passed at
+all five corners, while method=trap, reltol=1e-3, gmin=1e-10 and a fifth of
+the maximum step did not.
+
+33 Ports of the calibration block
+=================================
+
+The plan gives casrail_cal the ports inn inm inp out cal calout vddd vdd
+vss, yet its readout must be powered only while cal and en are both high,
+and the pull-up of its vddd detector must draw nothing while en is low. The
+block therefore has en after cal. A pull-up copied from pb, as in the trim
+block, was tried with pb as one more port. It left 2 of 4 mismatch samples
+of the input bench at slow_cold without an operating point (``signoff sim``,
+schematic), and the en-switched pull-up of the first cut solved all four,
+so the block keeps that pull-up and has no pb.
+
+34 Source nodes without a path
+==============================
+
+The first whole run of the main configuration with both trim blocks in
+(``signoff run``, all four drawn blocks extracted) failed at scattered
+points: the disabled bench at slow_cold, the trim and trim_dac benches at
+slow_hot, the model's DAC deck at slow_hot and 11 of the 60 mismatch runs of
+the input bench. Each operating point went through gmin stepping, source
+stepping and the transient fallback, and the fallback stopped. In the trim
+DAC every bit that is off left its unit sources on a node with no path but
+leakage, and with en low the half step's two series units left a node
+between two off devices. An NMOS dump now holds the source node of each bit
+that is off at vss, and the half step is one unit of twice the length.
+The disabled bench at slow_cold, the trim and trim_dac benches at slow_hot
+and fast_hot and the model's block bench at slow_hot then converged
+(``signoff sim``, extracted). The units' 0.8 uA now flows at every code, so
+the trim block draws about 0.8 uA with en high.
+
+35 Trim search in ngspice
+=========================
+
+Three traps of ngspice's control language stopped the first search deck.
+An ``alterparam`` inside a loop that uses a vector or a loop variable as the
+parameter's value was lost at the next ``reset``, so the deck keeps every
+bit in a string variable and sets all seven before each reset. A vector
+made after an analysis lives in that analysis's plot and is gone after the
+next one, so values that outlive an operating point are string variables.
+A ``>`` in a ``let`` is taken as output redirection, so comparisons use
+``gt`` and ``lt``. The search then found codes from -28 to 39 in the 30
+samples at typ, and the trimmed offset was 0.067 mV at most (``signoff
+sim`` of the trim_search bench, schematic).
+
+36 CI time of the input bench
+=============================
+
+The input bench's 30 mismatch samples at typ and at slow_cold took 44 s a
+sample at slow_cold, 44 min of CPU in all, more than a quarter of CI. Its two
+common-mode sweeps now step by 20 mV instead of 10 mV, which places each
+transition centre within a few mV and halves that time, so the trim rows fit
+CI's 180 min of CPU.

@@ -2,19 +2,24 @@
 * casrail.spice  Casrail amplifier top level
 * ----------------------------------------------------------------------------
 
-.subckt casrail inp inn out en ibias vdd vss
+.subckt casrail inp inn out en ibias vdd vss vddd cal trim6 trim5 trim4 trim3 trim2 trim1 trim0
++ calout
 
 xbias   ibias en nb nf nc pb pc swn swp abn abp fbn fbp enb vdd vss casrail_bias
-xinput  inp inn nb pb swn swp dn_p dn_m dp_p dp_m vdd vss casrail_input
+xinput  inp inm nb pb swn swp dn_p dn_m dp_p dp_m vdd vss casrail_input
 xfold   dn_p dn_m dp_p dp_m nf nc pc abn abp fbn fbp en enb gp gn vdd vss casrail_fold
 xoutput gp gn out vdd vss casrail_output
 
-xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn vss casrail_wires
+* offset trim and calibration
+xtrim   trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb pc dp_p dp_m vddd vdd vss casrail_trim
+xcal    inn inm inp out cal en calout vddd vdd vss casrail_cal
+
+xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn inm vss casrail_wires
 
 .ends casrail
 
 * wire loads between blocks, 100 um each
-.subckt casrail_wires nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn vss
+.subckt casrail_wires nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn inm vss
 xwnb    nb    vss cparasitic c=15f
 xwnf    nf    vss cparasitic c=15f
 xwnc    nc    vss cparasitic c=15f
@@ -33,4 +38,5 @@ xwdpp   dp_p  vss cparasitic c=15f
 xwdpm   dp_m  vss cparasitic c=15f
 xwgp    gp    vss cparasitic c=15f
 xwgn    gn    vss cparasitic c=15f
+xwinm   inm   vss cparasitic c=15f
 .ends casrail_wires

@@ -29,6 +29,7 @@ import measure                 # noqa: E402
 
 DECKS      = ROOT / "model" / "decks"
 LOOP_DECK  = ROOT / "benches" / "loop.sp"
+TRIM_DECK  = ROOT / "benches" / "trim_dac.sp"
 TOP_LEVEL  = ROOT / "ip" / "casrail.spice"
 
 VCM_STEP         = 0.1          # V, model and own loop sweep
@@ -37,6 +38,10 @@ NOISE_FLOOR_BAND = (3e5, 3e6)   # Hz, white part of the input noise
 GAIN             = 4.0          # non-inverting gain for the gain error
 SERVO_TOLERANCE  = 10e-3        # V, stage output against mid-supply
 NGSPICE_MINUTES  = 20
+TRIM_TEMPS       = (-40, 27, 105)   # C, the code is found at 27 C
+TRIM_SIGMAS      = 2.3          # largest offset among 30 samples, in sigma
+TRIM_MARGIN_V    = 0.3          # V, residual from each rail inwards
+TRIM_SUM_TOLERANCE = 0.01       # full scale read whole against its bits
 
 
 class BenchError(Exception):
@@ -225,7 +230,67 @@ def read_groups(folder, operating):
     return np.array([sink_gm, sink_current, top_gm, top_current])
 
 
-def simulate_blocks(folder, header, netlist, vdd):
+def circuit_part(path, drop):
+    """A bench deck's circuit, without its title, control part and own includes."""
+    text = path.read_text()
+    if ".control" not in text:
+        raise BenchError(f"{path.name}: no control part")
+    circuit = text.split("\n", 1)[1].split(".control", 1)[0]
+    for line in drop:
+        circuit = replace_line(circuit, line, "", path.name)
+    return circuit
+
+
+def simulate_trim(folder, header, netlist, drain_n, drain_p):
+    """The DAC's current at every code, and the input gm at mid-supply over temperature.
+
+    The DAC is the trim bench's, with the folding nodes held at the summing
+    stage's voltage, and the input stage is the model's own block deck.
+    """
+    circuit = circuit_part(TRIM_DECK, [".include ip/casrail.spice\n"])
+    held = re.sub(r"^bfold .*$", f"vfold  fold 0    {drain_p:.6f}", circuit, flags=re.M)
+    if held == circuit:
+        raise BenchError("trim_dac.sp: no bfold line holding the folding nodes")
+    control = (DECKS / "trim_dac.sp").read_text()
+    title, rest = control.split("\n", 1)
+    run_ngspice(write_deck(folder, "trim_dac", f"{title}\n{held}{rest}", header, netlist),
+                folder)
+
+    circuit = circuit_part(DECKS / "input_stage.sp", [])
+    circuit = circuit.replace("{drain_n}", f"{drain_n:.6f}").replace("{drain_p}", f"{drain_p:.6f}")
+    control = (DECKS / "trim_gm.sp").read_text()
+    title, rest = control.split("\n", 1)
+    run_ngspice(write_deck(folder, "trim_gm", f"{title}\n{circuit}{rest}", header, netlist),
+                folder)
+
+
+def read_trim(folder):
+    """DAC currents at every code from its bits, and G, at the corner and over temperature.
+
+    The bits are read into the node that trim6 high selects. Full scale is
+    read whole too, which checks the sum of the bits.
+    """
+    table = measure.read_table(folder / "trim_bits.txt", 4, minimum_rows=28)
+    negative = measure.read_table(folder / "trim_low_sign.txt", 4, minimum_rows=1)
+    trim = {"low_sign_full_scale": float(negative[0, 3])}
+    for temp in (0,) + TRIM_TEMPS:
+        rows = table[np.isclose(table[:, 0], temp)]
+        if rows.shape[0] != 7 or not np.allclose(rows[:, 1], [1, 2, 4, 8, 16, 32, 63]):
+            raise BenchError(f"trim_bits.txt: the rows at {temp} C are not bits 1 to 32 and 63")
+        currents = model.dac_currents(rows[:6, 2])
+        if abs(currents[-1] / rows[6, 2] - 1) > TRIM_SUM_TOLERANCE:
+            raise BenchError(f"trim_bits.txt: full scale {rows[6, 2] * 1e9:.4g} nA against "
+                             f"{currents[-1] * 1e9:.4g} nA from its bits at {temp} C")
+        trim[temp] = currents
+    for temp in TRIM_TEMPS:
+        ports = complex_columns(measure.read_table(folder / f"trim_gm_{temp}.txt", 9,
+                                                   minimum_rows=1), 4)
+        g_n, g_p, _, _ = differential_and_common(ports)
+        trim[temp] = (trim[temp], float(g_n[0].real + g_p[0].real))
+    return trim
+
+
+def simulate_blocks(folder, header, netlist, vdd, trim=False):
     # summing stage at the balanced point, for the drain voltages (given
     # twice, because ngspice can't index a vector of one)
     operating = stage_points(folder, header, netlist, [5e-6] * 2, [5e-6] * 2)
@@ -245,7 +310,9 @@ def simulate_blocks(folder, header, netlist, vdd):
     check_servo(operating, vdd)
     middle = int(np.argmin(np.abs(vcm - vdd / 2)))
     simulate_groups(folder, header, netlist, operating[middle])
-    return read_blocks(folder, netlist, vdd)
+    if trim:
+        simulate_trim(folder, header, netlist, drain_n, drain_p)
+    return read_blocks(folder, netlist, vdd, trim)
 
 
 def read_sweep(folder, vdd):
@@ -257,7 +324,7 @@ def read_sweep(folder, vdd):
     return vcm, sweep, n_pair, p_pair
 
 
-def read_blocks(folder, netlist, vdd):
+def read_blocks(folder, netlist, vdd, trim=False):
     """Everything the model takes from one corner's block simulations."""
     devices = read_devices(netlist)
     sinks, tops = fold_sides(devices)
@@ -285,7 +352,8 @@ def read_blocks(folder, netlist, vdd):
 
     return {"vcm": vcm, "sweep": sweep, "n_pair": n_pair, "p_pair": p_pair,
             "currents": currents, "transimpedances": transimpedances, "fold": fold,
-            "devices": devices, "sinks": sinks, "tops": tops}
+            "devices": devices, "sinks": sinks, "tops": tops,
+            "trim": read_trim(folder) if trim else None}
 
 
 def simulate_loop(folder, header, netlist, vdd):
@@ -428,6 +496,21 @@ def evaluate_blocks(folder, vdd, temp_c, blocks):
     sigma, terms = model.offset_sigma(offset_groups(blocks, g_n, g_p, vdd),
                                       float(np.interp(vdd / 2, vcm, g_n + g_p)))
 
+    # trim at mid-supply, and the code of a sample at TRIM_SIGMAS across the
+    # common mode and at the ends of the temperature range
+    trim = blocks["trim"]
+    g_model = np.add(*input_stage.gm(vcm))
+    g_middle = float(np.interp(vdd / 2, vcm, g_model))
+    currents = trim[0]
+    full_scale = min(currents[-1], trim["low_sign_full_scale"])
+    largest_step = float(np.max(model.trim_steps(currents)))
+    code = model.trim_code(TRIM_SIGMAS * sigma, currents, g_middle)
+    inner = (vcm >= TRIM_MARGIN_V - 1e-6) & (vcm <= vdd - TRIM_MARGIN_V + 1e-6)
+    residual = model.trim_residual(currents[code], g_model[inner], g_middle)
+    found_current, found_gm = trim[27]
+    drift = [model.trim_offset(found_current[code], found_gm)
+             - model.trim_offset(trim[temp][0][code], trim[temp][1]) for temp in (-40, 105)]
+
     lines = [f"input stage fit: tails {input_stage.tail_n * 1e6:.3f} and "
              f"{input_stage.tail_p * 1e6:.3f} uA, mirrors {input_stage.ratio_low:.3f} and "
              f"{input_stage.ratio_high:.3f}, switch centres {input_stage.low_centre:.3f} and "
@@ -436,6 +519,11 @@ def evaluate_blocks(folder, vdd, temp_c, blocks):
         lines.append(f"point {index}: vcm {value:.2f} V, model {model_ugb[index] * 1e-6:.4f} MHz")
     for name, term in terms.items():
         lines.append(f"offset sigma of the {name}: {term * 1e3:.3f} mV")
+    lines.append(f"trim: full scale {currents[-1] * 1e9:.2f} nA with trim6 high and "
+                 f"{trim['low_sign_full_scale'] * 1e9:.2f} nA with trim6 low, G {g_middle * 1e6:.2f} uS "
+                 f"at mid-supply, code {code} for {TRIM_SIGMAS * sigma * 1e3:.3f} mV")
+    lines.append(f"trim: G {trim[-40][1] * 1e6:.2f}, {trim[27][1] * 1e6:.2f} and "
+                 f"{trim[105][1] * 1e6:.2f} uS at -40, 27 and 105 C")
     lines.append("the transistors' offset sigma is the offset row's, over 30 mismatch samples")
 
     return lines + checked([
@@ -443,6 +531,11 @@ def evaluate_blocks(folder, vdd, temp_c, blocks):
         ("offset_sigma_mv", sigma * 1e3),
         ("gain_error_10k_pct", errors["10k"]),
         ("gain_error_1m_pct", errors["1m"]),
+        ("trim_range_mv", model.trim_offset(full_scale, g_middle) * 1e3),
+        ("trim_step_mv", model.trim_offset(largest_step, g_middle) * 1e3),
+        ("trim_rounding_mv", model.trim_offset(largest_step, g_middle) * 0.5e3),
+        ("trim_residual_mv", float(np.max(np.abs(residual))) * 1e3),
+        ("trim_drift_mv", float(np.max(np.abs(drift))) * 1e3),
     ])
 
 
@@ -521,7 +614,8 @@ def main(argv=None):
             if not path.exists():
                 raise BenchError(f"{path} does not exist")
 
-        blocks = simulate_blocks(folder, header, netlist, vdd)
+        # the trim's block decks serve the model's own figures alone
+        blocks = simulate_blocks(folder, header, netlist, vdd, trim=arguments.part == "blocks")
         if arguments.part == "blocks":
             lines = evaluate_blocks(folder, vdd, temp_c, blocks)
         else:

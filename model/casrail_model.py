@@ -357,6 +357,65 @@ def offset_sigma(groups, input_gm):
 
 
 # ----------------------------------------------------------------------------
+# Offset trim
+# ----------------------------------------------------------------------------
+
+def trim_offset(current, input_gm):
+    """Input-referred offset that a trim current moves, in volts.
+
+    The DAC adds its current to one folding node, where a pair's signal
+    current arrives too, so the output moves as for an input of I / G. A fold
+    sink's current error enters the offset sum with the same weight.
+    """
+    if np.any(np.asarray(input_gm, dtype=float) <= 0):
+        raise ModelError("the input transconductance is not positive")
+    return np.asarray(current, dtype=float) / input_gm
+
+
+def dac_currents(bit_currents):
+    """DAC current at every magnitude code, I(m) = sum over k of b_k(m) I_k.
+
+    Each bit's units and switch are a current source of their own, so a
+    code's current is the sum of its bits' currents.
+    """
+    bit_currents = np.asarray(bit_currents, dtype=float)
+    if bit_currents.size != 6:
+        raise ModelError(f"{bit_currents.size} bit currents, expected 6")
+    codes = np.arange(64)
+    bits = (codes[:, None] >> np.arange(6)) & 1
+    return bits @ bit_currents
+
+
+def trim_steps(currents):
+    """Current steps between neighbouring magnitude codes, from code 0 up."""
+    currents = np.asarray(currents, dtype=float)
+    if currents.size != 64:
+        raise ModelError(f"{currents.size} trim codes, expected 64")
+    return np.diff(currents)
+
+
+def trim_code(offset, currents, input_gm):
+    """Magnitude code that the search with the half-step unit ends on.
+
+    Each trial keeps its bit while the offset is still larger than the code's
+    correction less half a step, so the code is the one whose correction lies
+    nearest to the offset.
+    """
+    corrections = trim_offset(currents, input_gm)
+    if abs(offset) > corrections[-1] + 0.5 * (corrections[-1] - corrections[-2]):
+        raise ModelError(f"an offset of {offset * 1e3:.3f} mV lies beyond the trim range")
+    return int(np.argmin(np.abs(corrections - abs(offset))))
+
+
+def trim_residual(current, input_gm, reference_gm):
+    """Offset left where G differs from the G at which the code was found.
+
+    The code cancels I / G_ref there, and I / G elsewhere.
+    """
+    return current / reference_gm - current / np.asarray(input_gm, dtype=float)
+
+
+# ----------------------------------------------------------------------------
 # Noise
 # ----------------------------------------------------------------------------
 

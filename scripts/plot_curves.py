@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 """Draw the datasheet curves from the run folders that
 `signoff run signoff/casrail.toml` leaves under build/signoff/casrail/spec:
-loop, pair currents, step response and follower error from the transistor
-benches, transconductance and input noise from the model bench."""
+loop, pair currents, step response, follower error and the offset trim from
+the transistor benches, transconductance and input noise from the model
+bench."""
 
 import argparse
 import sys
@@ -30,20 +31,61 @@ STEP_WINDOW_S = 0.6e-6
 MODEL_GM_COLUMNS = ["vcm", "gm_model_us", "gm_block_us"]
 NOISE_COLUMNS    = ["frequency", "noise_nv"]
 MODEL_UGB_COLUMNS = ["vcm", "ugb_model_mhz", "ugb_loop_mhz"]
+TRIM_MOVE_COLUMNS = ["code", "move"]
+TRIM_RESULT_COLUMNS = ["code", "trimmed_mv"]
+TRIM_MOVE_CODES   = [-1, -2, -4, -8, -16, -32, -63, 63]
+SAMPLES           = 30
 
 
 # ----------------------------------------------------------------------------
 # Run files
 # ----------------------------------------------------------------------------
 
-def read_named(path, columns):
+def read_named(path, columns, minimum_rows=2):
     """A table whose header must name exactly these columns, in this order."""
-    table = measure.read_table(path, len(columns))
+    table = measure.read_table(path, len(columns), minimum_rows=minimum_rows)
     header = Path(path).read_text().split("\n", 1)[0].split()
     if header != columns:
         raise measure.MeasureError(f"{Path(path).name}: header is {' '.join(header)!r}, "
                                    f"expected {' '.join(columns)!r}")
     return table
+
+
+def printed_figure(path, name):
+    """The one value that a deck printed as 'name = number' in its log."""
+    try:
+        lines = Path(path).read_text(errors="replace").splitlines()
+    except FileNotFoundError:
+        raise measure.MeasureError(f"{Path(path).name}: file not found in "
+                                   f"{Path(path).parent}") from None
+    values = [line.split("=", 1)[1] for line in lines
+              if line.split("=", 1)[0].strip() == name and "=" in line]
+    if len(values) != 1:
+        raise measure.MeasureError(f"{path}: {len(values)} values of {name}, expected one")
+    try:
+        return float(values[0])
+    except ValueError:
+        raise measure.MeasureError(f"{path}: {name} is not a number") from None
+
+
+def trim_curve(folder):
+    """Offset move at every code from -63 to 63, in mV, from the bits' moves.
+
+    A negative code's move is the sum of its bits' moves, and a positive
+    code's is the same scaled by the ratio of the two full scales, as the trim
+    bench builds them.
+    """
+    table = read_named(folder / "trim_moves.txt", TRIM_MOVE_COLUMNS)
+    if table[:, 0].tolist() != TRIM_MOVE_CODES:
+        raise measure.MeasureError(f"trim_moves.txt of {folder.name}: codes "
+                                   f"{table[:, 0].tolist()}, expected {TRIM_MOVE_CODES}")
+    magnitude = np.arange(64)
+    bits = (magnitude[:, None] >> np.arange(6)) & 1
+    negative = bits @ table[:6, 1]
+    positive = negative * table[7, 1] / negative[-1]
+    codes = np.concatenate([-magnitude[:0:-1], magnitude])
+    moves = np.concatenate([negative[:0:-1], positive])
+    return codes, moves * 1e3
 
 
 def loop_curve(folder):
@@ -56,6 +98,13 @@ def loop_curve(folder):
         bandwidths.append(ugb_hz * 1e-6)
         margins.append(pm_deg)
     return points[:, 1], np.array(bandwidths), np.array(margins)
+
+
+def label(axis, xlabel, ylabel, title):
+    axis.set_xlabel(xlabel)
+    axis.set_ylabel(ylabel)
+    axis.set_title(title, fontsize=10)
+    axis.legend(fontsize=8)
 
 
 def finish(figure, axes, output):
@@ -93,10 +142,8 @@ def plot_pairs(runs, output, netlist):
     for corner, table in tables.items():
         line, = axis.plot(table[:, 0], table[:, 1] * 1e6, label=corner)
         axis.plot(table[:, 0], table[:, 2] * 1e6, color=line.get_color(), linestyle="--")
-    axis.set_xlabel("common mode (V)")
-    axis.set_ylabel("pair current (uA)")
-    axis.set_title(f"N pair (solid) and P pair (dashed) currents ({netlist})", fontsize=10)
-    axis.legend(fontsize=8)
+    label(axis, "common mode (V)", "pair current (uA)",
+          f"N pair (solid) and P pair (dashed) currents ({netlist})")
     finish(figure, [axis], output)
 
 
@@ -180,6 +227,36 @@ def plot_noise(runs, output):
     finish(figure, [axis], output)
 
 
+def plot_trim_transfer(runs, output, netlist):
+    curves = {corner: trim_curve(runs / "trim" / corner) for corner in CORNERS}
+    figure, axis = plt.subplots(figsize=WIDE)
+    for corner, (codes, moves) in curves.items():
+        axis.plot(codes, moves, label=corner)
+    label(axis, "trim code (trim6 set below 0)", "follower offset move (mV)",
+          f"Trim transfer at mid-supply ({netlist})")
+    finish(figure, [axis], output)
+
+
+def plot_trim_offsets(runs, output, netlist):
+    samples = np.arange(1, SAMPLES + 1)
+    before = [printed_figure(runs / "offset" / f"typ_sample_{sample}" / "run.log", "vos_mv")
+              for sample in samples]
+    after = {}
+    for corner in ("typ", "fast_cold"):
+        after[corner] = [read_named(runs / "trim_search" / f"{corner}_sample_{sample}"
+                                    / "trim_result.txt", TRIM_RESULT_COLUMNS, minimum_rows=1)[0, 1]
+                         for sample in samples]
+    figure, axis = plt.subplots(figsize=WIDE)
+    axis.plot(samples, before, linestyle="none", marker="o", markersize=4,
+              label="untrimmed, typ")
+    for corner, values in after.items():
+        axis.plot(samples, values, linestyle="none", marker=".", markersize=6,
+                  label=f"trimmed, {corner}")
+    label(axis, "mismatch sample", "follower offset at mid-supply (mV)",
+          f"Offset before and after the trim search ({netlist})")
+    finish(figure, [axis], output)
+
+
 # ----------------------------------------------------------------------------
 # Command line
 # ----------------------------------------------------------------------------
@@ -206,6 +283,8 @@ def main(argv=None):
         ("model_gm.png",       lambda path: plot_model_gm(runs, path)),
         ("model_ugb.png",      lambda path: plot_model_ugb(runs, path)),
         ("input_noise.png",    lambda path: plot_noise(runs, path)),
+        ("trim_transfer.png",  lambda path: plot_trim_transfer(runs, path, netlist)),
+        ("trim_offsets.png",   lambda path: plot_trim_offsets(runs, path, netlist)),
     ]
 
     # Every plot is tried, so one missing bench does not hide the others, and

@@ -366,3 +366,86 @@ def test_fold_without_supply_current_fails(tmp_path):
     operating = np.array([16, 1.65, 2.9, 0.35, 0.0, 1e-4])
     with pytest.raises(bench.BenchError, match="draws 0 uA"):
         bench.simulate_groups(tmp_path, tmp_path / "header.spice", CASES / "cells.spice", operating)
+
+
+# ----------------------------------------------------------------------------
+# Offset trim
+# ----------------------------------------------------------------------------
+
+def test_dac_of_binary_bits_counts_the_code():
+    currents = model.dac_currents([1, 2, 4, 8, 16, 32])
+    assert currents.tolist() == list(range(64))
+    assert model.trim_steps(currents).tolist() == [1] * 63
+
+
+def test_dac_midscale_step_of_a_short_msb():
+    steps = model.trim_steps(model.dac_currents([1, 2, 4, 8, 16, 30]))
+    assert steps[31] == pytest.approx(-1)
+    assert steps[30] == pytest.approx(1)
+    with pytest.raises(model.ModelError, match="bit currents"):
+        model.dac_currents([1, 2, 4])
+
+
+def test_trim_offset_is_current_over_gm():
+    assert model.trim_offset(10e-9, 100e-6) == pytest.approx(0.1e-3)
+    with pytest.raises(model.ModelError, match="not positive"):
+        model.trim_offset(10e-9, 0.0)
+
+
+def test_trim_code_rounds_to_the_nearest_step():
+    currents = model.dac_currents([10e-9, 20e-9, 40e-9, 80e-9, 160e-9, 320e-9])
+    assert model.trim_code(0.26e-3, currents, 100e-6) == 3
+    assert model.trim_code(-0.24e-3, currents, 100e-6) == 2
+    with pytest.raises(model.ModelError, match="beyond the trim range"):
+        model.trim_code(7e-3, currents, 100e-6)
+
+
+def test_trim_residual_in_both_directions():
+    assert model.trim_residual(1e-6, 100e-6, 100e-6) == pytest.approx(0)
+    assert model.trim_residual(1e-6, 125e-6, 100e-6) == pytest.approx(2e-3)
+    assert model.trim_residual(1e-6, 80e-6, 100e-6) == pytest.approx(-2.5e-3)
+
+
+def trim_outputs(folder, full_scale=63e-9, rows_at_105=7):
+    lines = ["celsius magnitude into_p into_m"]
+    for temp in (0, -40, 27, 105):
+        count = rows_at_105 if temp == 105 else 7
+        for magnitude in (1, 2, 4, 8, 16, 32, 63)[:count]:
+            current = full_scale if magnitude == 63 else magnitude * 1e-9
+            lines.append(f"{temp} {magnitude} {current} 0")
+    (folder / "trim_bits.txt").write_text("\n".join(lines) + "\n")
+    (folder / "trim_low_sign.txt").write_text("celsius magnitude into_p into_m\n0 63 0 6.2e-8\n")
+    for temp, gm in ((-40, 1.2e-4), (27, 1e-4), (105, 0.85e-4)):
+        (folder / f"trim_gm_{temp}.txt").write_text(
+            f"f a b c d e f g h\n1e3 {gm / 2} 0 0 0 0 0 {gm / 2} 0\n")
+
+
+def test_trim_outputs_read(tmp_path):
+    trim_outputs(tmp_path)
+    trim = bench.read_trim(tmp_path)
+    assert trim[0][63] == pytest.approx(63e-9)
+    assert trim["low_sign_full_scale"] == pytest.approx(62e-9)
+    currents, gm = trim[105]
+    assert currents[5] == pytest.approx(5e-9)
+    assert gm == pytest.approx(0.85e-4)
+
+
+def test_trim_full_scale_off_its_bits_fails(tmp_path):
+    trim_outputs(tmp_path, full_scale=70e-9)
+    with pytest.raises(bench.BenchError, match="from its bits"):
+        bench.read_trim(tmp_path)
+
+
+def test_trim_bits_missing_a_row_fail(tmp_path):
+    trim_outputs(tmp_path, rows_at_105=6)
+    with (tmp_path / "trim_bits.txt").open("a") as table:
+        table.write("27 1 1e-9 0\n")
+    with pytest.raises(bench.BenchError, match="rows at 27"):
+        bench.read_trim(tmp_path)
+
+
+def test_trim_gm_missing_fails(tmp_path):
+    trim_outputs(tmp_path)
+    (tmp_path / "trim_gm_27.txt").unlink()
+    with pytest.raises(measure.MeasureError, match="trim_gm_27.txt"):
+        bench.read_trim(tmp_path)

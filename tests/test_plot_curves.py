@@ -50,9 +50,19 @@ def write_benches(runs):
                      np.interp(vcm, [0, 2.3, VDD], [40e-6, 10e-6, 0])])
         write_table(runs / "step" / corner / "step.txt", ["time", "v(src)", "v(out)"],
                     [time, src, src])
+        moves = [-1e-4, -2e-4, -4e-4, -8e-4, -16e-4, -32e-4, -63e-4, 62e-4]
+        write_table(runs / "trim" / corner / "trim_moves.txt", ["code", "move"],
+                    [plot_curves.TRIM_MOVE_CODES, moves])
     sweep = np.linspace(0.2, VDD - 0.2, 291)
     write_table(runs / "follower" / "typ" / "follower.txt", ["v-sweep", "v(out)"],
                 [sweep, sweep + 1e-4])
+    for sample in range(1, 31):
+        log = runs / "offset" / f"typ_sample_{sample}" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text(f"Circuit: offset\nvos_mv = {sample / 10 - 1.5:.4f}\n")
+        for corner in ("typ", "fast_cold"):
+            write_table(runs / "trim_search" / f"{corner}_sample_{sample}" / "trim_result.txt",
+                        ["code", "trimmed_mv"], [[10 - sample], [0.05]])
 
 
 @pytest.fixture
@@ -140,7 +150,7 @@ def test_every_plot_drawn_from_a_whole_run(model_runs, tmp_path, capsys):
     names = sorted(path.name for path in out.glob("*.png"))
     assert names == sorted(["loop_vs_vcm.png", "pair_currents.png", "step_response.png",
                             "follower_error.png", "model_gm.png", "model_ugb.png",
-                            "input_noise.png"])
+                            "input_noise.png", "trim_transfer.png", "trim_offsets.png"])
     for path in out.glob("*.png"):
         assert path.stat().st_size < 100_000
 
@@ -161,7 +171,8 @@ def test_missing_model_file_fails_by_name(name, model_runs, tmp_path, capsys):
 def test_missing_benches_fail_but_model_plots_drawn(model_runs, tmp_path, capsys):
     code, err = run_main(model_runs, tmp_path, capsys)
     assert code == 1
-    for name in ["loop_vs_vcm.png", "pair_currents.png", "step_response.png", "follower_error.png"]:
+    for name in ["loop_vs_vcm.png", "pair_currents.png", "step_response.png", "follower_error.png",
+                 "trim_transfer.png", "trim_offsets.png"]:
         assert f"{name} not drawn" in err
         assert not (tmp_path / name).exists()
     assert (tmp_path / "model_gm.png").is_file()
@@ -173,3 +184,37 @@ def test_missing_run_folder_fails(tmp_path, capsys):
     code, err = run_main(tmp_path / "absent", tmp_path, capsys)
     assert code == 1
     assert "no run folder" in err
+
+
+# ----------------------------------------------------------------------------
+# Offset trim
+# ----------------------------------------------------------------------------
+
+def test_trim_curve_of_binary_bits(tmp_path):
+    write_table(tmp_path / "trim_moves.txt", ["code", "move"],
+                [plot_curves.TRIM_MOVE_CODES, [-1, -2, -4, -8, -16, -32, -63, 126]])
+    codes, moves = plot_curves.trim_curve(tmp_path)
+    assert codes.tolist() == list(range(-63, 64))
+    assert moves[0] == pytest.approx(-63e3)
+    assert moves[63] == pytest.approx(0)
+    assert moves[64] == pytest.approx(2e3)
+    assert moves[-1] == pytest.approx(126e3)
+
+
+def test_trim_moves_with_other_codes_fail(tmp_path):
+    write_table(tmp_path / "trim_moves.txt", ["code", "move"],
+                [[-1, -2, -4, -8, -16, -32, -63, 62], [0] * 8])
+    with pytest.raises(measure.MeasureError, match="expected"):
+        plot_curves.trim_curve(tmp_path)
+
+
+def test_printed_figure_once_and_only_once(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("vos_mv = 1.25\nvos_mv_other = 3\n")
+    assert plot_curves.printed_figure(log, "vos_mv") == pytest.approx(1.25)
+    log.write_text("vos_mv = 1.25\nvos_mv = 2\n")
+    with pytest.raises(measure.MeasureError, match="2 values"):
+        plot_curves.printed_figure(log, "vos_mv")
+    log.write_text("vos_mv = wide\n")
+    with pytest.raises(measure.MeasureError, match="not a number"):
+        plot_curves.printed_figure(log, "vos_mv")

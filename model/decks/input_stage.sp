@@ -8,7 +8,7 @@ ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 xbias  ibias en nb nf nc pb pc swn swp abn abp fbn fbp enb vdd 0 casrail_bias
 xinput inp inn nb pb swn swp dn_p dn_m dp_p dp_m vdd 0 casrail_input
-xwires nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn 0 casrail_wires
+xwires nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn inn 0 casrail_wires
 
 * fold-side nets of the bias block and wires, unused here
 vnf    nf   0    0

@@ -4,6 +4,7 @@
 * ----------------------------------------------------------------------------
 
 vsup   vdd  0    {vdd}
+vcore  vddd 0    {vddd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 
@@ -12,7 +13,7 @@ ibias  vdd  ibias 10u
 vin    src  0    dc {vdd/2} ac 1
 rsrc   src  inp  1k noisy=0
 
-xdut   inp  out  out  en   ibias vdd 0 casrail
+xdut   inp  out  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
 rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}

@@ -9,7 +9,7 @@ ibias  vdd  ibias 10u
 xbias   ibias en nb nf nc pb pc swn swp abn abp fbn fbp enb vdd 0 casrail_bias
 xfold   dn_p dn_m dp_p dp_m nf nc pc abn abp fbn fbp en enb gp gn vddf vssf casrail_fold
 xoutput gp gn out vdd 0 casrail_output
-xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn 0 casrail_wires
+xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn 0 0 casrail_wires
 
 * the fold's supply currents are those of its top mirror and its sinks
 vmfdd  vdd  vddf 0

@@ -1,0 +1,141 @@
+* Casrail trim DAC output current, leakage, supply current and hold
+* ----------------------------------------------------------------------------
+* trim_dac.sp  Trim DAC currents, supply and hold
+* ----------------------------------------------------------------------------
+.include ip/casrail.spice
+
+* code, cal, enable, core supply and pin level
+.param sign=0 calin=0 enable=1 core=1 pins=1
+
+* supplies and bias
+vsup   vdd  0    {vdd}
+vtrim  vddt 0    {vdd}
+vcore  vddd 0    {core*vddd}
+ven    en   0    {enable*vdd}
+ibias  vdd  ibias 10u
+
+xbias  ibias en nb nf nc pb pc swn swp abn abp fbn fbp enb vdd 0 casrail_bias
+
+* Code pins at the core level. The magnitude is a voltage, so that one DC
+* sweep steps through every code. A separate operating point for each code
+* needs gmin stepping and would take about 70 s.
+vmag   mag  0    0
+vt6    trim6 0   {pins*vddd*sign}
+bt5    trim5 0   v = {pins*vddd}*(floor(v(mag)/32 + 1e-3) - 2*floor(v(mag)/64 + 1e-3))
+bt4    trim4 0   v = {pins*vddd}*(floor(v(mag)/16 + 1e-3) - 2*floor(v(mag)/32 + 1e-3))
+bt3    trim3 0   v = {pins*vddd}*(floor(v(mag)/8  + 1e-3) - 2*floor(v(mag)/16 + 1e-3))
+bt2    trim2 0   v = {pins*vddd}*(floor(v(mag)/4  + 1e-3) - 2*floor(v(mag)/8  + 1e-3))
+bt1    trim1 0   v = {pins*vddd}*(floor(v(mag)/2  + 1e-3) - 2*floor(v(mag)/4  + 1e-3))
+bt0    trim0 0   v = {pins*vddd}*(floor(v(mag)    + 1e-3) - 2*floor(v(mag)/2  + 1e-3))
+vcal   cal   0   {pins*vddd*calin}
+
+xtrim  trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb pc dpp dpm vddd vddt 0 casrail_trim
+
+* The folding nodes sit at the amplifier's operating point for code 0, which
+* this line follows within 10 mV at the five corners. The meters read the
+* current out of the DAC. A positive code (trim6 low) sends it into dp_m and
+* raises the output, a negative one (trim6 high) into dp_p.
+bfold  fold 0    v = 0.345 + 0.00085*(temper - 27)
+vmp    dpp  fold 0
+vmm    dpm  fold 0
+
+.control
+
+* Every stored value lives in the constants plot, because each analysis
+* makes a new plot that hides the vectors made after the previous one.
+let leak  = 0*vector(4)
+let half  = 0*vector(2)
+let idd   = 0*vector(4)
+let fspos = 0*vector(2)
+let hold  = 0*vector(2)
+let n = 0
+
+* Magnitude sweep of the negative sign, cal low. Both signs share the units
+* and bit switches, so the positive sign is read at code 0 and full scale.
+alterparam sign = 1
+reset
+dc vmag 0 63 1
+let neg = 1e9*i(vmp)
+let leak[0] = 1e9*(abs(i(vmp)[0]) + abs(i(vmm)[0]))
+let idd[0] = -i(vtrim)[0]
+let idd[1] = -i(vtrim)[63]
+set sweep = $curplot
+setplot const
+let neg = {$sweep}.neg
+alterparam sign = 0
+reset
+op
+let leak[1] = 1e9*(abs(i(vmp)) + abs(i(vmm)))
+alter vmag dc = 63
+op
+let fspos[0] = 1e9*i(vmm)
+
+* code 0 with cal high, the sign decision
+alterparam calin = 1
+foreach s 1 0
+  alterparam sign = $s
+  reset
+  op
+  let leak[n+2] = 1e9*(abs(i(vmp)) + abs(i(vmm)))
+  let n = n + 1
+end
+
+* half step, cal high and magnitude 1, on the side opposite the sign
+alterparam sign = 1
+reset
+alter vmag dc = 1
+op
+let half[0] = 63e9*i(vmm)/neg[63]
+alterparam sign = 0
+reset
+alter vmag dc = 1
+op
+let half[1] = 63e9*i(vmp)/neg[63]
+alterparam calin = 0
+
+* supply current with en low, code 0 and full scale
+alterparam enable = 0
+alterparam sign = 1
+reset
+op
+let idd[2] = -i(vtrim)
+alter vmag dc = 63
+op
+let idd[3] = -i(vtrim)
+alterparam enable = 1
+
+* vddd absent, full-scale code and cal, the pins at 0 V with the core logic
+alterparam core = 0
+alterparam calin = 1
+alterparam pins = 0
+reset
+alter vmag dc = 63
+op
+let hold[0] = 1e9*(abs(i(vmp)) + abs(i(vmm)))
+
+* figures, steps in units of the nominal step
+let step = 63*(neg[1,63] - neg[0,62])/neg[63]
+let leak_na = vecmax(leak)
+let fs_pos_na = fspos[0]
+let fs_neg_na = neg[63]
+let step_min_lsb = vecmin(step)
+let step_max_lsb = vecmax(step)
+let idd_on = idd[0,1]
+let idd_off = idd[2,3]
+let idd_on_ua = 1e6*vecmax(idd_on)
+let idd_off_na = 1e9*vecmax(idd_off)
+let hold_na = hold[0]
+print leak_na
+print fs_pos_na
+print fs_neg_na
+print step_min_lsb
+print step_max_lsb
+let half_ratio = half[0]
+print half_ratio
+let half_ratio = half[1]
+print half_ratio
+print idd_on_ua
+print idd_off_na
+print hold_na
+.endc
+.end

@@ -23,6 +23,21 @@ The signal path runs left to right, and the bias block feeds every other block.
             +------------------+
 ```
 
+The trim and calibration blocks sit beside the signal path. The trim DAC
+injects its current into the folding nodes, and the calibration gates sit
+between the inn pin and the pairs' inverting gates (inm).
+
+```
+ trim6..trim0, cal -->+------------------+  dp_p dp_m, trim current
+ vddd --------------->| casrail_trim     |--------------------------> casrail_fold
+ pb, pc ------------->| DAC, shifters    |
+                      +------------------+
+ inn ---------------->+------------------+  inm, the pairs' inverting gates
+ inp, out, cal, en -->| casrail_cal      |--------------------------> casrail_input
+ calout <-------------| gates, readout   |
+                      +------------------+
+```
+
 ## 2 Results
 
 The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode and supply rejection, output short-circuit current, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`make test`, 2026-12-25). Every bench simulates all four blocks extracted: Magic's extraction of each drawn block, with the junctions of the wells on signal nets added (the ptail well of the input stage, the lt, gp and lb wells of the summing stage and the z2 and z4 wells of the bias block). The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
@@ -95,8 +110,12 @@ The top cell `casrail` in `ip/casrail.spice` has the pins below, in this order.
 | ibias | in        | 10 uA reference current flowing into the pin |
 | vdd   | supply    | 3.0 V to 3.6 V |
 | vss   | supply    | ground |
+| vddd  | supply    | core supply of the trim interface, 1.08 V to 1.32 V |
+| cal   | in        | calibration mode, active high, vddd level |
+| trim6 to trim0 | in | offset trim code, sign in trim6 and magnitude in trim5 to trim0, vddd level |
+| calout | out      | sign of the amplified offset during calibration, vddd level, low otherwise |
 
-While en is low every bias line is clamped to its rail, the ibias current is sunk to vss, both output devices are off and only leakage flows.
+While en is low every bias line is clamped to its rail, the ibias current is sunk to vss, both output devices are off and only leakage flows. The trim and calibration blocks then draw nothing from vdd, and while vddd is absent every shifted code bit and cal are held low, so the amplifier stays closed loop and untrimmed.
 
 ## 5 Use
 
