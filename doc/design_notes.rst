@@ -515,3 +515,26 @@ sample at slow_cold, 44 min of CPU in all, more than a quarter of CI. Its two
 common-mode sweeps now step by 20 mV instead of 10 mV, which places each
 transition centre within a few mV and halves that time, so the trim rows fit
 CI's 180 min of CPU.
+
+37 Operating points with the trim blocks in
+===========================================
+
+With the trim and calibration blocks in the amplifier, every operating
+point goes through gmin stepping, and some fail it, source stepping and the
+transient fallback together. In the sign-off run of ``.ci/run`` this left
+13 of the 30 mismatch samples of the input bench at slow_cold and the
+trim_dac bench at fast_cold without a value, so those rows stand in
+signoff/pending. The outcome moves with small changes of the netlist, which
+points at the path of the solver rather than at a circuit with no solution:
+the same input bench solved 4 of 4 samples with one variant of the
+calibration block and 1 of 4 with another, and 13 of 30 failed in the run
+that followed. Three attempts were made on the input bench at slow_cold
+(``signoff sim``, 4 to 8 samples, extracted). A shunt of 10 pS instead of
+0.1 pS on every node, or gmin at 1e-11, left 3 of 4 samples unsolved. A
+1 GOhm return on the ibias pin or nodesets on ibias, nb and pb left 6 and 5
+of 8 unsolved. A tighter truncation-error bound for the transient fallback
+left 3 of 8 unsolved, and left the trim_dac bench at fast_cold unsolved.
+The bistable level shifters are the likely cause, since the latch-free
+shifter of design note 31 made the operating points worse rather than
+better, and a shifter whose every node is driven in all states, or a
+start from the previous sample's solution, is the next step.
