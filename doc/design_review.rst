@@ -284,9 +284,10 @@ and three short runs were made: a follower at fast_cold and at slow_hot with
 an ideal trim current and a resistor for the series gate, and single hv
 devices at ss, -40 C and 3.6 V. N6 to N8 come from the review of the landed
 amplifier, and N9 and N10 were found afterwards by working the readout and
-the gates through normal use and mode changes. The trim is not built yet,
-so the rows of N1 to N5, N9 and N10 are covered when the trim lands, by the
-rows named there. The findings are listed in the following table.
+the gates through normal use and mode changes. The rows of N1 to N5, N9 and
+N10 are those of the trim and calibration blocks, from the sign-off run of
+``.ci/run`` with the four amplifier blocks extracted and the trim blocks as
+schematic. The findings are listed in the following table.
 
 .. list-table::
    :header-rows: 1
@@ -303,8 +304,8 @@ rows named there. The findings are listed in the following table.
      - high
      - Full scale of about 0.8 uA sized at fast_cold, with six magnitude
        bits, so the step is 0.12 mV to 0.19 mV.
-     - rows ``trim_range`` and ``trim_step`` at every corner, when the trim
-       lands
+     - rows ``trim_range`` (at least 8.6 mV, fast_cold) and ``trim_step``
+       (at most 0.15 mV, fast_hot) at every corner, trim bench
    * - N2
      - The trim current follows the constant bias current while the input
        transconductance falls 15 % to 105 C and rises 22 % to -40 C, so a
@@ -314,8 +315,8 @@ rows named there. The findings are listed in the following table.
      - The DAC stays on pb, and the drift row is set at 1.5 mV from this
        analysis. A reference that tracks the transconductance is left as a
        later improvement.
-     - row ``trimmed_drift``, 30 samples at -40 C and 105 C, when the trim
-       lands
+     - row ``trimmed_drift``, 30 samples at -40 C and 105 C with the 27 C
+       code (at most 0.393 mV), trim_search bench
    * - N3
      - A resistor between the inn pin and the pair gates sits inside a
        follower's loop but outside the loop bench, which drives the pins.
@@ -323,8 +324,9 @@ rows named there. The findings are listed in the following table.
      - high
      - The series gate is sized for at most 3 kOhm at every common-mode
        level and corner.
-     - row ``follower_phase_margin`` at 0.3 V, mid-supply and vdd - 0.3 V,
-       when the trim lands
+     - row ``follower_phase_margin`` at 0.3 V, mid-supply and vdd - 0.3 V
+       (at least 60.4 deg, fast_hot), and ``cal_gate_resistance`` (at
+       most 1.61 kOhm, slow_hot), follower_margin bench
    * - N4
      - A successive approximation leaves up to one step of residual of one
        sign, and a readout inverter on vddd adds about 0.1 mV. A step row on
@@ -333,15 +335,18 @@ rows named there. The findings are listed in the following table.
      - A half-step unit during the search, the first readout inverter on
        vdd, and units sized for a current sigma of about 2.5 %, with the
        step row also run on 30 mismatch samples.
-     - rows ``trimmed_offset`` and ``trim_step`` with samples, when the
-       trim lands
+     - rows ``trimmed_offset`` (at most 0.0669 mV at typ and
+       0.0648 mV at fast_cold, 30 samples each), ``trim_step_mismatch``
+       (at most 0.177 mV) and ``trim_monotonic_mismatch`` (at least
+       0.106 mV), 30 samples at typ
    * - N5
      - With vddd absent or rising after vdd, no level shifter pulls down, so
        the code and cal power up in any state.
      - medium
      - Every shifted bit and cal are held low by a vdd-domain signal that an
        hv NMOS gated by vddd pulls down against a weak pull-up.
-     - row ``vddd_absent``, when the trim lands
+     - row ``vddd_absent`` (at most 0.023 mV, fast_cold), vddd_absent
+       bench, and ``trim_hold`` of the trim_dac bench
    * - N6
      - Both mirror faults reran long benches at every corner. A clean-clone
        CI run took 30 min of wall time and 162 min of CPU time, 53 min of it
@@ -351,7 +356,7 @@ rows named there. The findings are listed in the following table.
        bench. The model's predicted ratio comes from the model_blocks bench,
        which runs the block simulations alone, and the model bench keeps the
        loop sweep and the agreement row.
-     - wall and CPU time of the last CI run, in the README (``.ci/run`` on a clean clone on 8 cores, 25.4 min of wall time and 148 min of CPU time)
+     - wall and CPU time of the last CI run, in the README (``.ci/run`` on a clean clone on 8 cores, 30.8 min of wall time and 196 min of CPU time, with the trim rows)
    * - N7
      - The plan asked for the four drain nets of the input stage within
        5 % of each other, although the N and P drains meet different fold
@@ -374,8 +379,9 @@ rows named there. The findings are listed in the following table.
      - high
      - The readout is powered only while cal and en are both high, and
        calout is held low otherwise.
-     - rows ``supply_current`` and ``disabled_supply`` with the trim blocks
-       in, when the trim lands
+     - rows ``supply_current`` (628.5 uA at typ) and
+       ``disabled_supply`` (at most 0.011 uA, fast_hot) with the trim
+       blocks in, and ``calout_idle`` (at most 2.7e-08 V)
    * - N10
      - The series and shunt gates can conduct together while cal changes,
        and a half-step unit added to the magnitude would leave 0.5 to 1.5
@@ -383,6 +389,8 @@ rows named there. The findings are listed in the following table.
      - medium
      - The gates break before they make, and the half-step unit takes half a
        step off the magnitude during the search only.
-     - ``cal_recovery`` bench and ``trimmed_offset`` over 30 samples, when
-       the trim lands
+     - ``cal_recovery`` bench, the peak current into inp at each edge of
+       cal (rows ``cal_edge_current`` and ``cal_edge_current_fall``, at most
+       7.62 uA and 79.4 uA) and the recovery (at most 0.314 us),
+       and ``trimmed_offset`` over 30 samples
 

@@ -2,7 +2,7 @@
 
 Casrail is a rail-to-rail input, class-AB output operational amplifier on IHP SG13G2. It buffers the ADC input of a general-purpose microcontroller and drives an output pin, alone or as a programmable-gain stage. Its input stage holds the total transconductance nearly constant across the common-mode range with two current switches and two 1:3 mirrors, so one Miller network compensates every region and the unity-gain bandwidth moves by at most 1.3 to 1 from 0 V to the supply.
 
-The amplifier is hand-written SPICE using only the kit's sg13_hv_nmos, sg13_hv_pmos, rsil and cap_cmim. It runs from 3.0 V to 3.6 V over -40 C to 105 C and takes a 10 uA bias current from its user.
+The amplifier is hand-written SPICE using only the kit's sg13_hv_nmos, sg13_hv_pmos, rsil and cap_cmim. It runs from 3.0 V to 3.6 V over -40 C to 105 C and takes a 10 uA bias current from its user. A 7-bit sign-magnitude offset trim with a calibration mode is driven from the microcontroller's 1.2 V core.
 
 ## 1 Block diagram
 
@@ -40,29 +40,29 @@ between the inn pin and the pairs' inverting gates (inm).
 
 ## 2 Results
 
-The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode and supply rejection, output short-circuit current, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`make test`, 2026-12-25). Every bench simulates all four blocks extracted: Magic's extraction of each drawn block, with the junctions of the wells on signal nets added (the ptail well of the input stage, the lt, gp and lb wells of the summing stage and the z2 and z4 wells of the bias block). The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
+The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode and supply rejection, output short-circuit current, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`.ci/run` of commit c2cde9b, 2026-12-25), with the trim and calibration blocks in the amplifier, the code at 0 and cal low. Every bench simulates all four amplifier blocks extracted, and the trim and calibration blocks as schematic with estimated wire loads: Magic's extraction of each drawn block, with the junctions of the wells on signal nets added (the ptail well of the input stage, the lt, gp and lb wells of the summing stage and the z2 and z4 wells of the bias block). The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
 
 | Row | Limit | typ | Worst over corners |
 |-----|-------|-----|--------------------|
-| Unity-gain bandwidth ratio over common mode | at most 1.3 | 1.197 | 1.229 (fast_cold) |
-| Phase margin, every common mode | at least 55 deg | 66.1 deg | 62.2 deg (fast_cold) |
+| Unity-gain bandwidth ratio over common mode | at most 1.3 | 1.196 | 1.229 (fast_cold) |
+| Phase margin, every common mode | at least 55 deg | 65.8 deg | 61.9 deg (fast_cold) |
 | Unity-gain bandwidth, worst common mode | at least 5 MHz | 8.26 MHz | 6.34 MHz (slow_hot) |
 | DC open-loop gain, every common mode | at least 75 dB | 92.2 dB | 80.7 dB (fast_hot) |
 | Input offset sigma, 30 samples | at most 3 mV | 2.15 mV | typ only |
 | Follower swing from the low rail, 10 kOhm | at most 0.2 V | 3.1 mV | 4.4 mV (slow_hot) |
 | Follower swing from the high rail, 10 kOhm | at most 0.2 V | 5.8 mV | 8.2 mV (slow_hot) |
-| Supply current, mid-supply, load included | at most 700 uA | 628 uA | typ only |
+| Supply current, mid-supply, load included | at most 700 uA | 629 uA | typ only |
 | Follower tracking error, 0.2 V to vdd - 0.2 V | at most 5 mV | 0.055 mV | typ only |
 | Step settling to 0.1 %, each edge | at most 1 us | 0.18 us | 0.19 us (slow_hot) |
-| Overshoot of 100 mV steps | at most 25 % | 3.6 % | 7.8 % (fast_hot) |
-| Start-up from enable | at most 10 us | 2.40 us | 2.45 us (slow_hot) |
-| Model bandwidth against the transistors, largest difference (model) | at most 10 % | 4.50 % | 6.49 % (slow_cold) |
-| Stretch: bandwidth ratio | at most 1.15 | 1.197 | 1.229 (fast_cold), unmet |
+| Overshoot of 100 mV steps | at most 25 % | 3.7 % | 8.2 % (fast_hot) |
+| Start-up from enable | at most 10 us | 2.49 us | 2.53 us (slow_hot) |
+| Model bandwidth against the transistors, largest difference (model) | at most 10 % | 4.52 % | 6.52 % (slow_cold) |
+| Stretch: bandwidth ratio | at most 1.15 | 1.196 | 1.229 (fast_cold), unmet |
 | Stretch: systematic offset shift | at most 1 mV | 0.09 mV | typ only |
 
-Every loop figure above is extracted in the full sense, because every block in the run was extracted. The plan's margins for the drawn amplifier were a bandwidth ratio of 1.25, a phase margin of 60 deg, a bandwidth of 6 MHz, a DC gain of 78 dB and an offset sigma of 2.5 mV, and all are met. The offset sigma is 2.15 mV on the seed of CI, 1.73 mV with `--seed 2` and 1.48 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The project's own rows, which hold the switch separation, the hysteresis of the input stage, the disabled state and each drawn block alone, are met and listed in the datasheet.
+Every loop figure above is extracted in the sense of the specification, with all four amplifier blocks extracted; the trim and calibration blocks in the same runs are schematic, so no figure of this run is called extracted in the full sense. The plan's margins for the drawn amplifier were a bandwidth ratio of 1.25, a phase margin of 60 deg, a bandwidth of 6 MHz, a DC gain of 78 dB and an offset sigma of 2.5 mV, and all are met. The offset sigma is 2.15 mV on the seed of CI, 1.73 mV with `--seed 2` and 1.48 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The series calibration gate in the inverting input's path moved the worst phase margin from 62.2 deg to 61.9 deg. The project's own rows, which hold the switch separation, the hysteresis of the input stage, the disabled state and each drawn block alone, are met and listed in the datasheet, except five rows that stand in signoff/pending because some of their operating points are not solved: the switch separation over 30 mismatch samples at slow_cold (13 samples unsolved, the 17 solved give 0.770 V to 0.786 V against at least 0.5 V) and the four rows of the trim_dac bench at fast_cold (met at the other corners). The main configuration therefore ends in SIGNOFF OPEN (design note 37).
 
-Outside CI, `make crossings` ran the input, startup, loop and swing benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all four blocks extracted, and every binding row was met there (doc/crossings.rst). The worst figures there are a bandwidth ratio of 1.222 (fast transistors with slow passives at -40 C) and a DC gain of 80.7 dB (fast transistors with slow passives at 105 C).
+Outside CI, `make crossings` ran the input, startup, loop, swing and trim_dac benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all four amplifier blocks extracted (doc/crossings.rst). That run was made before the trim DAC's bit dumps and the calibration block's en-switched pull-up of design notes 33 and 34 and has not been repeated since. Every binding row measured there was met, the worst being a bandwidth ratio of 1.222 and a DC gain of 80.7 dB. The level shifters met every trim_dac row at ss, 3.6 V, 1.08 V and -40 C, where their pull-downs are weakest. At the four crossings ff_hot_3v6, ff_wcs_cold, ff_wcs_hot and ss_bcs_hot the trim_dac bench found no operating point, and at ff_hot_3v6, ff_wcs_hot and ss_bcs_hot the input bench's hysteresis was not measured, so those items are listed there as not measured.
 
 The Python model in `model/` takes its parameters from block simulations at each corner (the input stage driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.5 % of the transistors' at every corner, and it predicts a bandwidth ratio of 1.134 to 1.206 against the transistors' 1.164 to 1.229. It also gives an offset sigma of 1.84 mV at typ, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model and model_blocks benches of the same run, datasheet section 9).
 
@@ -73,6 +73,36 @@ The unity-gain bandwidth and phase margin across the common mode are plotted bel
 The two current switches hand the tail current from one pair to the other at two transitions, which stay apart at every corner. The pair currents are metered at the drain ports of the extracted stage.
 
 ![Pair currents](doc/pair_currents.png)
+
+### Offset trim
+
+A 7-bit sign-magnitude trim (trim6 the sign, trim5 to trim0 the magnitude) injects up to about 0.8 uA into one of the two folding nodes, and a calibration mode (cal) opens the loop and returns the sign of the amplified offset on calout, so the calibration logic of the microcontroller finds the code by successive approximation with a half-step unit that rounds to the nearest code. Every row above is run with the code at 0 and cal low, so every offset above is untrimmed. The table below gives the trim rows of the project from the same run; the four amplifier blocks are extracted and the trim and calibration blocks are schematic with estimated wire loads.
+
+| Row | Limit | typ | Worst |
+|-----|-------|-----|-------|
+| `trim_range`, offset move from code 0 to full scale, each sign, signed | at least 7 mV | 9.28 mV | 8.60 mV (fast_cold) |
+| `trim_step`, largest step between neighbouring codes | at most 0.25 mV | 0.148 mV | 0.150 mV (fast_hot) |
+| `trim_monotonic`, smallest step, every step of the same sign | above 0 mV | 0.147 mV | 0.136 mV (fast_cold) |
+| `trim_step_mismatch`, largest step, 30 samples | at most 0.25 mV | 0.177 mV | typ only |
+| `trim_monotonic_mismatch`, smallest step, 30 samples | above 0 mV | 0.106 mV | typ only |
+| `trim_additivity`, code -63 against the sum of its bits | at most 0.025 mV | 0.00333 mV | 0.00333 mV (typ) |
+| `trim_leakage`, DAC output at code 0 | at most 1 nA | 2.3e-06 nA | 0.015 nA (fast_hot); fast_cold pending |
+| `trim_half_step`, half-step unit over one step | 0.4 to 0.6 | 0.495 | 0.495 (typ) to 0.497 (slow_hot); fast_cold pending |
+| `trim_hold`, DAC output with vddd at 0 V | at most 1 nA | 2.3e-06 nA | 0.015 nA (fast_hot); fast_cold pending |
+| `trim_disabled_supply`, trim block vdd current, en low | at most 10 nA | 0.19 nA | 3.0 nA (fast_hot); fast_cold pending |
+| `trimmed_offset`, follower offset after the search, 30 samples | at most 0.2 mV | 0.0669 mV | 0.0669 mV (typ) |
+| `trimmed_drift`, offset at -40 C and 105 C with the 27 C code, 30 samples | at most 1.5 mV | 0.393 mV | typ only |
+| `follower_phase_margin`, follower broken at the inn pin, 0.3 V, vdd / 2, vdd - 0.3 V | at least 55 deg | 64.2 deg | 60.4 deg (fast_hot) |
+| `cal_gate_resistance`, series gate, 0 V to vdd | at most 3 kOhm | 1.03 kOhm | 1.61 kOhm (slow_hot) |
+| `vddd_absent`, offset move with vddd at 0 V and rising 10 us after vdd | at most 0.1 mV | 0.00127 mV | 0.023 mV (fast_cold) |
+| `cal_recovery`, cal falling to within 1 mV | at most 5 us | 0.237 us | 0.314 us (slow_hot) |
+| `cal_edge_current`, peak current into inp as cal rises | at most 150 uA | 5.00 uA | 7.62 uA (fast_cold) |
+| `cal_edge_current_fall`, the same as cal falls | at most 150 uA | 54.0 uA | 79.4 uA (fast_cold) |
+| `calout_idle`, calout while cal is low | at most 0.1 V | 3.7e-10 V | 2.7e-08 V (fast_hot) |
+
+With the mid-supply code, the residual offset at 0.3 V and at vdd - 0.3 V of common mode lies between -1.89 mV and 1.94 mV over the 30 samples (no row). The DAC's output at code 0 is 0.015 nA at fast_hot. The datasheet, section 11, gives the pins, the code format, the calibration sequence with its wait, the trim transfer and the offsets before and after trim, and the model's trim figures.
+
+![Offset before and after trim](doc/trim_offsets.png)
 
 ## 3 Drawn blocks
 
@@ -87,7 +117,7 @@ Each block is drawn by its own Magic Tcl script in `layout/` from the kit's devi
 
 The input stage has both pairs as cross-quads, the 1:3 mirrors as common-centroid rows of half units and the P pair with the high switch in an n-well of its own on ptail. The summing stage places its sinks and top mirror as two rows of six in A B B A A B over B A A B B A, splits each cascode in two as A B B A, and gives the floating source, the class-AB PMOS and the start-up clamp wells of their own. The output stage has one row of each output device with out on a Metal2 and Metal3 bus between the rows, and its out, vdd and vss wires are sized for the 46.3 mA short-circuit current at ff, 3.6 V and 105 C at the DC current-density limits of the SG13G2 Process Specification, section 2.15. The bias block has its references at the centres of the tail rows and draws every replica unit with the size and orientation of the device it copies. Every row ends in a dummy tied whole to its well's net.
 
-`make extract` also checks that the two drains of each pair match within 1 % of their wiring capacitance: 0.04 % and 0.07 % in the input stage and 0.11 % and 0.02 % on the same nets of the summing stage. The project's own rule script finds no LU.b or wide-metal spacing violation in any of the four layouts. Three planted faults are caught in the fault runs of `make test`, each a patch in tests/faults/ that signoff applies to a copy of the project. One N pair unit of the input stage on the other input fails its LVS. The 1:3 NMOS mirror drawn 1:1 in the schematic and the layout script together fails the input stage's transconductance ratio (1.70 to 1.81 over the corners, block bench, extracted) and the model's predicted ratio (1.60 to 1.70). Both Miller capacitors drawn with half their side in the schematic and the layout script fail the overshoot row (62.9 % at slow_hot, extracted).
+`make extract` also checks that the two drains of each pair match within 1 % of their wiring capacitance: 0.04 % and 0.07 % in the input stage and 0.11 % and 0.02 % on the same nets of the summing stage. The project's own rule script finds no LU.b or wide-metal spacing violation in any of the four layouts. Four planted faults are caught in the fault runs of `make test`, each a patch in tests/faults/ that signoff applies to a copy of the project. One N pair unit of the input stage on the other input fails its LVS. The 1:3 NMOS mirror drawn 1:1 in the schematic and the layout script together fails the input stage's transconductance ratio (1.70 to 1.81 over the corners, block bench, extracted) and the model's predicted ratio (1.60 to 1.70). Both Miller capacitors drawn with half their side in the schematic and the layout script fail the overshoot row (62.9 % at slow_hot, extracted). The trim DAC's sign switches exchanged in the schematic fail the signed trim range, -9.45 mV to -8.60 mV over the corners (trim bench, four amplifier blocks extracted, trim block schematic).
 
 ![Input stage layout](doc/casrail_input_layout.png)
 
@@ -134,13 +164,13 @@ The commands below cover daily work.
 | `make plots` | redraws the datasheet curves from the last sign-off run and the four layout plots, and fails naming any run file that is missing |
 | `make stretch` | predicts with the model, from the last sign-off run, the bandwidth ratio of changed mirrors, pair inversion and switch transfer |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (2026-12-25), took 25.4 minutes of wall time and 148 minutes of CPU time (user and system), within the 30 minutes and 180 minutes that CI is held to, and every figure it gave equals those in this README. On a machine with 2 cores the same CPU time would take at least 74 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes. The main configuration took 19.0 minutes of wall time in a run of its own. Its model bench reruns the whole amplifier's loop sweep at each corner, and the model fault reruns only the shorter model_blocks bench.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (commit c2cde9b, 2026-12-25), passed: the four block configurations ended in SIGNOFF PASS and the main configuration in SIGNOFF OPEN, with only the five rows of signoff/pending open besides the stretch ratio. It took 30.8 minutes of wall time and 196 minutes of CPU time (user and system). Both are over the 30 minutes and 180 minutes that CI is held to; the trim search over 60 samples, the trim bench over 35 runs and the slower operating points with the trim blocks in account for the excess, and the input bench's sweeps were coarsened to 20 mV to win back part of it (design note 36). On a machine with 2 cores the same CPU time would take at least 98 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes.
 
 ## 6 Layout of the repository
 
 | Folder | Contents |
 |--------|----------|
-| ip/ | one hand-written subcircuit per block and the top level |
+| ip/ | one subcircuit per block and the top level, hand-written except the trim DAC's 63 unit sources, which scripts/trim_units.py types out between two marker lines |
 | layout/ | the Magic Tcl scripts of the four drawn blocks, their shared unit procedures and the extraction configuration |
 | benches/ | ngspice decks and the measurement script that turns their waveforms into figures |
 | model/ | the Python model, its command bench and the block-simulation decks that it runs |
@@ -148,6 +178,6 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`. The
 | crossings/ | the configuration of the crossing runs, outside CI |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, crossing results and plots |
-| scripts/ | the rule, well-capacitance, drain-match, crossing-table and plot scripts |
+| scripts/ | the rule, well-capacitance, drain-match, crossing-table, plot and trim-unit scripts |
 
 The design review, with the test or run that covers each finding, the design notes, which keep each failure met during design with its cause and fix, and the crossing results are in doc/.
