@@ -435,7 +435,8 @@ seeds 2 and 3 give 1.73 mV and 1.48 mV (``signoff sim`` of the offset bench).
 A first trim block shifted the code with a latch whose pull-downs sit on the
 pin and its complement. Every operating point of the amplifier then needed
 gmin stepping, and a sweep of all 127 codes took 4 min 8 s at typ, 2 s a
-code (``signoff sim`` of the trim bench, schematic). A shifter with one
+code (``signoff sim`` of the trim bench, four amplifier blocks extracted and the
+trim blocks as schematic). A shifter with one
 pull-down on the pin against a copy of the pb current and no feedback was
 tried next, so that every pin level has one solution. Its nodes carry 45 nA
 and the operating points got slower: 60 gmin-stepping failures in the 30
@@ -451,7 +452,7 @@ equals the 0.1475 mV of the full sweep.
 ===================================
 
 The cal_recovery transient stopped with a timestep of 6e-19 s when cal
-rose, at typ, slow_hot and slow_cold (``signoff sim``, schematic). It passed
+rose, at typ, slow_hot and slow_cold (``signoff sim``, four amplifier blocks extracted, trim blocks schematic). It passed
 with the half step's cal switch held off. That switch joined two nodes that
 had no DC path, the half-step source and the node before the bit-gating
 switches, which floats up to vdd while its source has nowhere to go. The
@@ -472,7 +473,7 @@ and the pull-up of its vddd detector must draw nothing while en is low. The
 block therefore has en after cal. A pull-up copied from pb, as in the trim
 block, was tried with pb as one more port. It left 2 of 4 mismatch samples
 of the input bench at slow_cold without an operating point (``signoff sim``,
-schematic), and the en-switched pull-up of the first cut solved all four,
+four amplifier blocks extracted, trim blocks schematic), and the en-switched pull-up of the first cut solved all four,
 so the block keeps that pull-up and has no pb.
 
 34 Source nodes without a path
@@ -490,7 +491,7 @@ between two off devices. An NMOS dump now holds the source node of each bit
 that is off at vss, and the half step is one unit of twice the length.
 The disabled bench at slow_cold, the trim and trim_dac benches at slow_hot
 and fast_hot and the model's block bench at slow_hot then converged
-(``signoff sim``, extracted). The units' 0.8 uA now flows at every code, so
+(``signoff sim``, four amplifier blocks extracted, trim blocks schematic). The units' 0.8 uA now flows at every code, so
 the trim block draws about 0.8 uA with en high.
 
 35 Trim search in ngspice
@@ -505,7 +506,8 @@ next one, so values that outlive an operating point are string variables.
 A ``>`` in a ``let`` is taken as output redirection, so comparisons use
 ``gt`` and ``lt``. The search then found codes from -28 to 39 in the 30
 samples at typ, and the trimmed offset was 0.067 mV at most (``signoff
-sim`` of the trim_search bench, schematic).
+sim`` of the trim_search bench, four amplifier blocks extracted, trim
+blocks schematic).
 
 36 CI time of the input bench
 =============================
@@ -529,7 +531,8 @@ points at the path of the solver rather than at a circuit with no solution:
 the same input bench solved 4 of 4 samples with one variant of the
 calibration block and 1 of 4 with another, and 13 of 30 failed in the run
 that followed. Three attempts were made on the input bench at slow_cold
-(``signoff sim``, 4 to 8 samples, extracted). A shunt of 10 pS instead of
+(``signoff sim``, 4 to 8 samples, four amplifier blocks extracted, trim
+blocks schematic). A shunt of 10 pS instead of
 0.1 pS on every node, or gmin at 1e-11, left 3 of 4 samples unsolved. A
 1 GOhm return on the ibias pin or nodesets on ibias, nb and pb left 6 and 5
 of 8 unsolved. A tighter truncation-error bound for the transient fallback

@@ -64,7 +64,7 @@ Every loop figure above is extracted in the sense of the specification, with all
 
 Outside CI, `make crossings` ran the input, startup, loop, swing and trim_dac benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all four amplifier blocks extracted (doc/crossings.rst). That run was made before the trim DAC's bit dumps and the calibration block's en-switched pull-up of design notes 33 and 34 and has not been repeated since. Every binding row measured there was met, the worst being a bandwidth ratio of 1.222 and a DC gain of 80.7 dB. The level shifters met every trim_dac row at ss, 3.6 V, 1.08 V and -40 C, where their pull-downs are weakest. At the four crossings ff_hot_3v6, ff_wcs_cold, ff_wcs_hot and ss_bcs_hot the trim_dac bench found no operating point, and at ff_hot_3v6, ff_wcs_hot and ss_bcs_hot the input bench's hysteresis was not measured, so those items are listed there as not measured.
 
-The Python model in `model/` takes its parameters from block simulations at each corner (the input stage driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.5 % of the transistors' at every corner, and it predicts a bandwidth ratio of 1.134 to 1.206 against the transistors' 1.164 to 1.229. It also gives an offset sigma of 1.84 mV at typ, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model and model_blocks benches of the same run, datasheet section 9).
+The Python model in `model/` takes its parameters from block simulations at each corner (the input stage driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.6 % of the transistors' at every corner (6.52 % at slow_cold), and it predicts a bandwidth ratio of 1.134 to 1.206 against the transistors' 1.164 to 1.229. It also gives an offset sigma of 1.84 mV at typ, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model and model_blocks benches of the same run, datasheet section 9).
 
 The unity-gain bandwidth and phase margin across the common mode are plotted below for the five corners, from the same run.
 
