@@ -28,74 +28,74 @@ xlsc   cal   hold calh  calhb  vddd vdd vss casrail_shift
 * model library, mismatch parameters of the HV PMOS), about 2 % of current,
 * so the midscale step of 63 units keeps a sigma of 0.16 steps.
 * units typed out by scripts/trim_units.py, do not edit
-xu5_01 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_02 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_03 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_04 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_05 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_06 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_07 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_08 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_09 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_10 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_11 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_12 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_13 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_14 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_15 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_16 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_17 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_18 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_19 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_20 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_21 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_22 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_23 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_24 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_25 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_26 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_27 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_28 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_29 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_30 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_31 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu5_32 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
+xu5_01 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_02 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_03 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_04 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_05 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_06 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_07 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_08 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_09 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_10 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_11 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_12 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_13 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_14 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_15 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_16 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_17 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_18 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_19 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_20 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_21 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_22 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_23 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_24 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_25 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_26 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_27 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_28 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_29 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_30 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_31 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu5_32 u5    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
 
-xu4_01 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_02 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_03 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_04 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_05 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_06 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_07 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_08 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_09 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_10 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_11 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_12 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_13 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_14 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_15 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu4_16 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
+xu4_01 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_02 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_03 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_04 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_05 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_06 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_07 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_08 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_09 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_10 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_11 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_12 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_13 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_14 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_15 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu4_16 u4    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
 
-xu3_01 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu3_02 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu3_03 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu3_04 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu3_05 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu3_06 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu3_07 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu3_08 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
+xu3_01 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu3_02 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu3_03 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu3_04 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu3_05 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu3_06 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu3_07 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu3_08 u3    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
 
-xu2_01 u2    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu2_02 u2    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu2_03 u2    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu2_04 u2    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
+xu2_01 u2    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu2_02 u2    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu2_03 u2    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu2_04 u2    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
 
-xu1_01 u1    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
-xu1_02 u1    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
+xu1_01 u1    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
+xu1_02 u1    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
 
-xu0_01 u0    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; unit
+xu0_01 u0    pb   vdd  vdd  sg13_hv_pmos w=0.5u l=18u   ; one step, 12.9 nA at fast_cold
 * end of the typed units
 
 * half-step source

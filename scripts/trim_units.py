@@ -22,7 +22,7 @@ def unit_lines():
     lines = []
     for bit in range(5, -1, -1):
         for index in range(1, 2 ** bit + 1):
-            lines.append(f"xu{bit}_{index:02d} u{bit}    pb   vdd  vdd  {UNIT}   ; unit")
+            lines.append(f"xu{bit}_{index:02d} u{bit}    pb   vdd  vdd  {UNIT}   ; one step, 12.9 nA at fast_cold")
         lines.append("")
     return lines[:-1]
 

@@ -25,10 +25,10 @@ def test_netlist_holds_the_typed_units():
 
 
 def test_units_replace_only_the_marked_lines():
-    text = f"head\n{trim_units.BEGIN}\nold\n{trim_units.END}\ntail\n"
+    text = f"head\n{trim_units.BEGIN}\nstale unit\n{trim_units.END}\ntail\n"
     typed = trim_units.with_units(text)
     assert typed.startswith("head\n") and typed.endswith("tail\n")
-    assert "old" not in typed and typed.count("; unit") == 63
+    assert "stale unit" not in typed and typed.count("; one step") == 63
 
 
 def test_missing_markers_fail():
