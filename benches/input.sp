@@ -26,7 +26,7 @@ vmdpp   dp_p dp_p_f 0
 vmdpm   dp_m dp_m_f 0
 xfold   dn_p_f dn_m_f dp_p_f dp_m_f nf nc pc abn abp fbn fbp en enb gp gn vdd 0 casrail_fold
 xoutput gp gn out vdd 0 casrail_output
-xtrim   0 0 0 0 0 0 0 0 pb pc dp_p_f dp_m_f vddd vdd 0 casrail_trim
+xtrim   0 0 0 0 0 0 0 0 pb en dp_p_f dp_m_f vddd vdd 0 casrail_trim
 xcal    inn inm inp out 0 en calout vddd vdd 0 casrail_cal
 
 xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn inm 0 casrail_wires

@@ -29,7 +29,7 @@ bt1    trim1 0   v = {pins*vddd}*(floor(v(mag)/2  + 1e-3) - 2*floor(v(mag)/4  + 
 bt0    trim0 0   v = {pins*vddd}*(floor(v(mag)    + 1e-3) - 2*floor(v(mag)/2  + 1e-3))
 vcal   cal   0   {pins*vddd*calin}
 
-xtrim  trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb pc dpp dpm vddd vddt 0 casrail_trim
+xtrim  trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb en dpp dpm vddd vddt 0 casrail_trim
 
 * The folding nodes sit at the amplifier's operating point for code 0, which
 * this line follows within 10 mV at the five corners. The meters read the

@@ -11,7 +11,7 @@ xfold   dn_p dn_m dp_p dp_m nf nc pc abn abp fbn fbp en enb gp gn vdd vss casrai
 xoutput gp gn out vdd vss casrail_output
 
 * offset trim and calibration
-xtrim   trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb pc dp_p dp_m vddd vdd vss casrail_trim
+xtrim   trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb en dp_p dp_m vddd vdd vss casrail_trim
 xcal    inn inm inp out cal en calout vddd vdd vss casrail_cal
 
 xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn inm vss casrail_wires

@@ -12,19 +12,19 @@
 xenp   enb   en    vdd   vdd   sg13_hv_pmos w=1u   l=0.5u   ; static, minimum drive
 xenn   enb   en    vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; static, minimum drive
 
-* vddd detect
-* The pull-up's gate sits on vddd, so it is weakest while vddd is present and
-* strongest while vddd is absent. The diode takes another threshold off its
-* drive, and the switch leaves it off while en is low. A pull-up copied from
-* pb, as in the trim block, left 2 of 4 mismatch samples of the input
-* bench at slow_cold without an operating point.
-xhsw   hu1   enb   vdd   vdd   sg13_hv_pmos w=0.5u l=0.5u   ; en switch, no drop at 0.1 uA
-xhdi   hu2   hu2   hu1   vdd   sg13_hv_pmos w=0.3u l=1u     ; diode, one threshold off the drive
-xhup   hold  vddd  hu2   vdd   sg13_hv_pmos w=0.3u l=10u    ; weak pull-up, about 0.2 uA at fast_cold
-xhdn   hold  vddd  vss   vss   sg13_hv_nmos w=1u   l=0.5u   ; holds hold near vss from vddd = 1.08 V
+* vddd detect, hold high while vddd is absent or en is low
+* The pull-down needs both vddd and en, so with en low hold rests high and no
+* path conducts. The pull-up's gate sits on vddd, so it is weakest while vddd
+* is present, and the diode takes one more threshold off its drive.
+xhdi   hu    hu    vdd   vdd   sg13_hv_pmos w=0.3u l=1u     ; diode, one threshold off the drive
+xhup   hold  vddd  hu    vdd   sg13_hv_pmos w=0.3u l=10u    ; weak pull-up, about 0.2 uA at fast_cold
+xhdn   hold  vddd  hn    vss   sg13_hv_nmos w=1u   l=0.5u   ; holds hold near vss from vddd = 1.08 V
+xhen   hn    en    vss   vss   sg13_hv_nmos w=1u   l=0.5u   ; full vdd drive, no path while en is low
+xhkp   holdb hold  vdd   vdd   sg13_hv_pmos w=1u   l=0.5u   ; inverter for the shifter's cut
+xhkn   holdb hold  vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; as xhkp
 
 * cal to the vdd domain
-xshift cal   hold  calh  calhb vddd vdd vss casrail_shift
+xshift cal   hold  holdb calh  calhb vddd vdd vss casrail_shift
 
 * ----------------------------------------------------------------------------
 * Break-before-make gate drives
@@ -93,6 +93,11 @@ xcp    cmp   out   ctop  vdd   sg13_hv_pmos w=1.5u l=1u     ; 3:1 for a threshol
 xcn    cmp   out   cbot  vss   sg13_hv_nmos w=0.5u l=1u     ; as xcp, long to limit the crossing current
 xcns   cbot  rd    vss   vss   sg13_hv_nmos w=2u   l=0.5u   ; supply switch, small drop
 xclr   cmp   rdb   vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; holds cmp low while off
+
+* While the readout is off, ctop and cbot would rest between two off devices,
+* so each is tied to its rail.
+xctk   ctop  rd    vdd   vdd   sg13_hv_pmos w=0.5u l=0.5u   ; on while the readout is off
+xcbk   cbot  rdb   vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; as xctk
 
 * calout, NOR on vddd
 * calout is high when out is high in calibration, which is a positive input

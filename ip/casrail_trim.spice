@@ -2,24 +2,28 @@
 * casrail_trim.spice  Offset trim DAC with level shifters
 * ----------------------------------------------------------------------------
 
-.subckt casrail_trim trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb pc dp_p dp_m vddd vdd vss
+.subckt casrail_trim trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb en dp_p dp_m vddd vdd vss
 
-* pc stays on the port list for a cascoded DAC and is not used.
-
-* hold while vddd is absent
-* The pull-up is a copy of the pb current, so it draws nothing while en is low.
-xhup   hold  pb   vdd  vdd  sg13_hv_pmos w=0.5u l=4u    ; about 55 nA, weak against xhdn
-xhdn   hold  vddd vss  vss  sg13_hv_nmos w=0.5u l=2u    ; releases hold at 0.47 V to 0.7 V of vddd
+* hold, high while vddd is absent or en is low
+* The pull-down needs both vddd and en, so with en low hold rests high and no
+* path conducts. The pull-up's gate sits on vddd, so it is weakest while vddd
+* is present, and the diode takes one more threshold off its drive.
+xhdi   hu    hu    vdd   vdd   sg13_hv_pmos w=0.3u l=1u    ; diode, one threshold off the drive
+xhup   hold  vddd  hu    vdd   sg13_hv_pmos w=0.3u l=10u   ; weak pull-up, about 0.2 uA at fast_cold
+xhdn   hold  vddd  hn    vss   sg13_hv_nmos w=1u   l=0.5u  ; holds hold near vss from vddd = 1.08 V
+xhen   hn    en    vss   vss   sg13_hv_nmos w=1u   l=0.5u  ; full vdd drive, no path while en is low
+xhkp   holdb hold  vdd   vdd   sg13_hv_pmos w=1u   l=0.5u  ; inverter for the shifters' cut
+xhkn   holdb hold  vss   vss   sg13_hv_nmos w=0.5u l=0.5u  ; as xhkp
 
 * level shifters
-xls6   trim6 hold sign  signb  vddd vdd vss casrail_shift
-xls5   trim5 hold bit5  bit5b  vddd vdd vss casrail_shift
-xls4   trim4 hold bit4  bit4b  vddd vdd vss casrail_shift
-xls3   trim3 hold bit3  bit3b  vddd vdd vss casrail_shift
-xls2   trim2 hold bit2  bit2b  vddd vdd vss casrail_shift
-xls1   trim1 hold bit1  bit1b  vddd vdd vss casrail_shift
-xls0   trim0 hold bit0  bit0b  vddd vdd vss casrail_shift
-xlsc   cal   hold calh  calhb  vddd vdd vss casrail_shift
+xls6   trim6 hold holdb sign  signb  vddd vdd vss casrail_shift
+xls5   trim5 hold holdb bit5  bit5b  vddd vdd vss casrail_shift
+xls4   trim4 hold holdb bit4  bit4b  vddd vdd vss casrail_shift
+xls3   trim3 hold holdb bit3  bit3b  vddd vdd vss casrail_shift
+xls2   trim2 hold holdb bit2  bit2b  vddd vdd vss casrail_shift
+xls1   trim1 hold holdb bit1  bit1b  vddd vdd vss casrail_shift
+xls0   trim0 hold holdb bit0  bit0b  vddd vdd vss casrail_shift
+xlsc   cal   hold holdb calh  calhb  vddd vdd vss casrail_shift
 
 * binary weighted sources
 * A unit of 0.5 um by 18 um copies pb at about 1/780 of 10 uA, 12.9 nA at
@@ -149,6 +153,14 @@ xhin   halfoff halfon vss vss sg13_hv_nmos w=0.5u l=0.5u  ; as xhip
 * to the DAC again.
 xswh   half  halfoff uh  vdd  sg13_hv_pmos w=0.5u l=1u    ; as the bit switches
 xdump  uh    halfoff vss vss  sg13_hv_nmos w=0.5u l=1u    ; as the bit dumps
+
+* The DAC node carries six bit switches and the half-step node one, so five
+* off dummies give dp_p and dp_m the same load at every code.
+xdh1   half  vdd   vss  vdd  sg13_hv_pmos w=0.5u l=1u    ; off, biased as a bit switch whose bit is low
+xdh2   half  vdd   vss  vdd  sg13_hv_pmos w=0.5u l=1u    ; as xdh1
+xdh3   half  vdd   vss  vdd  sg13_hv_pmos w=0.5u l=1u    ; as xdh1
+xdh4   half  vdd   vss  vdd  sg13_hv_pmos w=0.5u l=1u    ; as xdh1
+xdh5   half  vdd   vss  vdd  sg13_hv_pmos w=0.5u l=1u    ; as xdh1
 
 * sign steering, the half step to the other side
 * trim6 high steers the DAC into dp_p, which lowers the output.
