@@ -95,8 +95,9 @@ xcns   cbot  rd    vss   vss   sg13_hv_nmos w=2u   l=0.5u   ; supply switch, sma
 xclr   cmp   rdb   vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; holds cmp low while off
 
 * While the readout is off, ctop and cbot would rest between two off devices,
-* so each is tied to its rail.
-xctk   ctop  rd    vdd   vdd   sg13_hv_pmos w=0.5u l=0.5u   ; on while the readout is off
+* so both are tied to vss, where cmp is held. A tie of ctop to vdd would pass
+* current through xcp into xclr whenever out is low.
+xctk   ctop  rdb   vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; on while the readout is off
 xcbk   cbot  rdb   vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; as xctk
 
 * calout, NOR on vddd
@@ -106,10 +107,5 @@ xop1   co1   cmp   vddd  vddd  sg13_hv_pmos w=2u   l=0.5u   ; series pull-up fro
 xop2   calout rdb  co1   vddd  sg13_hv_pmos w=2u   l=0.5u   ; as xop1
 xon1   calout cmp  vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; pull-down
 xon2   calout rdb  vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; as xon1
-
-* wire loads, 100 um each
-xwinn  inn   vss   cparasitic c=15f
-xwout  out   vss   cparasitic c=15f
-xwco   calout vss  cparasitic c=15f
 
 .ends casrail_cal
