@@ -3,6 +3,13 @@
 * follower_margin.sp  Follower loop broken at the inn pin
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
+.include ip/casrail_bias.spice
+.include ip/casrail_input.spice
+.include ip/casrail_fold.spice
+.include ip/casrail_output.spice
+.include ip/casrail_trim.spice
+.include ip/casrail_cal.spice
+.include ip/casrail_shift.spice
 
 * supplies and bias
 vsup   vdd  0    {vdd}
@@ -24,6 +31,12 @@ xdut   inp  inn  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
 rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}
+
+* A second calibration block alone, its series gate between the common mode
+* and 1 mV above it, gives the gate's resistance from its port current. An
+* extracted block has no device probes.
+vgate  ginn cm   1m
+xgate  ginn cm   cm   mid  0    en   gout vddd vdd 0 casrail_cal
 
 .control
 op
@@ -71,9 +84,8 @@ end
 * series gate resistance across the common mode
 let points = floor(supply/0.05)
 set points = "$&points"
-save @n.xdut.xcal.xsern.nsg13_hv_nmos[gds] @n.xdut.xcal.xserp.nsg13_hv_pmos[gds]
 dc vcm 0 $&supply 0.05
-let gate = 1/(@n.xdut.xcal.xsern.nsg13_hv_nmos[gds] + @n.xdut.xcal.xserp.nsg13_hv_pmos[gds])
+let gate = 1m/abs(i(vgate))
 if length(gate) < $points
   echo "follower_margin: common-mode sweep stopped early"
   quit 1
