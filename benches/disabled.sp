@@ -13,20 +13,23 @@ ibias  bsup ibias 10u
 vin    src  0    {vdd/2}
 rsrc   src  inp  1k
 
-* output forced to each rail in turn
+* output forced to each rail in turn, the rail picked by a swept fraction
 xdut   inp  out  out  en   ibias vdd 0 vddd 0 0 0 0 0 0 0 0 calout casrail
-vout   out  0    0
+vout   out  forced 0
+bforce forced 0  v = {vdd}*v(rail)
+vrail  rail 0    0
 
 .control
-op
-set top = "$&v(vdd)"
-let idd_ua = -1e6*i(vsup)
-let leak_na = 1e9*abs(i(vout))
+* Both rails in one DC sweep, because each operating point of the disabled
+* amplifier from scratch needs source stepping.
+dc vrail 0 1 1
+let idd = -1e6*i(vsup)
+let leak = 1e9*abs(i(vout))
+let idd_ua = idd[0]
+let leak_na = leak[0]
 print idd_ua leak_na
-alter vout dc = $top
-op
-let idd_ua = -1e6*i(vsup)
-let leak_na = 1e9*abs(i(vout))
+let idd_ua = idd[1]
+let leak_na = leak[1]
 print idd_ua leak_na
 .endc
 .end

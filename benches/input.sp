@@ -10,7 +10,10 @@ ven    en   0    {vdd}
 ibias  vdd  ibias 10u
 
 * inputs at the common mode, DC servo holds the output at mid-supply
-vcm    cm   0    0
+* The common mode follows a triangle of t, up from 0 V to vdd and back, so
+* that one DC sweep gives both directions from one operating point.
+vt     t    0    0
+bcm    cm   0    v = {vdd} - abs(v(t) - {vdd})
 rsrcp  cm   inp  1k
 rsrcn  srv  inn  1k
 esrv   srv  cm   out  mid  1
@@ -40,20 +43,35 @@ set wr_singlescale
 set wr_vecnames
 op
 let supply = v(vdd)
-set top = "$&supply"
+let half = floor(supply/0.02 + 0.5)
+let full = 2*half
+let turn = 2*supply + 0.001
+set half = "$&half"
+set full = "$&full"
+set turn = "$&turn"
 
 * N pair current flows out of the fold into dn_p and dn_m, P pair current
 * from dp_p and dp_m into the fold
 * Steps of 20 mV place the transition centres within a few mV and halve the
 * time of the 60 mismatch runs.
-dc vcm 0 $top 0.02
+dc vt 0 $turn 0.02
+let vc = v(cm)
 let i_n = i(vmdnp) + i(vmdnm)
 let i_p = i(vmdpp) + i(vmdpm)
+set sweep = $curplot
+
+setplot new
+let vcm = {$sweep}.vc[0,$half]
+let i_n = {$sweep}.i_n[0,$half]
+let i_p = {$sweep}.i_p[0,$half]
+setscale vcm
 wrdata input_up.txt i_n i_p
 
-dc vcm $top 0 -0.02
-let i_n = i(vmdnp) + i(vmdnm)
-let i_p = i(vmdpp) + i(vmdpm)
+setplot new
+let vcm = {$sweep}.vc[$half,$full]
+let i_n = {$sweep}.i_n[$half,$full]
+let i_p = {$sweep}.i_p[$half,$full]
+setscale vcm
 wrdata input_down.txt i_n i_p
 .endc
 .end

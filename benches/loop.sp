@@ -37,8 +37,20 @@ let supply = v(vdd)
 let step = 0.05
 let k = 0
 let npts = floor(supply/step + 1e-6) + 1
+let last = (npts - 1)*step
+set last = "$&last"
 echo "index vcm vout" > loop_vcm.txt
 echo "index vcm" > loop_cm.txt
+
+* The servoed output at every common-mode point comes from one DC sweep,
+* because each operating point from scratch needs gmin stepping.
+dc vcm 0 $last 0.05
+let vsweep = v(out)
+set sweep = $curplot
+setplot $base
+let vouts = {$sweep}.vsweep
+destroy $sweep
+setplot $base
 
 * One AC run per common-mode point. Every second point and the last also get
 * a run with the common mode alone driven, for the common-mode rejection.
@@ -51,10 +63,8 @@ while k < npts
     let cmrun = 1
   end
   set cmrun = "$&cmrun"
-  op
-  set vout = "$&v(out)"
-  destroy
-  setplot $base
+  let vpoint = vouts[k]
+  set vout = "$&vpoint"
   ac dec 20 0.01 1g
   let h = v(out)/(v(inp)-v(inn))
   wrdata loop_ac_{$kk}.txt h
