@@ -3,7 +3,7 @@
 # ----------------------------------------------------------------------------
 
 CONFIG  := signoff/casrail.toml
-BLOCKS  := casrail_input casrail_fold casrail_output casrail_bias
+BLOCKS  := casrail_input casrail_fold casrail_output casrail_bias casrail_cal casrail_trim
 BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model model_blocks \
            trim trim_dac trim_search follower_margin cal_recovery vddd_absent
 PYTHON  ?= python3
@@ -12,10 +12,10 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 CROSSINGS        := ss_cold_3v6 ff_hot_3v6 ss_bcs_hot ss_bcs_cold ff_wcs_cold ff_wcs_hot
-CROSSING_BENCHES := input startup loop swing trim_dac
+CROSSING_BENCHES := input startup loop swing trim_dac follower_margin latch_state
 
 .PHONY: sim test pytest signoff plots stretch crossings layout layout-plot extract rules clean \
-        $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSINGS))
+        $(addprefix sim-,$(BENCHES)) $(addprefix crossing-,$(CROSSINGS)) $(addprefix signoff-,$(SIGNOFF_RUNS))
 
 # benches at the typical corner, then one results table
 sim:
@@ -32,11 +32,23 @@ test: pytest layout extract rules signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# The block configurations run beside the main one, two cores each, so the
+# cores stay busy while a block's rule checks run on one. Each log is
+# printed whole once every run has ended.
+SIGNOFF_RUNS := $(BLOCKS) casrail
+
 signoff: extract
-	@for block in $(BLOCKS); do signoff run signoff/$$block.toml || exit 1; done
-	signoff run $(CONFIG)
-	@echo "--- signoff/pending"
-	@cat signoff/pending
+	@mkdir -p build
+	@status=0; $(MAKE) --no-print-directory -k -j$(words $(SIGNOFF_RUNS)) \
+	  $(addprefix signoff-,$(SIGNOFF_RUNS)) || status=1; \
+	  for run in $(SIGNOFF_RUNS); do cat build/signoff-$$run.log; done; \
+	  echo "--- signoff/pending"; cat signoff/pending; exit $$status
+
+$(addprefix signoff-,$(BLOCKS)): signoff-%:
+	@signoff run signoff/$*.toml -j 2 > build/signoff-$*.log 2>&1
+
+signoff-casrail:
+	@signoff run $(CONFIG) -j $(JOBS) > build/signoff-casrail.log 2>&1
 
 # curves of the last sign-off run and the layout plots, failing on any missing run file
 plots: layout-plot
@@ -63,7 +75,7 @@ $(addprefix crossing-,$(CROSSINGS)): crossing-%:
 GDS       := $(BLOCKS:%=build/layout/%.gds)
 EXTRACTED := $(BLOCKS:%=build/extracted/%.spice)
 
-layout: $(GDS)
+layout: $(GDS) build/layout/casrail_shift.gds
 
 .SECONDARY: $(EXTRACTED)
 
@@ -74,6 +86,14 @@ build/layout/%.gds: layout/%.tcl layout/casrail_units.tcl
 	@test -s $@ || { cat build/layout/$*.log; echo "layout: $@ was not written"; exit 1; }
 	@grep "^$*:" build/layout/$*.log
 
+# the calibration block places the level shifter
+build/layout/casrail_cal.gds: layout/casrail_shift.tcl
+build/extracted/casrail_cal.spice: ip/casrail_shift.spice
+
+# and so does the trim block
+build/layout/casrail_trim.gds: layout/casrail_shift.tcl
+build/extracted/casrail_trim.spice: ip/casrail_shift.spice
+
 layout-plot: layout
 	@for block in $(BLOCKS); do $(KLAYOUT_PYTHON) scripts/plot_layout.py --cell $$block || exit 1; done
 
@@ -82,10 +102,12 @@ layout-plot: layout
 # and the wiring match of each pair's two drains, which meet the two sides of
 # one fold node pair
 extract: build/extracted/casrail_input_well.spice build/extracted/casrail_fold_well.spice \
-         build/extracted/casrail_bias_well.spice build/extracted/casrail_output.spice
+         build/extracted/casrail_bias_well.spice build/extracted/casrail_output.spice \
+         build/extracted/casrail_cal.spice build/extracted/casrail_trim.spice
 	@for block in casrail_input casrail_fold; do \
 	  $(PYTHON) scripts/drain_match.py build/extracted/$${block}_well.spice --cell $$block \
 	    --pair dn_p,dn_m --pair dp_p,dp_m || exit 1; done
+	$(PYTHON) scripts/drain_match.py build/extracted/casrail_trim.spice --cell casrail_trim --pair dp_p,dp_m
 
 build/extracted/%.spice: build/layout/%.gds ip/%.spice
 	@mkdir -p build/extracted
@@ -102,7 +124,7 @@ build/extracted/%_well.spice: build/extracted/%.spice scripts/well_cap.py
 
 # the project's own measurement of LU.b and the wide-metal spacing rules
 rules: layout
-	@for block in $(BLOCKS); do \
+	@for block in $(BLOCKS) casrail_shift; do \
 	  echo "$$block:"; $(PYTHON) scripts/check_rules.py build/layout/$$block.gds --cell $$block || exit 1; done
 
 clean:

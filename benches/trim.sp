@@ -3,6 +3,13 @@
 * trim.sp  Follower offset against the trim code
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
+.include ip/casrail_bias.spice
+.include ip/casrail_input.spice
+.include ip/casrail_fold.spice
+.include ip/casrail_output.spice
+.include ip/casrail_trim.spice
+.include ip/casrail_cal.spice
+.include ip/casrail_shift.spice
 
 * code bits, each 0 or 1 of the core supply
 .param bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0

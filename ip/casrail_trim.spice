@@ -169,10 +169,4 @@ xsm    dp_m  sign  dac  vdd  sg13_hv_pmos w=0.5u l=1u    ; as xsp
 xhp    dp_p  sign  half vdd  sg13_hv_pmos w=0.5u l=1u    ; as xsp
 xhm    dp_m  signb half vdd  sg13_hv_pmos w=0.5u l=1u    ; as xsp
 
-* wire loads
-xwdac  dac   vss  cparasitic c=15f
-xwhalf half  vss  cparasitic c=5f
-xwpb   pb    vss  cparasitic c=15f
-xwhold hold  vss  cparasitic c=15f
-
 .ends casrail_trim
