@@ -10,7 +10,9 @@ Each note records a failure met while building Casrail, the run that showed
 it, its cause and its fix. Notes 1 to 7 belong to the first transistor cut,
 notes 8 and 14 to 18 to the closure of the five corners, notes 9 to 13 and 19
 to the drawn input stage, notes 20 to 22 to the model and the datasheet, and
-notes 23 onwards to the drawn summing, output and bias stages. A figure is
+notes 23 to 30 to the drawn summing, output and bias stages, notes 31 to 37
+to the offset trim, and notes 38 onwards to the operating points, the CI
+time and the drawn trim and calibration blocks. A figure is
 from the schematic with estimated wire loads unless the note says extracted. Runs named "sign-off run" are whole
 runs of ``signoff run signoff/casrail.toml``; "bench sim" and ``signoff sim``
 are runs of one bench; "direct ngspice" is a bench deck run by ngspice outside
@@ -541,3 +543,173 @@ The bistable level shifters are the likely cause, since the latch-free
 shifter of design note 31 made the operating points worse rather than
 better, and a shifter whose every node is driven in all states, or a
 start from the previous sample's solution, is the next step.
+
+38 Cause of the unsolved operating points
+========================================
+
+The operating point of the input bench's netlist at slow_cold, 0 V of
+common mode and mismatch sample 1 was solved by direct ngspice with blocks
+taken out (four amplifier blocks extracted, trim and calibration blocks
+schematic, the bench's own options). The results are given in the
+following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Netlist
+     - Outcome
+     - Time
+   * - whole amplifier
+     - gmin stepping, source stepping and the transient fallback all fail
+     - 165 s
+   * - without the trim block
+     - transient fallback
+     - 18.7 s
+   * - without the calibration block, 1 kOhm from inn to inm
+     - transient fallback
+     - 24 s
+   * - amplifier alone, 1 kOhm from inn to inm
+     - source stepping
+     - 7.9 s
+   * - amplifier alone, loop open
+     - dynamic gmin stepping
+     - 2.6 s
+
+Two causes were found. The first is in the trim and calibration blocks. The
+trim block's vddd detector took its pull-up from pb, so during gmin and
+source stepping its hold node followed the bias block's start, and every
+shifter's latch, whose pull-down was cut by vddd alone, rested on its weak
+pull-ups while the steps ramped. The readout's supply nodes rested between
+two off devices. With the circuit of note 39, the same point was solved by
+dynamic gmin stepping in 6.6 s, and at mid-supply in 10.6 s. Nodesets on
+every shifter and logic node of the old circuit also let gmin stepping
+finish (7 to 10 s), which places the fault in those nodes.
+
+The second cause is in the solver. Sample 8 at the same point still failed
+with the mended blocks, and so did the amplifier alone, which needed source
+stepping. ngspice gives each gmin step only 50 Newton iterations (its
+option itl2), and the amplifier's PSP devices, which have no step limiting
+of their own, need more at the larger steps. With itl2=200 the point was
+solved by dynamic gmin stepping in 8.1 s at 0 V, 8.6 s at mid-supply and
+11.3 s at vdd (itl2=100 took 11.2 s, itl2=1000 took 25.9 s). Raising the
+initial Newton limit (itl1=1000), more gmin or source steps (100 each), or
+nodesets on the digital nodes alone did not solve it. With itl2=200 the
+input bench at slow_cold over 8 samples and the nominal run solved every
+point without the fallback, in 29 s a run against 96 s before (``signoff
+sim``, four amplifier blocks extracted, trim and calibration blocks
+schematic). A whole run of the main configuration then met sample 10 at
+the same point, where gmin stepping failed again whatever itl2 (200, 400
+or 1000 gave the same 11170 iterations and the fallback). Gmin steps of a
+factor 2 instead of ngspice's 10 (option gminfactor) solved it in 1134
+iterations. At three other hard points it took 784 iterations against
+1397 for a trial of the trim search at typ, 1581 against 2486 for sample 1
+and 1492 against 1310 for sample 8 at slow_cold (direct ngspice, option
+``rusage all``). The sign-off options of every
+configuration now carry itl2=200 and gminfactor=2.
+
+39 One state for every pin state
+================================
+
+With en low and vddd absent, both vddd detectors had their pull-up and
+their pull-down off, so hold and every shifter latch rested on leakage. The
+detectors now gate their pull-down with en instead of their pull-up: the
+pull-down is vddd's NMOS in series with an NMOS on en, and the pull-up is
+the calibration block's diode and long PMOS on vddd in both blocks, so hold
+rests high with no current while en is low. The trim block's port pc, which
+was unused, became en for this. An inverter gives holdb, which cuts the
+shifters' pull-down path in place of vddd. A pin left high while hold is
+set then cannot fight the hold device.
+
+The readout's supply nodes ctop and cbot were first tied to their own rails
+while the readout is off. The disabled bench at typ then drew 57 uA with
+out at 0 V (``signoff sim``, schematic), because xcp conducted from ctop at
+vdd into cmp, which xclr holds at vss. Both nodes are now tied to vss, where
+cmp is held, and the disabled supply current is 0.57 nA again.
+
+40 Latch-state deck
+===================
+
+The latch_state bench solves the trim and calibration blocks, with the bias
+block and held folding nodes, at six pin states (en high and low, vddd
+present and absent, pins low and high with vddd present) twice each, with
+every shifter latch, shifter output and hold node started on one side and
+then on the other by nodesets, and prints the largest difference between
+the two solutions. At typ it is 0.5 uV (``signoff sim``, schematic). The
+deck shows that no node keeps two states. It does not show a node that
+rests on leakage alone, because the sign-off options put 0.1 pS on every
+node, which gives such a node a single solution at 0 V. The previous
+circuit also passed the deck at typ, with 0.3 uV. Without that shunt
+neither circuit solves (both fail gmin stepping, source stepping and the
+transient fallback), because the PSP devices add no conductance of their
+own to an off node. A third solution with the shunt raised tenfold by an
+``option`` line between runs moved no node at all, exactly 0 V, so the
+option set there was not applied, and that part was dropped.
+
+41 Drawn level shifter
+======================
+
+The first drawing of casrail_shift failed the kit's DRC in three places
+(``signoff run --only drc`` of the cell alone). The tap strips ran to the
+cell's edge, where the n-well ends with no enclosure of them (NW.e1), so
+the tap diffusion now stops 0.65 um short of each end while the Metal1
+rails run the whole width. The via on xcut's gate bar sat over the middle
+stripe (na), and its taller Metal1 pad came within 0.145 um of that stripe
+(M1.b), so it moved onto a finger's gate. The bar that joins the output
+gates ran at the height of xcut's outer stripe (M1.b), so it was raised
+0.33 um above the row of gate contacts. Cells placed side by side at their
+17.40 um pitch join their rails, wells, taps, hold and holdb.
+
+42 Drawn calibration block
+==========================
+
+With its gate contacts on one side only, the kit's generator centres the
+drawing of a device, not its diffusion, so the first gate pads of
+casrail_cal sat 0.095 um off and gave 102 Metal1 spacing errors (M1.b).
+The script now measures each generated cell's diffusion centre and places
+the device by it. The vddd column from the shifter's rail to the first
+track was below the Metal2 minimum area (M2.d) and was lengthened by
+0.5 um. Magic moved the net labels from Metal3 onto the via3 at the track
+ends, so the tracks now end 0.4 um past their last via and the labels sit
+on the free end. signoff found no casrail_shift in the block's schematic,
+so the block's configuration and layout/extract.toml give the cell both
+netlists.
+
+The follower_margin bench read the series gate's resistance from device
+probes, which an extracted block does not have, so with the block drawn
+the main configuration's follower_phase_margin and cal_gate_resistance
+were not measured (``signoff sim``, typ). A second calibration block in the
+same deck now holds its series gate between the common mode and 1 mV above
+it, and the resistance is 1 mV over its port current: 0.97 kOhm at typ,
+extracted. The drawn gate with all of inm's routing inside the block moves
+the follower's phase margin by at most 0.09 deg at any corner and common
+mode against the schematic (``signoff run`` of the block's configuration
+and ``signoff sim --schematic``), far inside the 1.4 deg that the gate may
+take.
+
+43 Drawn trim block
+===================
+
+The first LVS of casrail_trim found sign and signb open. The step that set
+the far ends of the columns leaving the array matched them by net name, so
+the shifters' sign and signb columns were moved as well, and each column's
+far end is now set on its own. A tap strip drawn over the shifters' own vdd
+tap misaligned the contact cuts (760 errors of CntB.a1, CntB.b and CntB.b2,
+and NW.e1 at the strip ends), so only Metal1 now runs over the shifters and
+the PMOS row's well joins theirs and uses their taps. The via pads at the
+half-step switches were 0.058 um2, under the Metal2 minimum area (M2.d),
+and now have 0.72 um pads. One NMOS terminal's Metal4 column met a shifter
+output's column, so the NMOS placement steps past the shifters' columns.
+The centroid bench never read the extracted netlist, so the script now
+takes it as well and stops unless it holds as many units of each bit as the
+layout's labels.
+
+The dac and half tracks first ran among other nets, and their wiring was
+37 % apart. The two lowest channel tracks are now kept for them over a
+common span, with two empty tracks beside them, which brings them to
+18.51 fF and 17.72 fF, and dp_p and dp_m match exactly (0.443 fF each,
+``make extract``). While a bit is on, the DAC node also reaches that bit's
+unit sources through its switch, which adds up to 425 fF of source wiring
+(u4) behind the switch. The switch carries nA near its threshold, so its
+drain's impedance is far above that of the folding node and the source
+wiring behind it does not load dp_p or dp_m. That is an estimate, and no
+bench separates the two loads at a code other than 0.

@@ -30,7 +30,7 @@ between the inn pin and the pairs' inverting gates (inm).
 ```
  trim6..trim0, cal -->+------------------+  dp_p dp_m, trim current
  vddd --------------->| casrail_trim     |--------------------------> casrail_fold
- pb, pc ------------->| DAC, shifters    |
+ pb, en ------------->| DAC, shifters    |
                       +------------------+
  inn ---------------->+------------------+  inm, the pairs' inverting gates
  inp, out, cal, en -->| casrail_cal      |--------------------------> casrail_input
