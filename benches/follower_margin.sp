@@ -32,11 +32,13 @@ rload  out  mid  10k
 cload  out  0    10p
 vmid   mid  0    {vdd/2}
 
-* A second calibration block alone, its series gate between the common mode
-* and 1 mV above it, gives the gate's resistance from its port current. An
-* extracted block has no device probes.
-vgate  ginn cm   1m
-xgate  ginn cm   cm   mid  0    en   gout vddd vdd 0 casrail_cal
+* A second calibration block alone, its series gate between its own common
+* mode and 1 mV above it, gives the gate's resistance from its port current.
+* An extracted block has no device probes. Its own source leaves the
+* follower at mid-supply while the gate's common mode is swept.
+vgcm   gcm  0    {vdd/2}
+vgate  ginn gcm  1m
+xgate  ginn gcm  gcm  mid  0    en   gout vddd vdd 0 casrail_cal
 
 .control
 op
@@ -84,7 +86,7 @@ end
 * series gate resistance across the common mode
 let points = floor(supply/0.05)
 set points = "$&points"
-dc vcm 0 $&supply 0.05
+dc vgcm 0 $&supply 0.05
 let gate = 1m/abs(i(vgate))
 if length(gate) < $points
   echo "follower_margin: common-mode sweep stopped early"

@@ -89,14 +89,14 @@ The blocks are listed in the following table.
    * - casrail_trim
      - 6-bit PMOS current DAC on pb with its sign steering into dp_p or dp_m,
        the half-step unit, and level shifters from vddd to vdd with the hold
-       of an absent vddd. Schematic.
+       of an absent vddd. Drawn and extracted.
    * - casrail_cal
      - Series gate from the inn pin to the pairs' gates (inm), shunt gate from
        inm to inp, their break-before-make drives and the readout of out on
-       calout. Schematic.
+       calout. Drawn and extracted.
    * - casrail_shift
-     - Level shifter from vddd to vdd with hold, used by the two blocks above.
-       Schematic.
+     - Level shifter from vddd to vdd with hold, drawn once and placed by the
+       two blocks above.
 
 3 Pins
 ======
@@ -359,6 +359,70 @@ summing stage, as given in the following table.
      - dp_p, dp_m
      - 51.723, 51.734
      - 0.02 %
+   * - casrail_trim
+     - dp_p, dp_m
+     - 0.443, 0.443
+     - 0.000 %
+
+The trim and calibration blocks are drawn the same way, from the kit's
+device generators with the shared unit procedures, and both place the one
+drawn level shifter (17.40 um by 10.90 um, 190 um2).
+
+* The trim DAC's 63 units sit on a 7 by 9 grid inside a ring of dummy units
+  tied whole to vdd. Bit 0 is at the centre and the other 62 units form 31
+  point-symmetric pairs, so every bit's centroid lies at the array's centre.
+  Every gate is on one pb comb. The sign and half-step switches sit at the
+  edge that faces the summing stage, and the half-step node carries five off
+  dummy switches and a track matched to the DAC node's (18.51 fF against
+  17.72 fF), so dp_p and dp_m see the same load. The eight shifters stand
+  along the bottom edge.
+* The calibration block is one row of NMOS below a Metal3 channel and one of
+  PMOS above it, from the calout NOR on vddd at the left to the shunt and
+  series gates at the right edge, which faces the input stage. Each series
+  device has four fingers with inm on the inner stripes, and inm's track is
+  about 6 um long.
+
+An extraction has no device positions, so ``scripts/dac_centroid.py`` reads
+each unit's position and bit from the drawn DAC and prints each bit's
+centroid distance from the array's centre and the midscale step error under
+a linear gradient of 1 % of unit current across the array. The runs of the
+two blocks' configurations (``signoff run`` of casrail_trim and casrail_cal,
+extracted) gave the figures in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Check
+     - casrail_trim
+     - casrail_cal
+   * - Size (um)
+     - 186.3 by 97.1
+     - 134.5 by 16.0
+   * - Area (um2), reported and not bound
+     - 18085
+     - 2189
+   * - DRC, kit deck, and LVS, netgen
+     - no violation, match
+     - no violation, match
+   * - LU.b and wide-metal spacing, own script
+     - no violation
+     - no violation
+   * - Row on the block alone
+     - smallest trim step 0.136 mV (fast_cold), every step of the trim's
+       sign; every bit's centroid 0 um from the centre; midscale error
+       under a 1 % gradient 0 steps
+     - follower phase margin 61.0 deg (fast_hot) at 0.3 V, vdd / 2 and
+       vdd - 0.3 V, at most 0.09 deg below the schematic; series gate at
+       most 3 kOhm
+
+.. figure:: casrail_trim_layout.png
+
+   Trim block layout.
+
+.. figure:: casrail_cal_layout.png
+
+   Calibration block layout.
 
 7 Electrical characteristics
 ============================

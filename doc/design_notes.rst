@@ -600,12 +600,43 @@ sim``, four amplifier blocks extracted, trim and calibration blocks
 schematic). A whole run of the main configuration then met sample 10 at
 the same point, where gmin stepping failed again whatever itl2 (200, 400
 or 1000 gave the same 11170 iterations and the fallback). Gmin steps of a
-factor 2 instead of ngspice's 10 (option gminfactor) solved it in 1134
-iterations. At three other hard points it took 784 iterations against
-1397 for a trial of the trim search at typ, 1581 against 2486 for sample 1
-and 1492 against 1310 for sample 8 at slow_cold (direct ngspice, option
-``rusage all``). The sign-off options of every
-configuration now carry itl2=200 and gminfactor=2.
+factor 2 instead of ngspice's 10 (option gminfactor) solved it, and the
+first clean-clone run of ``.ci/run`` with that factor met two more points
+at slow_cold that only the fallback found: the step bench's first point,
+a follower at 0.5 V, and the first point of the follower_margin bench's
+common-mode sweep in the calibration block's configuration. A factor of
+1.5 solved the points of the following table, mostly in fewer iterations
+(direct ngspice, option ``rusage all``, one operating point each). The
+sign-off options of every configuration now carry itl2=200 and
+gminfactor=1.5.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Operating point
+     - Factor 10
+     - Factor 2
+     - Factor 1.5
+   * - input bench, slow_cold, 0 V, sample 1
+     - 2486
+     - 1581
+     - 939
+   * - input bench, slow_cold, 0 V, sample 8
+     - 1310
+     - 1492
+     - 813
+   * - input bench, slow_cold, 0 V, sample 10
+     - fallback
+     - 1134
+     - 1077
+   * - trim search trial, typ, sample 3
+     - 1397
+     - 784
+     - 834
+   * - step bench, slow_cold, follower at 0.5 V
+     - not run
+     - fallback
+     - 675
 
 39 One state for every pin state
 ================================
@@ -713,3 +744,48 @@ unit sources through its switch, which adds up to 425 fF of source wiring
 drain's impedance is far above that of the folding node and the source
 wiring behind it does not load dp_p or dp_m. That is an estimate, and no
 bench separates the two loads at a code other than 0.
+
+44 Trim bench at full scale and slow_hot
+========================================
+
+The trim bench's operating points at codes -63 and 63 at slow_hot fail
+dynamic and true gmin stepping and source stepping, and only the transient
+fallback finds them, with the trim block extracted and as schematic
+(``signoff sim`` of the trim bench, and direct ngspice of one operating
+point at code -63). Every other code and corner solves. The point stayed
+unsolved with gmin factors of 1.5, 2, 3 and 10, with 100, 200 and 400
+Newton iterations a gmin step, with nodesets on the shifter outputs, the
+DAC node and the six source nodes at their expected levels, and with every
+bit and sign switch four times wider. The fallback's solution puts the DAC
+node at 1.54 V, because the sign switch must pass 0.75 uA with its gate at
+0 V and its drain on a folding node at 0.42 V, so the bit switches' source
+nodes sit about 2.7 V up and the unit sources keep only about 0.3 V at
+vdd = 3.0 V. That chain of devices near cut-off and near triode is the
+likely reason that every stepping method loses the solution. It was not
+mended here, so the bench's figures at those two codes at slow_hot are
+not trusted and the item stands in signoff/pending. A DAC whose switches
+sit at the unit sources' end with a cascode to the folding node would keep
+the units out of triode, and it is the next step.
+
+45 Crossings with both trim blocks drawn
+========================================
+
+``make crossings`` ran the input, startup, loop, swing, trim_dac,
+follower_margin and latch_state benches at the six crossings, with all six
+blocks extracted, itl2=200 with gmin steps of a factor 2 (before the
+factor 1.5 of note 38) and 107 min of CPU on 6 cores. Every binding row measured was met (doc/crossings.rst). The
+transient fallback was still needed in four benches. The latch_state bench
+with en high and vddd absent needed it at ff_hot_3v6, ff_wcs_cold,
+ff_wcs_hot and ss_bcs_cold, found no point at all at ff_wcs_hot, and at
+ss_bcs_cold its two starts differed by 146 mV, which is a solution of the
+fallback and not a second state of the circuit. The trim_dac bench needed
+it at ff_hot_3v6, ff_wcs_hot and ss_bcs_hot, follower_margin at
+ss_bcs_cold, and the startup bench at ss_cold_3v6 and ss_bcs_cold for its
+first point, the disabled amplifier. The disabled amplifier at ss, 3.6 V
+and -40 C failed every stepping method whatever the gmin factor (1.5 to 4),
+the Newton iterations a step (200 or 400), the source steps (50) or gmin
+(1e-11), because its nodes rest between devices that are all off. The
+switch hysteresis at the fast and hot crossings is tens of pA, which
+signoff took for a figure missing its unit prefix, so that row was not
+measured at ff_hot_3v6, ff_wcs_hot and ss_bcs_hot in that run, and the
+input bench now prints it as it is.

@@ -12,7 +12,8 @@ Casrail design review
 The plan of Casrail was reviewed twice before and during the first transistor
 cut, again with the first cut and the plan for the drawn input stage, and
 again with the landed amplifier and the plan for the drawn summing, output
-and bias stages and the offset trim.
+and bias stages and the offset trim, and again with the trim landing and
+the plan for the drawn trim blocks and the assembled cell.
 Each finding below is a failing case worked through by hand or by a short
 simulation, with its severity, the fix taken and the test or run that covers
 it. Every test and run named there exists and runs in CI unless the row
@@ -394,3 +395,126 @@ schematic. The findings are listed in the following table.
        7.62 uA and 79.4 uA) and the recovery (at most 0.314 us),
        and ``trimmed_offset`` over 30 samples
 
+
+7 Review of the trim landing and of the assembly plan
+=====================================================
+
+The trim landing was read as netlists and run logs, and ``.ci/run`` was
+repeated on a clean clone with an empty HOME (T1 to T5). The plan for
+operating points that always solve, for the drawn trim and calibration
+blocks and for the assembled cell was then read with the specification and
+the lock, and cases were worked by hand (A1 to A8). A1, A2 and A5 belong to
+the assembled cell, which is not built yet, and stand open with it. The
+findings are listed in the following table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 8 27 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - T1
+     - With the trim and calibration blocks in, every operating point needed
+       gmin stepping, five benches needed the transient fallback, and 13 of
+       30 input samples at slow_cold and the trim_dac bench at fast_cold
+       found no point.
+     - high
+     - The cause was found first (design note 38): the trim detector's
+       pull-up from pb, latches cut by vddd alone and readout nodes between
+       two off devices, and gmin steps that the PSP devices cannot follow.
+       The circuits were mended (note 39), and the sign-off options carry
+       itl2=200 and gminfactor=2.
+     - ``latch_state`` bench and rows ``latch_states`` and
+       ``latch_states_solved`` at every corner; the sign-off run of
+       ``.ci/run``, in which the trim bench at slow_hot is the one run still
+       noted for the fallback (design note 44, signoff/pending)
+   * - T2
+     - The clean-clone CI took 45 min 37 s of wall time and 293 min of CPU
+       time on 8 cores.
+     - high
+     - Operating points from scratch were replaced by DC sweeps in the loop,
+       input and disabled benches, the mended operating points take fewer
+       iterations, and the block configurations run beside the main one.
+       Sweeps over trim codes were tried and dropped (design note 46).
+     - README, section 5, and design note 46
+   * - T3
+     - switch_separation_mismatch had lost its typ corner to save time.
+     - medium
+     - The row runs at typ and slow_cold again.
+     - ``switch_separation_mismatch``, 60 samples
+   * - T4
+     - The calibration's wait of about 0.4 ms a trial is calculated and
+       never simulated.
+     - medium
+     - The calibration logic runs the search in a transient with the logic
+       acting. Until it is built, the datasheet marks the wait as
+       calculated.
+     - open, with the calibration logic
+   * - T5
+     - With the mid-supply code the residual offset at 0.3 V and vdd - 0.3 V
+       of common mode spans about -1.9 mV to 1.9 mV, ten times the trimmed
+       offset.
+     - medium
+     - None now. A trim of each pair is a later mode.
+     - residual figures of ``trim_search``, printed with no row
+   * - A1
+     - A behavioural view with fixed poles shows about 60 deg at 50 pF,
+       where the transistors fall to about 33 deg.
+     - medium
+     - Two-stage macromodel with a load-dependent output pole.
+     - open, with the assembled cell's views
+   * - A2
+     - Supply straps on Metal5 join or break around the Miller capacitors.
+     - medium
+     - Straps on TopMetal2 with via stacks outside the capacitors.
+     - open, with the assembled cell
+   * - A3
+     - An extraction cannot see a gradient across the DAC array, nor a
+       folding-node imbalance that moves no DC current.
+     - medium
+     - A script reads each unit's position from the drawn DAC and prints
+       each bit's centroid distance and the midscale step error under a
+       1 % gradient. The folding pairs are matched on the extraction.
+     - rows ``dac_centroid`` (0 um for every bit) and
+       ``dac_midscale_gradient`` (0 steps) of the trim block's
+       configuration; ``make extract``, dp_p against dp_m in the trim block
+       (0.443 fF each); the assembled cell's match is open with it
+   * - A4
+     - The follower's 60.4 deg minus 1 deg for assembly and 2 deg for the
+       drawn gate would leave 57.4 deg, under the 58 deg target.
+     - medium
+     - Assembly takes at most 1 deg, and the drawn gate with all of inm's
+       routing at most 1.4 deg more.
+     - ``follower_phase_margin`` of the calibration block's configuration,
+       extracted, at every corner: at most 0.09 deg from the schematic,
+       61.0 deg worst (fast_hot); the assembled cell is open
+   * - A5
+     - Once the wire loads between blocks leave the top level, a block's own
+       bench would simulate the others without them.
+     - low
+     - The block benches keep the loads from a netlist that only they use.
+     - open, with the assembled cell; until then ip/casrail.spice keeps the
+       loads between blocks
+   * - A6
+     - The drift estimate used 15 % where 18 % is right.
+     - low
+     - The plan was restated, and the row stays at 1.5 mV.
+     - ``trimmed_drift``, 30 samples
+   * - A7
+     - With en low and vddd absent both vddd detectors' pull-ups and
+       pull-downs were off, so hold and every latch rested on leakage.
+     - low
+     - The detectors' pull-down is gated by en, the pull-up is always on,
+       and hold rests high with no current while en is low (design note 39).
+     - ``latch_state`` bench at en low with vddd at 0 V, every corner;
+       ``disabled_supply`` and ``trim_disabled_supply``
+   * - A8
+     - The DAC node carries six bit switches and the array's wiring, the
+       half-step node one switch.
+     - low
+     - Five off dummy switches and matched tracks on the half-step node.
+     - ``make extract``, dp_p against dp_m in the drawn trim block, 0.000 %;
+       the dac and half tracks 18.51 fF and 17.72 fF (design note 43)

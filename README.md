@@ -106,7 +106,7 @@ With the mid-supply code, the residual offset at 0.3 V and at vdd - 0.3 V of com
 
 ## 3 Drawn blocks
 
-Each block is drawn by its own Magic Tcl script in `layout/` from the kit's device generators, and the four scripts share the unit, via and label procedures of `layout/casrail_units.tcl`. Each block has a configuration of its own with DRC, LVS, its area and one row on the block alone, whose bench simulates that block extracted and the others as schematic. The runs of `make test` give the figures below.
+Each block is drawn by its own Magic Tcl script in `layout/` from the kit's device generators, and the six scripts share the unit, via and label procedures of `layout/casrail_units.tcl`. The level shifter is drawn once by `layout/casrail_shift.tcl` and placed by the trim and calibration blocks. Each block has a configuration of its own with DRC, LVS, its area and one row on the block alone, whose bench simulates that block extracted and the others as schematic. The runs of `make test` give the figures below.
 
 | Block | Size | Area | DRC, LVS | Own row (worst corner) |
 |-------|------|------|----------|------------------------|
@@ -156,12 +156,12 @@ The commands below cover daily work.
 | Command | What it does |
 |---------|--------------|
 | `make sim` | runs every bench at the typical corner and prints the results table |
-| `make layout` | draws the four blocks into build/layout/ |
+| `make layout` | draws the six blocks and the level shifter into build/layout/ |
 | `make extract` | extracts them, adds the junctions of the wells on signal nets and checks the match of each pair's drains, giving the netlists that the benches simulate |
-| `make rules` | measures LU.b and the wide-metal spacing rules on the four layouts |
-| `make test` | runs the tests, builds and checks the layouts, then the whole sign-off of the five configurations as CI does |
+| `make rules` | measures LU.b and the wide-metal spacing rules on the seven layouts |
+| `make test` | runs the tests, builds and checks the layouts, then the whole sign-off of the seven configurations as CI does, the six block configurations beside the main one |
 | `make crossings` | runs each block's shortest bench at the crossings of the specified ranges and writes doc/crossings.rst |
-| `make plots` | redraws the datasheet curves from the last sign-off run and the four layout plots, and fails naming any run file that is missing |
+| `make plots` | redraws the datasheet curves from the last sign-off run and the six layout plots, and fails naming any run file that is missing |
 | `make stretch` | predicts with the model, from the last sign-off run, the bandwidth ratio of changed mirrors, pair inversion and switch transfer |
 
 CI runs `.ci/run`, which installs the Python packages and calls `make test`. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (commit c2cde9b, 2026-12-25), passed: the four block configurations ended in SIGNOFF PASS and the main configuration in SIGNOFF OPEN, with only the five rows of signoff/pending open besides the stretch ratio. It took 30.8 minutes of wall time and 196 minutes of CPU time (user and system). Both are over the 30 minutes and 180 minutes that CI is held to; the trim search over 60 samples, the trim bench over 35 runs and the slower operating points with the trim blocks in account for the excess, and the input bench's sweeps were coarsened to 20 mV to win back part of it (design note 36). On a machine with 2 cores the same CPU time would take at least 98 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes.
@@ -171,13 +171,13 @@ CI runs `.ci/run`, which installs the Python packages and calls `make test`. The
 | Folder | Contents |
 |--------|----------|
 | ip/ | one subcircuit per block and the top level, hand-written except the trim DAC's 63 unit sources, which scripts/trim_units.py types out between two marker lines |
-| layout/ | the Magic Tcl scripts of the four drawn blocks, their shared unit procedures and the extraction configuration |
+| layout/ | the Magic Tcl scripts of the six drawn blocks and the level shifter, their shared unit procedures and the extraction configuration |
 | benches/ | ngspice decks and the measurement script that turns their waveforms into figures |
 | model/ | the Python model, its command bench and the block-simulation decks that it runs |
 | signoff/ | the sign-off configurations, the locked limits and the pending list |
 | crossings/ | the configuration of the crossing runs, outside CI |
 | tests/ | tests of the scripts, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
 | doc/ | datasheet, design review, design notes, crossing results and plots |
-| scripts/ | the rule, well-capacitance, drain-match, crossing-table, plot and trim-unit scripts |
+| scripts/ | the rule, well-capacitance, drain-match, DAC-centroid, crossing-table, plot and trim-unit scripts |
 
 The design review, with the test or run that covers each finding, the design notes, which keep each failure met during design with its cause and fix, and the crossing results are in doc/.
