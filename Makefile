@@ -93,6 +93,7 @@ build/extracted/casrail_cal.spice: ip/casrail_shift.spice
 # and so does the trim block
 build/layout/casrail_trim.gds: layout/casrail_shift.tcl
 build/extracted/casrail_trim.spice: ip/casrail_shift.spice
+build/layout/casrail_cal.gds build/layout/casrail_trim.gds: layout/casrail_rows.tcl
 
 layout-plot: layout
 	@for block in $(BLOCKS); do $(KLAYOUT_PYTHON) scripts/plot_layout.py --cell $$block || exit 1; done

@@ -3,6 +3,7 @@
 # ----------------------------------------------------------------------------
 
 source [file join [file dirname [info script]] casrail_units.tcl]
+source [file join [file dirname [info script]] casrail_rows.tcl]
 
 # ----------------------------------------------------------------------------
 # Spacings, um
@@ -23,74 +24,11 @@ set rail_clear   1.20
 set well_edge    1.00
 set well_gap     2.40
 set tap_over     0.84
+set column_clear 0.41
 
 # ----------------------------------------------------------------------------
-# Devices
+# Placement
 # ----------------------------------------------------------------------------
-
-# NMOS sit below the routing channel and PMOS above it, each with its gate
-# contacts on the channel side only, so the far side is free for the supply
-# stripes. Every position is relative to the row's diffusion edge on the
-# channel side.
-proc row_sign {row} {
-    return [expr {$row eq "n" ? -1 : 1}]
-}
-
-proc device_cell {kind w l nf side} {
-    set name [string map {. p} "casrail_cal_${kind}_w${w}_l${l}_nf${nf}_$side"]
-    if {![dict exists $::drawn $name]} {
-        set p [sg13g2::sg13_hv_${kind}_defaults]
-        foreach {key value} [list w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 doports 0 \
-                guard 0 topc [expr {$side eq "t"}] botc [expr {$side eq "b"}]] {
-            dict set p $key $value
-        }
-        load $name
-        box values 0 0 0 0
-        sg13g2::sg13_hv_${kind}_draw $p
-
-        # With the gate contact on one side only, the generator centres the
-        # drawing, not the diffusion.
-        select top cell
-        select area hv[string index $kind 0]diff
-        lassign [select bbox] x0 y0 x1 y1
-        select clear
-        dict set ::diffusion_centre $name [expr {($y0 + $y1) * 0.0025}]
-        load $::cell
-        dict set ::drawn $name 1
-    }
-    return $name
-}
-
-# A device at the row's cursor. A stripe on one of the row's supplies runs in
-# Metal1 to that supply's rail, and every other stripe and gate gets a
-# terminal in the channel. vddd takes both, because the detector and the
-# shifter reach it through the channel.
-proc place {row name kind total l nf drain gate source} {
-    set w [expr {$total / double($nf)}]
-    set width [unit_width $l $nf]
-    set x [ongrid [expr {$::cursor($row) + $width / 2.0}]]
-    set ::cursor($row) [expr {$x + $width / 2.0 + $::device_gap}]
-    lappend ::devices [list $row $name $kind $x $w $l $nf $drain $gate $source]
-    set ::far($row) [expr {max($::far($row), $w)}]
-
-    set sign [row_sign $row]
-    foreach fx [fingers $x $l $nf] {
-        lappend ::terminals [list $gate $row $fx [expr {-$sign * $::pc_offset}]]
-    }
-    set y [expr {$w >= 1 ? $sign * $::sd_inset : $sign * ($w + $::sd_outside)}]
-    foreach {sx net} [stripes $x $l $nf $drain $source] {
-        if {$net in $::rail_nets($row)} {
-            lappend ::stripes [list $row $sx $w $net]
-        }
-        if {$net ni $::rail_nets($row) || $net in $::shared_nets} {
-            lappend ::terminals [list $net $row $sx $y]
-        }
-    }
-}
-
-proc skip {row dx} {
-    set ::cursor($row) [expr {$::cursor($row) + $dx}]
-}
 
 proc align {args} {
     set x [tcl::mathfunc::max {*}[lmap row $args {set ::cursor($row)}]]
@@ -99,175 +37,11 @@ proc align {args} {
     }
 }
 
-# ----------------------------------------------------------------------------
-# Vias
-# ----------------------------------------------------------------------------
-
-proc cut {layer x y} {
-    set h $::via_half
-    rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
-}
-
-# Metal1 to Metal4 at one point. The Metal2 and Metal3 pads are long enough
-# for the minimum area of each.
-proc stack {x y} {
-    via1 $x $y horz
-    set w [expr {$::wire_w / 2.0}]
-    set h [expr {$::pad_long / 2.0}]
-    rect m2 [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
-    cut via2 $x $y
-    rect m3 [expr {$x - $w}] [expr {$y - $h}] [expr {$x + $w}] [expr {$y + $h}]
-    cut via3 $x $y
-}
-
-proc column {layer x y0 y1} {
-    set w [expr {$::wire_w / 2.0}]
-    set end [expr {$::via_half + 0.045}]
-    rect $layer [expr {$x - $w}] [expr {min($y0, $y1) - $end}] [expr {$x + $w}] \
-        [expr {max($y0, $y1) + $end}]
-}
-
-# ----------------------------------------------------------------------------
-# Channel
-# ----------------------------------------------------------------------------
-
-# Each net takes one Metal3 track, shared along the channel by nets whose
-# spans keep clear of each other. NMOS terminals rise on Metal4 and PMOS
-# terminals drop on Metal2, so the two sides never meet.
-proc assign_tracks {} {
-    set spans {}
-    foreach terminal $::terminals {
-        lassign $terminal net row x y
-        if {[dict exists $spans $net]} {
-            lassign [dict get $spans $net] x0 x1
-            dict set spans $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-        } else {
-            dict set spans $net [list $x $x]
-        }
-    }
-    foreach {net x} $::extra_ends {
-        lassign [dict get $spans $net] x0 x1
-        dict set spans $net [list [expr {min($x0, $x)}] [expr {max($x1, $x)}]]
-    }
-
-    set order [lsort -real -index 1 [lmap {net span} $spans {list $net [lindex $span 0]}]]
-    set ends {}
-    foreach entry $order {
-        set net [lindex $entry 0]
-        lassign [dict get $spans $net] x0 x1
-        set x0 [expr {$x0 - $::track_end}]
-        set x1 [expr {max($x1 + $::track_end, $x0 + 1.0)}]
-        set track -1
-        for {set k 0} {$k < [llength $ends]} {incr k} {
-            if {[lindex $ends $k] + $::track_space <= $x0} {
-                set track $k
-                break
-            }
-        }
-        if {$track < 0} {
-            set track [llength $ends]
-            lappend ends $x1
-        } else {
-            lset ends $track $x1
-        }
-        dict set ::tracks $net [list $track $x0 $x1]
-    }
-    return [llength $ends]
-}
-
-proc track_y {net} {
-    return [expr {$::first_track + [lindex [dict get $::tracks $net] 0] * $::track_pitch}]
-}
-
-proc track_span {net} {
-    return [lrange [dict get $::tracks $net] 1 2]
-}
-
-proc draw_tracks {} {
-    set w [expr {$::wire_w / 2.0}]
-    dict for {net entry} $::tracks {
-        lassign $entry track x0 x1
-        set y [track_y $net]
-        rect m3 $x0 [expr {$y - $w}] $x1 [expr {$y + $w}]
-    }
-}
-
-# ----------------------------------------------------------------------------
-# Drawing
-# ----------------------------------------------------------------------------
-
-proc row_edge {row} {
-    return [expr {$row eq "n" ? $::n_edge : $::p_edge}]
-}
-
-proc draw_devices {} {
-    foreach device $::devices {
-        lassign $device row name kind x w l nf drain gate source
-        set sign [row_sign $row]
-        set side [expr {$row eq "n" ? "t" : "b"}]
-        set y [expr {[row_edge $row] + $sign * $w / 2.0}]
-        set child [device_cell $kind $w $l $nf $side]
-        set y [expr {$y - [dict get $::diffusion_centre $child]}]
-        box values 0 0 0 0
-        getcell $child child 0 0 parent [ongrid $x]um [ongrid $y]um
-
-        # gate contact Metal1 under 0.61 um is below the minimum area (M1.d)
-        if {$l < 0.61} {
-            set half [expr {max($l / 2.0 - 0.02, 0.145)}]
-            set gy [expr {[row_edge $row] - $sign * $::pc_offset}]
-            foreach fx [fingers $x $l $nf] {
-                rect m1 [expr {$fx - $half}] [expr {$gy - 0.105}] [expr {$fx + $half}] [expr {$gy + 0.105}]
-            }
-        }
-
-        # stripes of narrow devices reach their vias outside the diffusion
-        if {$w < 1} {
-            set mid [expr {[row_edge $row] + $sign * $w / 2.0}]
-            set tip [expr {[row_edge $row] + $sign * ($w + $::sd_outside)}]
-            foreach {sx net} [stripes $x $l $nf $drain $source] {
-                if {$net ni $::rail_nets($row) || $net in $::shared_nets} {
-                    rect m1 [expr {$sx - 0.13}] [expr {min($mid, $tip)}] [expr {$sx + 0.13}] \
-                        [expr {max($mid, $tip)}]
-                }
-            }
-        }
-    }
-}
-
-proc draw_terminals {} {
-    foreach terminal $::terminals {
-        lassign $terminal net row x offset
-        set y [expr {[row_edge $row] + $offset}]
-        set ty [track_y $net]
-        if {$row eq "n"} {
-            stack $x $y
-            column m4 $x $y $ty
-            cut via3 $x $ty
-        } else {
-            via1 $x $y horz
-            column m2 $x $y $ty
-            cut via2 $x $ty
-        }
-    }
-}
-
-proc draw_stripes {} {
-    foreach stripe $::stripes {
-        lassign $stripe row x w net
-        set sign [row_sign $row]
-        set mid [expr {[row_edge $row] + $sign * $w / 2.0}]
-        set rail [dict get $::rail_y $row]
-        rect m1 [expr {$x - 0.13}] [expr {min($mid, $rail)}] [expr {$x + 0.13}] [expr {max($mid, $rail)}]
-    }
-}
-
-# Tap strip across a region, Metal1 on top.
-proc strip {x0 x1 y diff contact} {
-    set c $::ring_cont
-    foreach {layer grow} [list $diff [expr {$c / 2.0 + 0.07}] $contact [expr {$c / 2.0}] \
-            m1 [expr {$c / 2.0 + 0.05}]] {
-        rect $layer [expr {$x0 - $grow}] [expr {$y - $grow}] [expr {$x1 + $grow}] [expr {$y + $grow}]
-    }
+# both rows level, then one group gap on
+proc next_group {} {
+    align n p
+    skip n $::group_gap
+    skip p $::group_gap
 }
 
 # ----------------------------------------------------------------------------
@@ -277,15 +51,20 @@ proc strip {x0 x1 y diff contact} {
 open_cell casrail_cal
 set devices          {}
 set terminals        {}
-set stripes          {}
+set entries          {}
 set tracks           [dict create]
 set extra_ends       {}
 set diffusion_centre [dict create]
+set blocked_m4       {}
 set cursor(n)        0
 set cursor(p)        0
 set far(n)           0
 set far(p)           0
 
+# NMOS below the channel and PMOS above it. vddd takes both a rail stripe
+# and a channel terminal, because the detector and the shifter reach it
+# through the channel.
+set n_below       1
 set rail_nets(n)  {vss}
 set rail_nets(p)  {vdd vddd}
 set shared_nets   {vddd}
@@ -313,18 +92,14 @@ place n xenn nmos 0.5 0.5 1 enb    en    vss
 place n xhen nmos 1   0.5 1 hn     en    vss
 place n xhdn nmos 1   0.5 1 hold   vddd  hn
 place n xhkn nmos 0.5 0.5 1 holdb  hold  vss
-align n p
-skip n $group_gap
-skip p $group_gap
+next_group
 
 # calhb delay chain
 foreach {stage input output} {1 calhb cd1 2 cd1 cd2 3 cd2 cd3 4 cd3 cd4} {
     place p xdp$stage pmos 0.5 8 1 $output $input vdd
     place n xdn$stage nmos 0.3 8 1 $output $input vss
 }
-align n p
-skip n $group_gap
-skip p $group_gap
+next_group
 
 # series gate drive
 place p xsap pmos 1   4 1 serp  calhb vdd
@@ -333,9 +108,7 @@ place p xsp1 pmos 1   4 1 sern  serp  vdd
 place n xsan nmos 1   4 1 serp  calhb sa1
 place n xsbn nmos 1   4 1 sa1   cd4   vss
 place n xsn1 nmos 0.5 4 1 sern  serp  vss
-align n p
-skip n $group_gap
-skip p $group_gap
+next_group
 
 # shunt gate drive
 place p xhap pmos 2   0.5 1 ha1   calhb vdd
@@ -346,9 +119,7 @@ place n xhan nmos 0.5 0.5 1 ha    calhb vss
 place n xhbn nmos 0.5 0.5 1 ha    cd4   vss
 place n xhn1 nmos 0.5 0.5 1 shnp  ha    vss
 place n xhn2 nmos 0.5 0.5 1 shnn  shnp  vss
-align n p
-skip n $group_gap
-skip p $group_gap
+next_group
 
 # readout
 place p xrap pmos 1   0.5 1 rdb   shnn  vdd
@@ -364,9 +135,7 @@ place n xctk nmos 0.5 0.5 1 ctop  rdb   vss
 place n xcbk nmos 0.5 0.5 1 cbot  rdb   vss
 place n xcns nmos 2   0.5 1 cbot  rd    vss
 place n xcn  nmos 0.5 1   1 cmp   out   cbot
-align n p
-skip n $group_gap
-skip p $group_gap
+next_group
 
 # Shunt and series gates at the edge that faces the input stage. Each series
 # device has four fingers with inm on the two inner stripes, which holds
@@ -399,10 +168,10 @@ foreach net {vddd hold holdb calhb} {
 # Heights
 # ----------------------------------------------------------------------------
 
-set track_count [assign_tracks]
+set track_count [assign_tracks $extra_ends]
 set n_edge       0
-set first_track  [ongrid [expr {$n_edge + $pc_offset + $channel_edge}]]
-set last_track   [expr {$first_track + ($track_count - 1) * $track_pitch}]
+set track0       [ongrid [expr {$n_edge + $pc_offset + $channel_edge}]]
+set last_track   [expr {$track0 + ($track_count - 1) * $track_pitch}]
 set p_edge       [ongrid [expr {$last_track + $channel_edge + $pc_offset}]]
 set rail_y       [dict create \
     n [ongrid [expr {$n_edge - $far(n) - $rail_clear}]] \
@@ -413,9 +182,8 @@ set rail_y       [dict create \
 # ----------------------------------------------------------------------------
 
 draw_devices
-draw_stripes
 draw_tracks
-draw_terminals
+draw_runs [vertical_runs]
 
 set vss_y  [dict get $rail_y n]
 set vdd_y  [dict get $rail_y p]

@@ -59,20 +59,7 @@ namespace eval shift {
 proc shift::device {kind x y w l nf side} {
     set name [string map {. p} "casrail_shift_${kind}_w${w}_l${l}_nf${nf}_$side"]
     if {![dict exists $::drawn $name]} {
-        set p [sg13g2::sg13_hv_${kind}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p nf $nf
-        dict set p viasrc 0
-        dict set p viadrn 0
-        dict set p viagate 0
-        dict set p doports 0
-        dict set p guard 0
-        dict set p topc [expr {$side eq "top"}]
-        dict set p botc [expr {$side eq "bottom"}]
-        load $name
-        box values 0 0 0 0
-        sg13g2::sg13_hv_${kind}_draw $p
+        generate $name $kind $w $l $nf [expr {$side eq "top"}] [expr {$side eq "bottom"}]
         load $::cell
         dict set ::drawn $name 1
     }

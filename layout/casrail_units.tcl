@@ -105,26 +105,25 @@ proc row_width {l nf count} {
     return [expr {$count * [unit_width $l $nf] + ($count - 1) * $::unit_gap}]
 }
 
-# One unit centred at (x, y). The kit's generator draws at the origin of the
-# cell being edited, so each size is drawn once in a cell of its own and
-# placed as an instance.
+# The kit's generator draws at the origin of the cell being edited, so each
+# size is drawn once in a cell of its own and placed as an instance. The new
+# cell is left open for the caller to measure.
+proc generate {name kind w l nf topc botc} {
+    set p [sg13g2::sg13_hv_${kind}_defaults]
+    foreach {key value} [list w $w l $l nf $nf viasrc 0 viadrn 0 viagate 0 doports 0 \
+            guard 0 topc $topc botc $botc] {
+        dict set p $key $value
+    }
+    load $name
+    box values 0 0 0 0
+    sg13g2::sg13_hv_${kind}_draw $p
+}
+
+# One unit centred at (x, y)
 proc draw_unit {kind x y w l nf} {
     set name [string map {. p} "casrail_${kind}_w${w}_l${l}_nf${nf}"]
     if {![dict exists $::drawn $name]} {
-        set p [sg13g2::sg13_hv_${kind}_defaults]
-        dict set p w $w
-        dict set p l $l
-        dict set p nf $nf
-        dict set p viasrc 0
-        dict set p viadrn 0
-        dict set p viagate 0
-        dict set p doports 0
-        dict set p guard 0
-        dict set p topc 1
-        dict set p botc 1
-        load $name
-        box values 0 0 0 0
-        sg13g2::sg13_hv_${kind}_draw $p
+        generate $name $kind $w $l $nf 1 1
         load $::cell
         dict set ::drawn $name 1
     }

@@ -14,6 +14,8 @@ from pathlib import Path
 
 import klayout.db as db
 
+from check_rules import region
+
 # ----------------------------------------------------------------------------
 # Layers (SG13G2 Layout Rules, section 2)
 # ----------------------------------------------------------------------------
@@ -57,13 +59,6 @@ def load(path, cell_name):
     if cell is None:
         raise CentroidError(f"no cell {cell_name} in {path}")
     return layout, cell
-
-
-def region(layout, cell, spec):
-    index = layout.find_layer(*spec)
-    if index is None:
-        return db.Region()
-    return db.Region(cell.begin_shapes_rec(index)).merged()
 
 
 def labels(layout, cell):

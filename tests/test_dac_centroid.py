@@ -127,9 +127,11 @@ def test_missing_gds_fails(tmp_path):
     assert dac_centroid.main([str(tmp_path / "absent.gds")]) == 1
 
 
-def test_garbled_gds_fails():
+def test_garbled_gds_fails(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_text("this is not a GDS stream\n")
     with pytest.raises(dac_centroid.CentroidError):
-        dac_centroid.load(CASES / "garbled.gds", "casrail_trim")
+        dac_centroid.load(path, "casrail_trim")
 
 
 def test_other_cell_fails(tmp_path):
