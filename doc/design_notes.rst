@@ -789,3 +789,80 @@ switch hysteresis at the fast and hot crossings is tens of pA, which
 signoff took for a figure missing its unit prefix, so that row was not
 measured at ff_hot_3v6, ff_wcs_hot and ss_bcs_hot in that run, and the
 input bench now prints it as it is.
+
+46 CI time
+==========
+
+The clean-clone run of ``.ci/run`` before this work took 45.6 min of wall
+time and 293 min of CPU time on 8 cores. Four changes were made to bring it
+down without dropping a corner or a sample.
+
+* The solver options of note 38 end the failed gmin and source stepping
+  that cost a run of the input bench at slow_cold 96 s; it now takes about
+  25 s.
+* The loop bench takes the servoed output at every common-mode point from
+  one DC sweep instead of an operating point from scratch at each, which
+  cut its operating points at typ from 169 to 103 (each AC run still solves
+  its own). The input bench sweeps the common mode up and back down in one
+  DC sweep of a triangle, and the disabled bench reads both rails in one
+  sweep.
+* The trim and trim search benches were rewritten to read every code from
+  one DC sweep of a swept code voltage. Each code step flips shifter
+  latches, Newton lost the solution at nearly every point of the sweep, and
+  every point went through gmin stepping, so both were put back as they
+  were.
+* The six block configurations run beside the main one.
+
+The clean-clone run of commit 0c67760 with the six blocks drawn still took
+60.3 min of wall time and 400.7 min of CPU time (``/usr/bin/time -v``), so
+the CI time is not met. Its share of each bench, from the run folders' file
+times of that run (runs overlap on the 8 cores, so the shares are a guide
+and not a measurement of CPU), is given in the following table.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (configuration)
+     - Runs
+     - Share
+   * - loop
+     - 5
+     - 14.5 %
+   * - trim_search
+     - 60
+     - 14.4 %
+   * - model
+     - 5
+     - 12.8 %
+   * - trim
+     - 35
+     - 7.9 %
+   * - model_blocks
+     - 5
+     - 7.8 %
+   * - input
+     - 65
+     - 7.0 %
+   * - bias_start (casrail_bias)
+     - 5
+     - 4.1 %
+   * - stability, startup, swing, step
+     - 20
+     - 13.1 %
+   * - trim (casrail_trim)
+     - 5
+     - 2.6 %
+   * - latch_state, vddd_absent, cal_recovery, trim_dac, offset
+     - 50
+     - 10.1 %
+   * - every other bench
+     - 63
+     - 5.7 %
+
+The run folders of the three faults are not in the table. Every operating
+point from scratch needs gmin stepping, about 800 to 1600 Newton iterations
+at about 4 ms each, and the loop bench and the model's stage deck solve one
+for every AC run. The next steps are fewer operating points from scratch in
+the model's stage deck (one DC sweep for its operating points, as in the
+loop bench) and in the trim search (the residuals near the rails from one
+sweep), and a circuit whose operating point Newton finds without stepping.

@@ -40,7 +40,7 @@ between the inn pin and the pairs' inverting gates (inm).
 
 ## 2 Results
 
-The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode and supply rejection, output short-circuit current, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`.ci/run` of commit c2cde9b, 2026-12-25), with the trim and calibration blocks in the amplifier, the code at 0 and cal low. Every bench simulates all four amplifier blocks extracted, and the trim and calibration blocks as schematic with estimated wire loads: Magic's extraction of each drawn block, with the junctions of the wells on signal nets added (the ptail well of the input stage, the lt, gp and lb wells of the summing stage and the z2 and z4 wells of the bias block). The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
+The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode and supply rejection, output short-circuit current, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`.ci/run` of commit 0c67760 on a clean clone, 2026-12-26), with the trim and calibration blocks in the amplifier, the code at 0 and cal low. Every bench simulates all six blocks extracted: Magic's extraction of each drawn block, with the junctions of the wells on signal nets added (the ptail well of the input stage, the lt, gp and lb wells of the summing stage and the z2 and z4 wells of the bias block); only the wire loads between blocks are still estimated, at 15 fF a net. The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
 
 | Row | Limit | typ | Worst over corners |
 |-----|-------|-----|--------------------|
@@ -55,14 +55,14 @@ The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification 
 | Follower tracking error, 0.2 V to vdd - 0.2 V | at most 5 mV | 0.055 mV | typ only |
 | Step settling to 0.1 %, each edge | at most 1 us | 0.18 us | 0.19 us (slow_hot) |
 | Overshoot of 100 mV steps | at most 25 % | 3.7 % | 8.2 % (fast_hot) |
-| Start-up from enable | at most 10 us | 2.49 us | 2.53 us (slow_hot) |
+| Start-up from enable | at most 10 us | 2.51 us | 2.56 us (slow_hot) |
 | Model bandwidth against the transistors, largest difference (model) | at most 10 % | 4.52 % | 6.52 % (slow_cold) |
 | Stretch: bandwidth ratio | at most 1.15 | 1.196 | 1.229 (fast_cold), unmet |
 | Stretch: systematic offset shift | at most 1 mV | 0.09 mV | typ only |
 
-Every loop figure above is extracted in the sense of the specification, with all four amplifier blocks extracted; the trim and calibration blocks in the same runs are schematic, so no figure of this run is called extracted in the full sense. The plan's margins for the drawn amplifier were a bandwidth ratio of 1.25, a phase margin of 60 deg, a bandwidth of 6 MHz, a DC gain of 78 dB and an offset sigma of 2.5 mV, and all are met. The offset sigma is 2.15 mV on the seed of CI, 1.73 mV with `--seed 2` and 1.48 mV with `--seed 3` (`signoff sim` of the offset bench, same netlists). The series calibration gate in the inverting input's path moved the worst phase margin from 62.2 deg to 61.9 deg. The project's own rows, which hold the switch separation, the hysteresis of the input stage, the disabled state and each drawn block alone, are met and listed in the datasheet, except five rows that stand in signoff/pending because some of their operating points are not solved: the switch separation over 30 mismatch samples at slow_cold (13 samples unsolved, the 17 solved give 0.770 V to 0.786 V against at least 0.5 V) and the four rows of the trim_dac bench at fast_cold (met at the other corners). The main configuration therefore ends in SIGNOFF OPEN (design note 37).
+Every loop figure above is extracted in the full sense, with every block in its run extracted. The plan's margins for the drawn amplifier were a bandwidth ratio of 1.25, a phase margin of 60 deg, a bandwidth of 6 MHz, a DC gain of 78 dB and an offset sigma of 2.5 mV, and all are met. The offset sigma is 2.15 mV on the seed of CI, 1.73 mV with `--seed 2` and 1.48 mV with `--seed 3` (`signoff sim` of the offset bench, with the trim and calibration blocks as schematic, an earlier run). Drawing the trim and calibration blocks moved no loop row by more than its last digit. The project's own rows, which hold the switch separation, the hysteresis of the input stage, the disabled state, the latch states, the trim and each drawn block alone, are all met (datasheet, section 11). Every operating point of the run converged without ngspice's transient fallback except in 13 of its runs, which signoff notes: the input bench at slow_cold in mismatch sample 3, latch_state at typ, trim at slow_hot (codes -63 and 63), trim_dac at typ and fast_hot with en low, trim_search in samples 3, 7, 11, 13 and 30 at typ, and vddd_absent at slow_cold and fast_cold. Their rows are met, but a figure from such a point is not trusted, so the runs stand in signoff/pending (design notes 38, 44 and 46). signoff reports those runs as notes, not failures. In that run the main configuration ended in SIGNOFF FAIL on one fault entry alone, the trim sign fault of section 3, which has been mended since.
 
-Outside CI, `make crossings` ran the input, startup, loop, swing and trim_dac benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all four amplifier blocks extracted (doc/crossings.rst). That run was made before the trim DAC's bit dumps and the calibration block's en-switched pull-up of design notes 33 and 34 and has not been repeated since. Every binding row measured there was met, the worst being a bandwidth ratio of 1.222 and a DC gain of 80.7 dB. The level shifters met every trim_dac row at ss, 3.6 V, 1.08 V and -40 C, where their pull-downs are weakest. At the four crossings ff_hot_3v6, ff_wcs_cold, ff_wcs_hot and ss_bcs_hot the trim_dac bench found no operating point, and at ff_hot_3v6, ff_wcs_hot and ss_bcs_hot the input bench's hysteresis was not measured, so those items are listed there as not measured.
+Outside CI, `make crossings` ran the input, startup, loop, swing, trim_dac, follower_margin and latch_state benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all six blocks extracted (doc/crossings.rst, run of 2026-12-26 with gmin steps of a factor 2). Every binding row measured there was met, the worst being a bandwidth ratio of 1.222 (ff_wcs_cold), a DC gain of 80.7 dB (ff_wcs_hot) and a follower phase margin of 57.5 deg (ss_bcs_hot). Four benches still needed ngspice's transient fallback at some crossings: latch_state with vddd absent at four of them (not solved at ff_wcs_hot, and a 146 mV difference between its two starts at ss_bcs_cold, a result of the fallback), trim_dac at three, follower_margin at ss_bcs_cold and the disabled amplifier at the start of the startup bench at ss_cold_3v6 and ss_bcs_cold. Those runs are listed in signoff/pending (design note 45).
 
 The Python model in `model/` takes its parameters from block simulations at each corner (the input stage driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.6 % of the transistors' at every corner (6.52 % at slow_cold), and it predicts a bandwidth ratio of 1.134 to 1.206 against the transistors' 1.164 to 1.229. It also gives an offset sigma of 1.84 mV at typ, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model and model_blocks benches of the same run, datasheet section 9).
 
@@ -76,48 +76,52 @@ The two current switches hand the tail current from one pair to the other at two
 
 ### Offset trim
 
-A 7-bit sign-magnitude trim (trim6 the sign, trim5 to trim0 the magnitude) injects up to about 0.8 uA into one of the two folding nodes, and a calibration mode (cal) opens the loop and returns the sign of the amplified offset on calout, so the calibration logic of the microcontroller finds the code by successive approximation with a half-step unit that rounds to the nearest code. Every row above is run with the code at 0 and cal low, so every offset above is untrimmed. The table below gives the trim rows of the project from the same run; the four amplifier blocks are extracted and the trim and calibration blocks are schematic with estimated wire loads.
+A 7-bit sign-magnitude trim (trim6 the sign, trim5 to trim0 the magnitude) injects up to about 0.8 uA into one of the two folding nodes, and a calibration mode (cal) opens the loop and returns the sign of the amplified offset on calout, so the calibration logic of the microcontroller finds the code by successive approximation with a half-step unit that rounds to the nearest code. Every row above is run with the code at 0 and cal low, so every offset above is untrimmed. The table below gives the trim rows of the project from the same run, with all six blocks extracted.
 
 | Row | Limit | typ | Worst |
 |-----|-------|-----|-------|
 | `trim_range`, offset move from code 0 to full scale, each sign, signed | at least 7 mV | 9.28 mV | 8.60 mV (fast_cold) |
 | `trim_step`, largest step between neighbouring codes | at most 0.25 mV | 0.148 mV | 0.150 mV (fast_hot) |
 | `trim_monotonic`, smallest step, every step of the same sign | above 0 mV | 0.147 mV | 0.136 mV (fast_cold) |
-| `trim_step_mismatch`, largest step, 30 samples | at most 0.25 mV | 0.177 mV | typ only |
-| `trim_monotonic_mismatch`, smallest step, 30 samples | above 0 mV | 0.106 mV | typ only |
+| `trim_step_mismatch`, largest step, 30 samples | at most 0.25 mV | 0.184 mV | typ only |
+| `trim_monotonic_mismatch`, smallest step, 30 samples | above 0 mV | 0.109 mV | typ only |
 | `trim_additivity`, code -63 against the sum of its bits | at most 0.025 mV | 0.00333 mV | 0.00333 mV (typ) |
-| `trim_leakage`, DAC output at code 0 | at most 1 nA | 2.3e-06 nA | 0.015 nA (fast_hot); fast_cold pending |
-| `trim_half_step`, half-step unit over one step | 0.4 to 0.6 | 0.495 | 0.495 (typ) to 0.497 (slow_hot); fast_cold pending |
-| `trim_hold`, DAC output with vddd at 0 V | at most 1 nA | 2.3e-06 nA | 0.015 nA (fast_hot); fast_cold pending |
-| `trim_disabled_supply`, trim block vdd current, en low | at most 10 nA | 0.19 nA | 3.0 nA (fast_hot); fast_cold pending |
-| `trimmed_offset`, follower offset after the search, 30 samples | at most 0.2 mV | 0.0669 mV | 0.0669 mV (typ) |
-| `trimmed_drift`, offset at -40 C and 105 C with the 27 C code, 30 samples | at most 1.5 mV | 0.393 mV | typ only |
+| `trim_leakage`, DAC output at code 0 | at most 1 nA | 4.7e-05 nA | 0.014 nA (fast_hot) |
+| `trim_half_step`, half-step unit over one step | 0.4 to 0.6 | 0.495 | 0.494 to 0.497 |
+| `trim_hold`, DAC output with vddd at 0 V | at most 1 nA | 0.049 nA | 0.049 nA (typ) |
+| `trim_disabled_supply`, trim block vdd current, en low | at most 10 nA | 0.29 nA | 1.6 nA (fast_hot) |
+| `trimmed_offset`, follower offset after the search, 30 samples at typ and at fast_cold | at most 0.2 mV | 0.0739 mV | 0.0739 mV (typ) |
+| `trimmed_drift`, offset at -40 C and 105 C with the 27 C code, 30 samples | at most 1.5 mV | 0.352 mV | typ only |
+| `latch_states`, largest difference of two solutions from either latch state, six pin states | at most 1 mV | 0.00035 mV | 0.29 mV (fast_hot) |
+| `latch_states_solved`, pin states with both solutions found | at least 6 | 6 | 6 |
 | `follower_phase_margin`, follower broken at the inn pin, 0.3 V, vdd / 2, vdd - 0.3 V | at least 55 deg | 64.2 deg | 60.4 deg (fast_hot) |
-| `cal_gate_resistance`, series gate, 0 V to vdd | at most 3 kOhm | 1.03 kOhm | 1.61 kOhm (slow_hot) |
+| `cal_gate_resistance`, series gate, 0 V to vdd | at most 3 kOhm | 0.97 kOhm | 1.52 kOhm (slow_hot) |
 | `vddd_absent`, offset move with vddd at 0 V and rising 10 us after vdd | at most 0.1 mV | 0.00127 mV | 0.023 mV (fast_cold) |
-| `cal_recovery`, cal falling to within 1 mV | at most 5 us | 0.237 us | 0.314 us (slow_hot) |
-| `cal_edge_current`, peak current into inp as cal rises | at most 150 uA | 5.00 uA | 7.62 uA (fast_cold) |
-| `cal_edge_current_fall`, the same as cal falls | at most 150 uA | 54.0 uA | 79.4 uA (fast_cold) |
-| `calout_idle`, calout while cal is low | at most 0.1 V | 3.7e-10 V | 2.7e-08 V (fast_hot) |
+| `cal_recovery`, cal falling to within 1 mV | at most 5 us | 0.251 us | 0.336 us (slow_hot) |
+| `cal_edge_current`, peak current into inp as cal rises | at most 150 uA | 5.00 uA | 7.32 uA (fast_cold) |
+| `cal_edge_current_fall`, the same as cal falls | at most 150 uA | 45.8 uA | 66.9 uA (fast_cold) |
+| `calout_idle`, calout while cal is low | at most 0.1 V | 1.2e-10 V | 1.3e-08 V (fast_hot) |
 
-With the mid-supply code, the residual offset at 0.3 V and at vdd - 0.3 V of common mode lies between -1.89 mV and 1.94 mV over the 30 samples (no row). The DAC's output at code 0 is 0.015 nA at fast_hot. The datasheet, section 11, gives the pins, the code format, the calibration sequence with its wait, the trim transfer and the offsets before and after trim, and the model's trim figures.
+With the mid-supply code, the residual offset at 0.3 V and at vdd - 0.3 V of common mode lies between -1.89 mV and 1.93 mV over the 30 samples (no row), and the codes found lie between -28 and 39. The DAC's output at code 0 is 0.014 nA at fast_hot. The datasheet, section 11, gives the pins, the code format, the calibration sequence with its wait, the trim transfer and the offsets before and after trim, and the model's trim figures.
 
 ![Offset before and after trim](doc/trim_offsets.png)
 
 ## 3 Drawn blocks
 
-Each block is drawn by its own Magic Tcl script in `layout/` from the kit's device generators, and the six scripts share the unit, via and label procedures of `layout/casrail_units.tcl`. The level shifter is drawn once by `layout/casrail_shift.tcl` and placed by the trim and calibration blocks. Each block has a configuration of its own with DRC, LVS, its area and one row on the block alone, whose bench simulates that block extracted and the others as schematic. The runs of `make test` give the figures below.
+Each block is drawn by its own Magic Tcl script in `layout/` from the kit's device generators, and the six scripts share the unit, via and label procedures of `layout/casrail_units.tcl`. The level shifter is drawn once by `layout/casrail_shift.tcl` and placed by the trim and calibration blocks. Each block has a configuration of its own with DRC, LVS, its area and one row on the block alone, whose bench simulates that block extracted and the others as schematic. The runs of `.ci/run` of commit 0c67760 give the figures below.
 
 | Block | Size | Area | DRC, LVS | Own row (worst corner) |
 |-------|------|------|----------|------------------------|
 | casrail_input | 44.7 um by 67.3 um | 3007 um2 | no violation, match | transconductance ratio 1.219 (slow_cold), at most 1.3 |
-| casrail_fold | 333.4 um by 112.0 um | 37494 um2 | no violation, match | phase margin at mid-supply 62.1 deg (fast_cold), at least 55 deg |
-| casrail_output | 101.0 um by 30.0 um | 3033 um2 | no violation, match | phase margin at mid-supply 62.3 deg (fast_cold), at least 55 deg |
-| casrail_bias | 44.0 um by 153.1 um | 6741 um2 | no violation, match | bias lines within 2 % 3.17 us after enable (slow_hot), at most 5 us |
+| casrail_fold | 333.4 um by 112.0 um | 37494 um2 | no violation, match | phase margin at mid-supply 62.0 deg (fast_cold), at least 55 deg |
+| casrail_output | 101.0 um by 30.0 um | 3033 um2 | no violation, match | phase margin at mid-supply 62.2 deg (fast_cold), at least 55 deg |
+| casrail_bias | 44.0 um by 153.1 um | 6741 um2 | no violation, match | bias lines within 2 % 3.26 us after enable (slow_hot), at most 5 us |
+| casrail_trim | 186.3 um by 97.1 um | 18085 um2 | no violation, match | smallest trim step 0.136 mV (fast_cold), every step of the trim's sign; every bit's centroid 0 um from the array's centre and a midscale error of 0 steps under a 1 % gradient |
+| casrail_cal | 134.5 um by 16.0 um | 2189 um2 | no violation, match | follower phase margin 61.0 deg (fast_hot), at least 55 deg; series gate 1.52 kOhm (slow_hot), at most 3 kOhm |
 
 The input stage has both pairs as cross-quads, the 1:3 mirrors as common-centroid rows of half units and the P pair with the high switch in an n-well of its own on ptail. The summing stage places its sinks and top mirror as two rows of six in A B B A A B over B A A B B A, splits each cascode in two as A B B A, and gives the floating source, the class-AB PMOS and the start-up clamp wells of their own. The output stage has one row of each output device with out on a Metal2 and Metal3 bus between the rows, and its out, vdd and vss wires are sized for the 46.3 mA short-circuit current at ff, 3.6 V and 105 C at the DC current-density limits of the SG13G2 Process Specification, section 2.15. The bias block has its references at the centres of the tail rows and draws every replica unit with the size and orientation of the device it copies. Every row ends in a dummy tied whole to its well's net.
 
-`make extract` also checks that the two drains of each pair match within 1 % of their wiring capacitance: 0.04 % and 0.07 % in the input stage and 0.11 % and 0.02 % on the same nets of the summing stage. The project's own rule script finds no LU.b or wide-metal spacing violation in any of the four layouts. Four planted faults are caught in the fault runs of `make test`, each a patch in tests/faults/ that signoff applies to a copy of the project. One N pair unit of the input stage on the other input fails its LVS. The 1:3 NMOS mirror drawn 1:1 in the schematic and the layout script together fails the input stage's transconductance ratio (1.70 to 1.81 over the corners, block bench, extracted) and the model's predicted ratio (1.60 to 1.70). Both Miller capacitors drawn with half their side in the schematic and the layout script fail the overshoot row (62.9 % at slow_hot, extracted). The trim DAC's sign switches exchanged in the schematic fail the signed trim range, -9.45 mV to -8.60 mV over the corners (trim bench, four amplifier blocks extracted, trim block schematic).
+`make extract` also checks that the two drains of each pair match within 1 % of their wiring capacitance: 0.04 % and 0.07 % in the input stage and 0.11 % and 0.02 % on the same nets of the summing stage. The project's own rule script finds no LU.b or wide-metal spacing violation in any of the four layouts. Four planted faults are caught in the fault runs of `make test`, each a patch in tests/faults/ that signoff applies to a copy of the project. One N pair unit of the input stage on the other input fails its LVS. The 1:3 NMOS mirror drawn 1:1 in the schematic and the layout script together fails the input stage's transconductance ratio (1.70 to 1.81 over the corners, block bench, extracted) and the model's predicted ratio (1.60 to 1.70, model). Both Miller capacitors drawn with half their side in the schematic and the layout script fail the overshoot row (64.9 % at slow_hot, extracted). The sign bit's level-shifter outputs exchanged in the trim block's schematic and layout script together make the signed trim range -9.29 mV at typ (`signoff sim` of the trim bench on a patched copy, extracted). In the CI run of 0c67760 that fault patched the schematic alone, which no longer reaches the drawn block, so it was not caught and that run failed; the patch now edits both files, and its fault run in signoff has not been repeated since. In the trim block the 63 DAC units stand on a 7 by 9 grid inside a ring of dummies, bit 0 at the centre and each other bit in point-symmetric pairs, and `scripts/dac_centroid.py` reads each unit's position and bit from the drawn GDS. `make extract` finds dp_p and dp_m of the trim block at 0.443 fF each. The calibration block puts its series and shunt gates at the edge that faces the input stage, and its drawn gate with inm's routing moves the follower's phase margin by at most 0.09 deg against the schematic. The level shifter is one drawn cell, placed eight times in the trim block and once in the calibration block.
 
 ![Input stage layout](doc/casrail_input_layout.png)
 
@@ -126,6 +130,10 @@ The input stage has both pairs as cross-quads, the 1:3 mirrors as common-centroi
 ![Output stage layout](doc/casrail_output_layout.png)
 
 ![Bias block layout](doc/casrail_bias_layout.png)
+
+![Trim block layout](doc/casrail_trim_layout.png)
+
+![Calibration block layout](doc/casrail_cal_layout.png)
 
 ## 4 Pins
 
@@ -164,7 +172,7 @@ The commands below cover daily work.
 | `make plots` | redraws the datasheet curves from the last sign-off run and the six layout plots, and fails naming any run file that is missing |
 | `make stretch` | predicts with the model, from the last sign-off run, the bandwidth ratio of changed mirrors, pair inversion and switch transfer |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (commit c2cde9b, 2026-12-25), passed: the four block configurations ended in SIGNOFF PASS and the main configuration in SIGNOFF OPEN, with only the five rows of signoff/pending open besides the stretch ratio. It took 30.8 minutes of wall time and 196 minutes of CPU time (user and system). Both are over the 30 minutes and 180 minutes that CI is held to; the trim search over 60 samples, the trim bench over 35 runs and the slower operating points with the trim blocks in account for the excess, and the input bench's sweeps were coarsened to 20 mV to win back part of it (design note 36). On a machine with 2 cores the same CPU time would take at least 98 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`, in which the six block configurations run beside the main one. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (commit 0c67760, 2026-12-26, under `/usr/bin/time -v`), took 60.3 minutes of wall time and 400.7 minutes of CPU time (23841 s of user and 203 s of system time), against the 30 minutes and 180 minutes that CI is held to, so the CI time is not met and stands in signoff/pending. That run failed on one fault entry, the trim sign fault above, which was mended afterwards without a new run; the six block configurations ended in SIGNOFF PASS, and every row of the main configuration was met. On a machine with 2 cores the same CPU time would take at least 200 minutes, an estimate that was not run, beyond CI's limit of 120 minutes. The loop bench (about 14 % of the run time), the trim search (14 %), the model's two command benches (21 %), the trim bench (10 %) and the input bench (7 %) take most of it, because every operating point from scratch needs gmin stepping, and design note 46 gives the share of every bench.
 
 ## 6 Layout of the repository
 
