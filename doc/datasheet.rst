@@ -431,7 +431,8 @@ Every figure in sections 6 to 10 comes from one sign-off run of the five
 configurations, ``make test`` of commit b7df188 on 2026-12-25, before the
 trim and calibration blocks joined the amplifier. The run of the amplifier
 with them, ``.ci/run`` of the commit that adds them, is given in the README
-and in section 11. In that run the series calibration gate, which sits in
+and in section 11, and so is the clean-clone run of ``.ci/run`` of commit
+0c67760 with all six blocks drawn and extracted. In that run the series calibration gate, which sits in
 the inverting input's path of the loop bench, moves the loop rows a little
 (the worst phase margin is 61.9 deg at fast_cold against 62.2 deg below),
 and every locked row is still met. The run of b7df188 builds and extracts the
@@ -1081,8 +1082,8 @@ current to vss, so the DAC draws about 0.8 uA at every code, and its output
 at code 0 is the leakage of its off switches. A calibration mode opens the
 loop, and the readout returns the sign of the amplified offset on calout, so
 the calibration logic finds the code by successive approximation. The trim
-and calibration blocks are schematic with estimated wire loads, and the four
-amplifier blocks are extracted in every run below.
+and calibration blocks are drawn (section 6), and each figure below names
+its run.
 
 11.1 Trim interface
 -------------------
@@ -1183,9 +1184,15 @@ from one operating point instead.
 11.3 Figures
 ------------
 
-Every figure below comes from the sign-off run casrail of ``.ci/run`` of
-commit c2cde9b on 2026-12-25, on the configured netlists: the four amplifier blocks extracted
-and the trim and calibration blocks as schematic. The trim bench reads
+Every figure in the table below comes from the sign-off run casrail of
+``.ci/run`` of commit 0c67760 on 2026-12-26, with all six blocks extracted.
+In that run the trim bench at slow_hot, trim_dac at typ and fast_hot,
+latch_state at typ, vddd_absent at slow_cold and fast_cold and five samples
+of trim_search needed ngspice's transient fallback for one or more
+operating points, so their figures there are not trusted (Casrail design
+notes, notes 38 and 44). The plots and the sample figures after the table
+are from the run of commit c2cde9b, with the trim and calibration blocks as
+schematic. The trim bench reads
 code 0, each magnitude bit alone and the codes -63 and 63 of a follower at
 mid-supply, and builds every other code from the sum of its bits' offset
 moves, which the whole code -63 checks. The trim_search bench runs the
@@ -1219,12 +1226,12 @@ the following table.
      - trim
    * - ``trim_step_mismatch``, largest step, 30 samples
      - at most 0.25 mV
-     - 0.177 mV
+     - 0.184 mV
      - typ only
      - trim
    * - ``trim_monotonic_mismatch``, smallest step, 30 samples
      - above 0 mV
-     - 0.106 mV
+     - 0.109 mV
      - typ only
      - trim
    * - ``trim_additivity``, code -63 against the sum of its bits
@@ -1234,34 +1241,44 @@ the following table.
      - trim
    * - ``trim_leakage``, DAC output at code 0
      - at most 1 nA
-     - 2.3e-06 nA
-     - 0.015 nA (fast_hot); fast_cold pending
+     - 4.7e-05 nA
+     - 0.014 nA (fast_hot)
      - trim_dac
    * - ``trim_half_step``, half-step unit over one step
      - 0.4 to 0.6
      - 0.495
-     - 0.495 (typ) to 0.497 (slow_hot); fast_cold pending
+     - 0.494 to 0.497
      - trim_dac
    * - ``trim_hold``, DAC output with vddd at 0 V
      - at most 1 nA
-     - 2.3e-06 nA
-     - 0.015 nA (fast_hot); fast_cold pending
+     - 0.049 nA
+     - 0.049 nA (typ)
      - trim_dac
    * - ``trim_disabled_supply``, trim block vdd current, en low
      - at most 10 nA
-     - 0.19 nA
-     - 3.0 nA (fast_hot); fast_cold pending
+     - 0.29 nA
+     - 1.6 nA (fast_hot)
      - trim_dac
-   * - ``trimmed_offset``, follower offset after the search, 30 samples
+   * - ``trimmed_offset``, follower offset after the search, 30 samples at typ and fast_cold
      - at most 0.2 mV
-     - 0.0669 mV
-     - 0.0669 mV (typ)
+     - 0.0739 mV
+     - 0.0739 mV (typ)
      - trim_search
    * - ``trimmed_drift``, offset at -40 C and 105 C with the 27 C code, 30 samples
      - at most 1.5 mV
-     - 0.393 mV
+     - 0.352 mV
      - typ only
      - trim_search
+   * - ``latch_states``, largest difference of two solutions from either latch state, six pin states
+     - at most 1 mV
+     - 0.00035 mV
+     - 0.29 mV (fast_hot)
+     - latch_state
+   * - ``latch_states_solved``, pin states with both solutions found
+     - at least 6
+     - 6
+     - 6
+     - latch_state
    * - ``follower_phase_margin``, follower broken at the inn pin, 0.3 V, vdd / 2, vdd - 0.3 V
      - at least 55 deg
      - 64.2 deg
@@ -1269,8 +1286,8 @@ the following table.
      - follower_margin
    * - ``cal_gate_resistance``, series gate, 0 V to vdd
      - at most 3 kOhm
-     - 1.03 kOhm
-     - 1.61 kOhm (slow_hot)
+     - 0.97 kOhm
+     - 1.52 kOhm (slow_hot)
      - follower_margin
    * - ``vddd_absent``, offset move with vddd at 0 V and rising 10 us after vdd
      - at most 0.1 mV
@@ -1279,28 +1296,28 @@ the following table.
      - vddd_absent
    * - ``cal_recovery``, cal falling to within 1 mV
      - at most 5 us
-     - 0.237 us
-     - 0.314 us (slow_hot)
+     - 0.251 us
+     - 0.336 us (slow_hot)
      - cal_recovery
    * - ``cal_edge_current``, peak current into inp as cal rises
      - at most 150 uA
      - 5.00 uA
-     - 7.62 uA (fast_cold)
+     - 7.32 uA (fast_cold)
      - cal_recovery
    * - ``cal_edge_current_fall``, the same as cal falls
      - at most 150 uA
-     - 54.0 uA
-     - 79.4 uA (fast_cold)
+     - 45.8 uA
+     - 66.9 uA (fast_cold)
      - cal_recovery
    * - ``calout_idle``, calout while cal is low
      - at most 0.1 V
-     - 3.7e-10 V
-     - 2.7e-08 V (fast_hot)
+     - 1.2e-10 V
+     - 1.3e-08 V (fast_hot)
      - cal_recovery
 
-The DAC's output at code 0 is 0.015 nA at fast_hot, the worst
+The DAC's output at code 0 is 0.014 nA at fast_hot, the worst
 corner. With the mid-supply code, a sample's residual offset at 0.3 V and at
-vdd - 0.3 V of common mode lies between -1.89 mV and 1.94
+vdd - 0.3 V of common mode lies between -1.89 mV and 1.93
 mV over the 30 samples at typ (trim_search bench, no row). It comes from
 the two pairs' own offsets, which the mid-supply code does not cancel where
 one pair carries the whole tail current, and from the change of the input
