@@ -20,13 +20,14 @@ therefore compensates every region, and the unity-gain bandwidth moves by at
 most 1.3 to 1 from 0 V to the supply.
 
 The amplifier is hand-written SPICE built from the kit's sg13_hv_nmos,
-sg13_hv_pmos, rsil and cap_cmim. All four blocks are drawn in Magic from the
-kit's device generators and simulated extracted. Enable is a static pin. A
+sg13_hv_pmos, rsil and cap_cmim. All four amplifier blocks and the trim and
+calibration blocks are drawn in Magic from the kit's device generators and
+simulated extracted. Enable is a static pin. A
 7-bit sign-magnitude offset trim with a calibration mode is driven from the
 microcontroller's 1.2 V core (section 11), and every row of the specification
 is run with the trim code at 0 and cal low, so every offset outside section 11
-is untrimmed. The trim and calibration blocks are schematic with estimated
-wire loads.
+is untrimmed. Only the wires between blocks are still estimated, at 15 fF
+a net.
 
 2 Block diagram
 ===============
