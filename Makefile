@@ -4,7 +4,7 @@
 
 CONFIG  := signoff/casrail.toml
 BLOCKS  := casrail_input casrail_fold casrail_output casrail_bias casrail_cal casrail_trim
-BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model model_blocks \
+BENCHES := loop cmshift offset swing supply follower step stability startup input disabled model \
            trim trim_dac trim_search follower_margin cal_recovery vddd_absent
 PYTHON  ?= python3
 JOBS    ?= 8

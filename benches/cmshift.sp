@@ -4,6 +4,11 @@
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
 * supplies and bias
 vsup   vdd  0    {vdd}
 vcore  vddd 0    {vddd}
@@ -27,8 +32,9 @@ vmid   mid  0    {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
+* The supply is read from its source, since an operating point from scratch
+* needs gmin stepping and the sweep below solves its own.
+let supply = @vsup[dc]
 dc vcm 0 $&supply 0.01
 let vos = v(inp)-v(inn)
 wrdata cmshift.txt vos

@@ -4,6 +4,11 @@
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
 vsup   vdd  0    {vdd}
 vcore  vddd 0    {vddd}
 ven    en   0    {vdd}
@@ -19,8 +24,9 @@ vmid   mid  0    {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let top = v(vdd) - 0.2
+* The supply is read from its source, since an operating point from scratch
+* needs gmin stepping and the sweep below solves its own.
+let top = @vsup[dc] - 0.2
 dc vin 0.2 $&top 0.01
 wrdata follower.txt v(out)
 .endc

@@ -4,6 +4,11 @@
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
 vsup   vdd  0    {vdd}
 vcore  vddd 0    {vddd}
 ven    en   0    {vdd}
@@ -41,8 +46,9 @@ vmid   mid  0    {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
+* The supply is read from its source, since an operating point from scratch
+* needs gmin stepping and the sweep below solves its own.
+let supply = @vsup[dc]
 let half = floor(supply/0.02 + 0.5)
 let full = 2*half
 let turn = 2*supply + 0.001

@@ -28,9 +28,10 @@ xdut   inp  inn  nb   pb   swn  swp  dn_p dn_m dp_p dp_m vdd 0 casrail_input
 .control
 set wr_singlescale
 set wr_vecnames
-op
+* The supply is read from its source, since each AC run below solves its
+* own operating point.
 set base = $curplot
-let supply = v(vdd)
+let supply = @vsup[dc]
 let npts = floor(supply/0.05 + 1e-6) + 1
 let k = 0
 let gm_max = 0

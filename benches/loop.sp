@@ -4,6 +4,11 @@
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
 * supplies and bias
 vsup   vdd  0    {vdd}
 vcore  vddd 0    {vddd}
@@ -31,9 +36,10 @@ vmid   mid  0    {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-op
+* The supply is read from its source, since an operating point from scratch
+* needs gmin stepping and every run below solves its own.
 set base = $curplot
-let supply = v(vdd)
+let supply = @vsup[dc]
 let step = 0.05
 let k = 0
 let npts = floor(supply/step + 1e-6) + 1

@@ -4,6 +4,11 @@
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
 vsup   vdd  0    {vdd}
 vcore  vddd 0    {vddd}
 ven    en   0    {vdd}

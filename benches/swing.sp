@@ -4,6 +4,11 @@
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
 vsup   vdd  0    dc {vdd} ac 0
 vneg   vss  0    dc 0 ac 0
 vcore  vddd vss  {vddd}
@@ -26,8 +31,9 @@ rschi  out  vdd  1e15
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let supply = v(vdd)
+* The supply is read from its source, since an operating point from scratch
+* needs gmin stepping and the sweep below solves its own.
+let supply = @vsup[dc]
 let half = supply/2
 set half = "$&half"
 set top = "$&supply"
@@ -40,7 +46,7 @@ tran 10n 20u
 wrdata quiescent.txt i(vsup) v(inp) v(out)
 
 * supply rejection of the follower at mid-supply, from vdd and then from vss
-op
+* (each AC run solves its own operating point)
 alter @vsup[acmag] = 1
 ac dec 10 0.1 10k
 wrdata psrr_vdd.txt v(out)

@@ -11,8 +11,12 @@
 .include ip/casrail_cal.spice
 .include ip/casrail_shift.spice
 
-* code bits, each 0 or 1 of the core supply
-.param bit6=0 bit5=0 bit4=0 bit3=0 bit2=0 bit1=0 bit0=0
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
+* code bits, low to start; the control part sets each to the core supply
 
 vsup   vdd  0    {vdd}
 vcore  vddd 0    {vddd}
@@ -21,13 +25,16 @@ ibias  vdd  ibias 10u
 vin    src  0    {vdd/2}
 rsrc   src  inp  1k
 
-vtrim6 trim6 0   {bit6*vddd}
-vtrim5 trim5 0   {bit5*vddd}
-vtrim4 trim4 0   {bit4*vddd}
-vtrim3 trim3 0   {bit3*vddd}
-vtrim2 trim2 0   {bit2*vddd}
-vtrim1 trim1 0   {bit1*vddd}
-vtrim0 trim0 0   {bit0*vddd}
+vtrim6 trim6 0   0
+vtrim5 trim5 0   0
+vtrim4 trim4 0   0
+vtrim3 trim3 0   0
+vtrim2 trim2 0   0
+vtrim1 trim1 0   0
+vtrim0 trim0 0   0
+
+* the run's temperature, for the sweeps from 27 C below
+btemp  celsius 0 v = temper
 
 xdut   inp  out  out  en   ibias vdd 0 vddd 0 trim6 trim5 trim4 trim3 trim2 trim1 trim0 calout
 +      casrail
@@ -43,52 +50,76 @@ vmid   mid  0    {vdd/2}
 * positive code is the same bits steered to the other folding node, so its
 * moves are those of trim6 high scaled by the ratio of the two full scales.
 .control
-set bit6 = 1
-set bit5 = 0
-set bit4 = 0
-set bit3 = 0
-set bit2 = 0
-set bit1 = 0
-set bit0 = 0
+* The bits are set by altering their sources, which keeps the sample's
+* mismatch and the parsed circuit.
+let high_level = @vcore[dc]
+set hi = "$&high_level"
 
-* code 0
+* code 0 at the run's temperature
 op
 let moved = v(out) - v(inp)
 set zero = "$&moved"
+let corner = v(celsius)
+set tc = "$&corner"
+let span = corner - 27
+let warm = abs(span) gt 0.5
+set warm = "$&warm"
+let steps = floor(abs(span)/2.5 + 0.999)
+let tstep = span/max(steps, 1)
+set tstep = "$&tstep"
+destroy
+
+* Away from 27 C each code is solved at 27 C and carried to the run's
+* temperature by a temperature sweep, each point from its neighbour's
+* solution, because codes -63 and 63 at slow_hot failed every stepping
+* method from scratch (design note 47).
 
 * each bit alone with trim6 set, a negative code
+alter vtrim6 dc = $hi
 foreach bit 0 1 2 3 4 5
-  set bit$bit = 1
-  alterparam bit6=$bit6
-  alterparam bit5=$bit5
-  alterparam bit4=$bit4
-  alterparam bit3=$bit3
-  alterparam bit2=$bit2
-  alterparam bit1=$bit1
-  alterparam bit0=$bit0
-  reset
-  op
-  let moved = v(out) - v(inp) - $zero
+  alter vtrim{$bit} dc = $hi
+  if $warm = 1
+    dc temp 27 $tc $tstep
+    let last = length(v(out)) - 1
+    if abs(v(celsius)[last] - $tc) gt 0.01
+      echo "trim: the temperature sweep stopped short of $tc C"
+      quit 1
+    end
+    let moved = v(out)[last] - v(inp)[last] - $zero
+  else
+    op
+    let moved = v(out) - v(inp) - $zero
+  end
   set move$bit = "$&moved"
-  set bit$bit = 0
+  destroy
+  alter vtrim{$bit} dc = 0
 end
 
 * codes -63 and 63 read whole
-alterparam bit5=1
-alterparam bit4=1
-alterparam bit3=1
-alterparam bit2=1
-alterparam bit1=1
-alterparam bit0=1
-reset
-op
-let moved = v(out) - v(inp) - $zero
-set whole63 = "$&moved"
-alterparam bit6=0
-reset
-op
-let moved = v(out) - v(inp) - $zero
-set positive63 = "$&moved"
+foreach bit 0 1 2 3 4 5
+  alter vtrim{$bit} dc = $hi
+end
+foreach sign 1 0
+  alter vtrim6 dc = $sign*$hi
+  if $warm = 1
+    dc temp 27 $tc $tstep
+    let last = length(v(out)) - 1
+    if abs(v(celsius)[last] - $tc) gt 0.01
+      echo "trim: the temperature sweep stopped short of $tc C"
+      quit 1
+    end
+    let moved = v(out)[last] - v(inp)[last] - $zero
+  else
+    op
+    let moved = v(out) - v(inp) - $zero
+  end
+  if $sign = 1
+    set whole63 = "$&moved"
+  else
+    set positive63 = "$&moved"
+  end
+  destroy
+end
 
 * offset moves for the datasheet's transfer curve, in V
 echo "code move" > trim_moves.txt

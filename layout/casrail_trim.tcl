@@ -121,8 +121,10 @@ set shared_nets  {}
 # ----------------------------------------------------------------------------
 
 # hold detector
-place p xhdi  pmos 0.3 1   1 hu      hu     vdd
-place p xhup  pmos 0.3 10  1 hold    vddd   hu
+# The pull-up's source is on vdd. The diode that once fed it left its
+# place empty, so the devices after it keep their positions.
+skip p [expr {[unit_width 1 1] + $device_gap}]
+place p xhup  pmos 0.3 10  1 hold    vddd   vdd
 place p xhkp  pmos 1   0.5 1 holdb   hold   vdd
 place n xhdn  nmos 1   0.5 1 hold    vddd   hn
 place n xhen  nmos 1   0.5 1 hn      en     vss

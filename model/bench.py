@@ -5,7 +5,8 @@
 
 The blocks part prints the model's own figures. The agreement part also runs
 the whole amplifier's loop sweep and noise, and compares the model's
-unity-gain bandwidth with the transistors'.
+unity-gain bandwidth with the transistors'. The all part does both from one
+set of block simulations, as the sign-off's model bench runs it.
 
 Run by signoff as a command bench: the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and run in $SIGNOFF_DIR."""
@@ -165,10 +166,28 @@ def matched_side(devices, cell, kind, gate, drain):
 # Block simulations
 # ----------------------------------------------------------------------------
 
-def stage_points(folder, header, netlist, n_half, p_half):
+def pair_source(name, nodes, currents):
+    """A current source that gives currents[k] at point k of node pt."""
+    points = ", ".join(f"{index}, {value:.6e}" for index, value in enumerate(currents))
+    return f"{name} {nodes} i = pwl(v(pt), {points})"
+
+
+def stage_points(folder, header, netlist, n_half, p_half, transimpedances=True):
+    """The summing and output stages at each pair of half currents.
+
+    Every point's operating point comes from one DC sweep; with
+    transimpedances, each point also gets an AC run from each drain port.
+    """
+    if len(n_half) != len(p_half) or len(n_half) < 2:
+        raise BenchError(f"stage points: {len(n_half)} N and {len(p_half)} P currents, "
+                         f"at least two of each expected")
     text = (DECKS / "stage.sp").read_text()
-    points = ("compose n_half values " + " ".join(f"{value:.6e}" for value in n_half) + "\n"
-              "compose p_half values " + " ".join(f"{value:.6e}" for value in p_half))
+    sources = "\n".join([pair_source("bidnp", "dn_p 0", n_half),
+                         pair_source("bidnm", "dn_m 0", n_half),
+                         pair_source("bidpp", "0 dp_p", p_half),
+                         pair_source("bidpm", "0 dp_m", p_half)])
+    text = replace_line(text, "* @sources", sources, "stage.sp")
+    points = f"let npts = {len(n_half)}\nlet acruns = {1 if transimpedances else 0}"
     text = replace_line(text, "* @points", points, "stage.sp")
     run_ngspice(write_deck(folder, "stage", text, header, netlist), folder)
     return measure.read_table(folder / "stage_op.txt", 6, minimum_rows=1)
@@ -293,7 +312,8 @@ def read_trim(folder):
 def simulate_blocks(folder, header, netlist, vdd, trim=False):
     # summing stage at the balanced point, for the drain voltages (given
     # twice, because ngspice can't index a vector of one)
-    operating = stage_points(folder, header, netlist, [5e-6] * 2, [5e-6] * 2)
+    operating = stage_points(folder, header, netlist, [5e-6] * 2, [5e-6] * 2,
+                             transimpedances=False)
     drain_n, drain_p = operating[0, 2], operating[0, 3]
 
     # input stage
@@ -601,8 +621,9 @@ def number(name):
 
 def main(argv=None):
     parser = Parser(prog="bench.py", description="Casrail model bench at one corner.")
-    parser.add_argument("part", choices=["blocks", "agreement"],
-                        help="the block simulations alone, or with the transistors' loop and noise")
+    parser.add_argument("part", choices=["blocks", "agreement", "all"],
+                        help="the block simulations alone, the agreement with the transistors' "
+                             "loop and noise, or both from one set of block simulations")
     try:
         arguments = parser.parse_args(argv)
         folder = Path(environment("SIGNOFF_DIR"))
@@ -615,13 +636,13 @@ def main(argv=None):
                 raise BenchError(f"{path} does not exist")
 
         # the trim's block decks serve the model's own figures alone
-        blocks = simulate_blocks(folder, header, netlist, vdd, trim=arguments.part == "blocks")
-        if arguments.part == "blocks":
-            lines = evaluate_blocks(folder, vdd, temp_c, blocks)
-        else:
+        own = arguments.part in ("blocks", "all")
+        blocks = simulate_blocks(folder, header, netlist, vdd, trim=own)
+        lines = evaluate_blocks(folder, vdd, temp_c, blocks) if own else []
+        if arguments.part in ("agreement", "all"):
             loop_ugb = simulate_loop(folder, header, netlist, vdd)
             spectrum, resistor = simulate_noise(folder, header, netlist)
-            lines = evaluate_agreement(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor)
+            lines += evaluate_agreement(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor)
     except (BenchError, model.ModelError, measure.MeasureError) as error:
         print(f"bench.py: error: {error}", file=sys.stderr)
         return 1

@@ -52,8 +52,8 @@ def variants(stage):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("corners", nargs="*", help="corners to predict (default: all five)")
-    parser.add_argument("--runs", default="build/signoff/casrail/spec/model_blocks",
-                        help="folder of the model_blocks bench's runs, one per corner")
+    parser.add_argument("--runs", default="build/signoff/casrail/spec/model",
+                        help="folder of the model bench's runs, one per corner")
     arguments = parser.parse_args(argv)
     corners = arguments.corners or list(CORNERS)
     unknown = [corner for corner in corners if corner not in CORNERS]

@@ -3,6 +3,11 @@
 * input_stage.sp  Input stage port currents for the model
 * ----------------------------------------------------------------------------
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
 vsup   vdd  0    {vdd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
@@ -30,9 +35,10 @@ vdpm   dp_m 0    {drain_p}
 .control
 set wr_singlescale
 set wr_vecnames
-op
+* the supply from its source; the sweep and each AC run solve their own
+* operating points
 set base = $curplot
-let supply = v(vdd)
+let supply = @vsup[dc]
 set top = "$&supply"
 
 * pair currents: N drawn from its drains, P pushed into them

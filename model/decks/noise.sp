@@ -24,7 +24,7 @@ vmid   mid  0    {vdd/2}
 .control
 set wr_singlescale
 set wr_vecnames
-op
+* the noise run solves its own operating point
 noise v(out) vin dec 10 1 10meg
 setplot noise1
 let density = inoise_spectrum

@@ -3,6 +3,11 @@
 * stage.sp  Transimpedance from each drain port to the output
 * ----------------------------------------------------------------------------
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 47).
+.option klu noopiter
+
 vsup   vdd  0    {vdd}
 ven    en   0    {vdd}
 ibias  vdd  ibias 10u
@@ -15,11 +20,10 @@ xwires  nb nf nc pb pc swn swp abn abp fbn fbp enb dn_p dn_m dp_p dp_m gp gn 0 0
 vmfdd  vdd  vddf 0
 vmfss  vssf 0    0
 
-* pair currents at the operating point
-idnp   dn_p 0    5u
-idnm   dn_m 0    5u
-idpp   0    dp_p 5u
-idpm   0    dp_m 5u
+* pair currents at each point, from the point's index on node pt, so that
+* one DC sweep of vpt solves every point from its neighbour
+vpt    pt   0    0
+* @sources
 
 * slow DC servo holds the output at mid-supply
 gsrv   0    dn_p lp   0    1m
@@ -42,21 +46,31 @@ set wr_singlescale
 set wr_vecnames
 * @points
 set base = $curplot
-let npts = length(n_half)
+let last = npts - 1
+set last = "$&last"
+
+* Every point's operating point from one sweep, each from its neighbour's
+* solution, because an operating point from scratch needs gmin stepping.
+dc vpt 0 $last 1
+if length(v(out)) ne npts
+  echo "stage: the sweep stopped short of its $&npts points"
+  quit 1
+end
+let vout = v(out)
+let drain_n = v(dn_p)
+let drain_p = v(dp_p)
+let fold_idd = i(vmfdd)
+let fold_iss = i(vmfss)
+wrdata stage_op.txt vout drain_n drain_p fold_idd fold_iss
+destroy
+setplot $base
+
+* each port's transimpedance at each point; each AC run solves its own
+* operating point
 let k = 0
-echo "index vout drain_n drain_p fold_idd fold_iss" > stage_op.txt
-
-while k < npts
+while k < npts*acruns
   set kk = "$&k"
-  alter idnp dc = n_half[k]
-  alter idnm dc = n_half[k]
-  alter idpp dc = p_half[k]
-  alter idpm dc = p_half[k]
-  op
-  echo "$&k $&v(out) $&v(dn_p) $&v(dp_p) $&i(vmfdd) $&i(vmfss)" >> stage_op.txt
-  destroy
-  setplot $base
-
+  alter vpt dc = k
   foreach port np nm pp pm
     alter @it{$port}[acmag] = 1
     ac dec 20 1 1g

@@ -6,8 +6,8 @@
 .control
 set wr_singlescale
 set wr_vecnames
-op
-let middle = v(vdd)/2
+* the supply from its source; each AC run solves its own operating point
+let middle = @vsup[dc]/2
 alter vcm dc = $&middle
 foreach celsius -40 27 105
   option temp = $celsius
