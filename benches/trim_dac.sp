@@ -36,6 +36,9 @@ xtrim  trim6 trim5 trim4 trim3 trim2 trim1 trim0 cal pb en dpp dpm vddd vddt 0 c
 * current out of the DAC. A positive code (trim6 low) sends it into dp_m and
 * raises the output, a negative one (trim6 high) into dp_p.
 bfold  fold 0    v = 0.345 + 0.00085*(temper - 27)
+
+* the run's temperature, to check the sweeps below
+btemp  celsius 0 v = temper
 vmp    dpp  fold 0
 vmm    dpm  fold 0
 
@@ -48,35 +51,128 @@ let half  = 0*vector(2)
 let idd   = 0*vector(4)
 let fspos = 0*vector(2)
 let hold  = 0*vector(2)
+let neg   = 0*vector(64)
 let n = 0
+
+* Above -40 C every point is solved at -40 C and carried to the run's
+* temperature by a temperature sweep, each point from its neighbour's
+* solution, because the full-scale codes at fast_hot, and at 27 C with the
+* fast transistors, failed every stepping method from scratch (design note
+* 47). At -40 C each point is an operating point, and the magnitudes are one
+* DC sweep.
+let corner = $temp
+set tc = "$&corner"
+let span = corner + 40
+let warm = span gt 0.5
+set warm = "$&warm"
+let steps = floor(span/2.5 + 0.999)
+let tstep = span/max(steps, 1)
+set tstep = "$&tstep"
 
 * Magnitude sweep of the negative sign, cal low. Both signs share the units
 * and bit switches, so the positive sign is read at code 0 and full scale.
 alterparam sign = 1
 reset
-dc vmag 0 63 1
-let neg = 1e9*i(vmp)
-let leak[0] = 1e9*(abs(i(vmp)[0]) + abs(i(vmm)[0]))
-let idd[0] = -i(vtrim)[0]
-let idd[1] = -i(vtrim)[63]
-set sweep = $curplot
-setplot const
-let neg = {$sweep}.neg
+if $warm = 1
+  let k = 0
+  while k < 64
+    alter vmag dc = k
+    if $warm = 1
+      dc temp -40 $tc $tstep
+      let last = length(i(vmp)) - 1
+      if abs(v(celsius)[last] - $tc) gt 0.01
+        echo "trim_dac: the temperature sweep stopped short of $tc C"
+        quit 1
+      end
+      let ip = i(vmp)[last]
+      let im = i(vmm)[last]
+      let it = i(vtrim)[last]
+    else
+      op
+      let ip = i(vmp)
+      let im = i(vmm)
+      let it = i(vtrim)
+    end
+    let neg[k] = 1e9*ip
+    if k = 0
+      let leak[0] = 1e9*(abs(ip) + abs(im))
+      let idd[0] = -it
+    end
+    if k = 63
+      let idd[1] = -it
+    end
+    let k = k + 1
+  end
+else
+  dc vmag 0 63 1
+  let neg = 1e9*i(vmp)
+  let leak[0] = 1e9*(abs(i(vmp)[0]) + abs(i(vmm)[0]))
+  let idd[0] = -i(vtrim)[0]
+  let idd[1] = -i(vtrim)[63]
+  set sweep = $curplot
+  setplot const
+  let neg = {$sweep}.neg
+end
 alterparam sign = 0
 reset
-op
-let leak[1] = 1e9*(abs(i(vmp)) + abs(i(vmm)))
+if $warm = 1
+  dc temp -40 $tc $tstep
+  let last = length(i(vmp)) - 1
+  if abs(v(celsius)[last] - $tc) gt 0.01
+    echo "trim_dac: the temperature sweep stopped short of $tc C"
+    quit 1
+  end
+  let ip = i(vmp)[last]
+  let im = i(vmm)[last]
+  let it = i(vtrim)[last]
+else
+  op
+  let ip = i(vmp)
+  let im = i(vmm)
+  let it = i(vtrim)
+end
+let leak[1] = 1e9*(abs(ip) + abs(im))
 alter vmag dc = 63
-op
-let fspos[0] = 1e9*i(vmm)
+if $warm = 1
+  dc temp -40 $tc $tstep
+  let last = length(i(vmp)) - 1
+  if abs(v(celsius)[last] - $tc) gt 0.01
+    echo "trim_dac: the temperature sweep stopped short of $tc C"
+    quit 1
+  end
+  let ip = i(vmp)[last]
+  let im = i(vmm)[last]
+  let it = i(vtrim)[last]
+else
+  op
+  let ip = i(vmp)
+  let im = i(vmm)
+  let it = i(vtrim)
+end
+let fspos[0] = 1e9*im
 
 * code 0 with cal high, the sign decision
 alterparam calin = 1
 foreach s 1 0
   alterparam sign = $s
   reset
-  op
-  let leak[n+2] = 1e9*(abs(i(vmp)) + abs(i(vmm)))
+  if $warm = 1
+    dc temp -40 $tc $tstep
+    let last = length(i(vmp)) - 1
+    if abs(v(celsius)[last] - $tc) gt 0.01
+      echo "trim_dac: the temperature sweep stopped short of $tc C"
+      quit 1
+    end
+    let ip = i(vmp)[last]
+    let im = i(vmm)[last]
+    let it = i(vtrim)[last]
+  else
+    op
+    let ip = i(vmp)
+    let im = i(vmm)
+    let it = i(vtrim)
+  end
+  let leak[n+2] = 1e9*(abs(ip) + abs(im))
   let n = n + 1
 end
 
@@ -84,24 +180,84 @@ end
 alterparam sign = 1
 reset
 alter vmag dc = 1
-op
-let half[0] = 63e9*i(vmm)/neg[63]
+if $warm = 1
+  dc temp -40 $tc $tstep
+  let last = length(i(vmp)) - 1
+  if abs(v(celsius)[last] - $tc) gt 0.01
+    echo "trim_dac: the temperature sweep stopped short of $tc C"
+    quit 1
+  end
+  let ip = i(vmp)[last]
+  let im = i(vmm)[last]
+  let it = i(vtrim)[last]
+else
+  op
+  let ip = i(vmp)
+  let im = i(vmm)
+  let it = i(vtrim)
+end
+let half[0] = 63e9*im/neg[63]
 alterparam sign = 0
 reset
 alter vmag dc = 1
-op
-let half[1] = 63e9*i(vmp)/neg[63]
+if $warm = 1
+  dc temp -40 $tc $tstep
+  let last = length(i(vmp)) - 1
+  if abs(v(celsius)[last] - $tc) gt 0.01
+    echo "trim_dac: the temperature sweep stopped short of $tc C"
+    quit 1
+  end
+  let ip = i(vmp)[last]
+  let im = i(vmm)[last]
+  let it = i(vtrim)[last]
+else
+  op
+  let ip = i(vmp)
+  let im = i(vmm)
+  let it = i(vtrim)
+end
+let half[1] = 63e9*ip/neg[63]
 alterparam calin = 0
 
 * supply current with en low, code 0 and full scale
 alterparam enable = 0
 alterparam sign = 1
 reset
-op
-let idd[2] = -i(vtrim)
+if $warm = 1
+  dc temp -40 $tc $tstep
+  let last = length(i(vmp)) - 1
+  if abs(v(celsius)[last] - $tc) gt 0.01
+    echo "trim_dac: the temperature sweep stopped short of $tc C"
+    quit 1
+  end
+  let ip = i(vmp)[last]
+  let im = i(vmm)[last]
+  let it = i(vtrim)[last]
+else
+  op
+  let ip = i(vmp)
+  let im = i(vmm)
+  let it = i(vtrim)
+end
+let idd[2] = -it
 alter vmag dc = 63
-op
-let idd[3] = -i(vtrim)
+if $warm = 1
+  dc temp -40 $tc $tstep
+  let last = length(i(vmp)) - 1
+  if abs(v(celsius)[last] - $tc) gt 0.01
+    echo "trim_dac: the temperature sweep stopped short of $tc C"
+    quit 1
+  end
+  let ip = i(vmp)[last]
+  let im = i(vmm)[last]
+  let it = i(vtrim)[last]
+else
+  op
+  let ip = i(vmp)
+  let im = i(vmm)
+  let it = i(vtrim)
+end
+let idd[3] = -it
 alterparam enable = 1
 
 * vddd absent, full-scale code and cal, the pins at 0 V with the core logic
@@ -110,8 +266,23 @@ alterparam calin = 1
 alterparam pins = 0
 reset
 alter vmag dc = 63
-op
-let hold[0] = 1e9*(abs(i(vmp)) + abs(i(vmm)))
+if $warm = 1
+  dc temp -40 $tc $tstep
+  let last = length(i(vmp)) - 1
+  if abs(v(celsius)[last] - $tc) gt 0.01
+    echo "trim_dac: the temperature sweep stopped short of $tc C"
+    quit 1
+  end
+  let ip = i(vmp)[last]
+  let im = i(vmm)[last]
+  let it = i(vtrim)[last]
+else
+  op
+  let ip = i(vmp)
+  let im = i(vmm)
+  let it = i(vtrim)
+end
+let hold[0] = 1e9*(abs(ip) + abs(im))
 
 * figures, steps in units of the nominal step
 let step = 63*(neg[1,63] - neg[0,62])/neg[63]

@@ -6,7 +6,7 @@
 
 * KLU solves this enabled amplifier's matrices in about half the time of the
 * sparse solver, and every operating point here needs gmin stepping, so the
-* first Newton attempt is skipped (design note 47).
+* first Newton attempt is skipped (design note 48).
 .option klu noopiter
 
 * code bits and cal, low to start; the search sets each to the core supply

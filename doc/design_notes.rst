@@ -866,3 +866,59 @@ for every AC run. The next steps are fewer operating points from scratch in
 the model's stage deck (one DC sweep for its operating points, as in the
 loop bench) and in the trim search (the residuals near the rails from one
 sweep), and a circuit whose operating point Newton finds without stepping.
+
+47 Operating points without the transient fallback
+==================================================
+
+The runs that still needed ngspice's transient fallback in the clean-clone
+run of commit 0c67760 had three causes, each found with direct ngspice on
+the run's own deck and extracted netlist before anything was changed.
+
+The first was in both vddd detectors. The diode-connected PMOS that fed the
+pull-up carried no current whenever hold was high, with vddd absent or en
+low, so its node sat wherever the diode's subthreshold current met the
+leakage, 2.85 V to 3.04 V at typ, on a conductance of a few pS. The
+latch_state point with en high and vddd absent at typ failed dynamic and
+true gmin stepping and source stepping, and the fallback took 8370 Newton
+iterations. A 2.5 GOhm resistor from that node to vss, added in the test
+deck alone, let dynamic gmin stepping solve it in 490 iterations, which
+placed the fault there. The diode is gone from both schematics and both
+layout scripts, and the pull-up's source is on vdd, so hold is held by a
+conducting channel while no current flows. The four states of en and vddd
+then solved by dynamic gmin stepping in 415 to 1116 iterations, with hold at
+3.30 V. The pull-up draws 1.7 uA at fast_cold while vddd is present and en
+is high (0.2 uA before), the supply current at typ rises by 1.8 uA, and hold
+sits at 7 mV at typ and 13 mV at ss, 3.6 V, -40 C with vddd at 1.08 V. In
+the trim block the diode's place stays empty, because moving the devices
+after it brought two Metal2 columns within 0.21 um (M2.b); both blocks pass
+DRC and LVS (``signoff run --only drc,lvs``). With this change the
+latch_state bench at typ, vddd_absent at slow_cold and fast_cold, and
+trim_dac, startup and disabled at typ solved every point without the
+fallback (``signoff sim``, extracted).
+
+The second was the DAC at full scale above -40 C: codes -63 and 63 of the
+trim bench at slow_hot and fast_hot, full scale in the trim_dac bench at
+fast_hot, and full scale at 27 C with the fast transistors in the model's
+trim deck. These points fail every stepping method from scratch, whatever
+the solver options, but a temperature sweep from a solved point, each point
+from its neighbour's solution, reaches them: code -63 at slow_hot took 733
+iterations from 27 C. A sign switch made an NMOS, tried in the extracted
+netlist of a test deck, moved the failure of the model's deck from 27 C to
+105 C, so the stack of PMOS switches near threshold (design note 44) is the
+likely reason, and a DAC with a cascode to the folding node is still the
+circuit's next step. The benches now reach those points the same way: the
+trim bench solves each code at 27 C and sweeps the temperature to the run's
+in steps of at most 2.5 C, the trim_dac bench solves every point at -40 C and
+sweeps up, and the model's trim deck reads each bit from one sweep from
+-40 C to 105 C in steps of 1 C. The fallback's figures were not quite the
+circuit's: at slow_hot the trim range is 9.2065 mV against 9.204 mV, and the
+additivity 0.00164 mV against 0.00416 mV.
+
+The third was the trimmed follower at 105 C in the trim search, solved from
+scratch after the search, which failed every stepping method in 5 of 30
+samples at typ. The drift now comes from one temperature sweep from -40 C to
+105 C at the code found, and the residuals near the rails and the trimmed
+offset at 27 C from one sweep of the input from 0.3 V to vdd - 0.3 V. With
+steps of 5 C sample 14 still lost the solution on the way, and with 2.5 C it
+solved in 732 iterations. Sample 3's offset at 105 C is 0.1644 mV against
+0.1611 mV from the fallback.
