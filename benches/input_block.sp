@@ -4,6 +4,11 @@
 * ----------------------------------------------------------------------------
 .include ip/casrail_bias.spice
 
+* KLU solves this enabled input stage's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 48).
+.option klu noopiter
+
 * supplies and bias
 vsup   vdd  0    {vdd}
 ven    en   0    {vdd}

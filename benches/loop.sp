@@ -58,15 +58,20 @@ let vouts = {$sweep}.vsweep
 destroy $sweep
 setplot $base
 
-* One AC run per common-mode point. Every second point and the last also get
-* a run with the common mode alone driven, for the common-mode rejection.
+* One AC run per common-mode point. Every fourth point and the last also get
+* a run with the common mode alone driven, for the common-mode rejection,
+* which has no row; cmevery = 0 leaves those runs out.
+let cmevery = 4
 while k < npts
   let vcm = k*step
   alter vcm dc = vcm
   set kk = "$&k"
-  let cmrun = 1 - k + 2*floor(k/2)
-  if k = npts - 1
-    let cmrun = 1
+  let cmrun = 0
+  if cmevery > 0
+    let cmrun = (k - cmevery*floor(k/cmevery)) eq 0
+    if k = npts - 1
+      let cmrun = 1
+    end
   end
   set cmrun = "$&cmrun"
   let vpoint = vouts[k]

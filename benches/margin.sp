@@ -11,6 +11,11 @@
 .include ip/casrail_cal.spice
 .include ip/casrail_shift.spice
 
+* KLU solves this enabled amplifier's matrices in about half the time of the
+* sparse solver, and every operating point here needs gmin stepping, so the
+* first Newton attempt is skipped (design note 48).
+.option klu noopiter
+
 * supplies and bias
 vsup   vdd  0    {vdd}
 vcore  vddd 0    {vddd}

@@ -559,7 +559,9 @@ def in_file(name, action):
         raise MeasureError(f"{name}: {error}") from None
 
 
-def bench_loop(folder, vdd):
+def bench_loop(folder, vdd, rejection=True):
+    """Loop figures at every common-mode point, and the common-mode rejection
+    unless rejection is false (the model's own loop sweep has no such runs)."""
     points = read_table(folder / "loop_vcm.txt", 3, minimum_rows=1)
     if not np.array_equal(points[:, 0], np.arange(len(points))):
         raise MeasureError("loop_vcm.txt: the index column does not count 0, 1, 2 ...")
@@ -584,7 +586,7 @@ def bench_loop(folder, vdd):
                     Figure("pm_deg", pm_deg)]
 
     results.append(Figure("ugb_ratio", max(bandwidths) / min(bandwidths)))
-    return results + loop_rejection(folder, points)
+    return results + (loop_rejection(folder, points) if rejection else [])
 
 
 def bench_margin(folder, vdd):

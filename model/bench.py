@@ -383,8 +383,10 @@ def simulate_loop(folder, header, netlist, vdd):
     text = LOOP_DECK.read_text()
     text = replace_line(text, ".include ip/casrail.spice\n", "", "loop.sp")
     text = replace_line(text, "let step = 0.05\n", f"let step = {VCM_STEP}\n", "loop.sp")
+    # the model compares bandwidths alone, so the common-mode runs are left out
+    text = replace_line(text, "let cmevery = 4\n", "let cmevery = 0\n", "loop.sp")
     run_ngspice(write_deck(loop_folder, "loop", text, header, netlist), loop_folder)
-    results = measure.bench_loop(loop_folder, vdd)
+    results = measure.bench_loop(loop_folder, vdd, rejection=False)
     return np.array([item.value * 1e6 for item in results
                      if isinstance(item, measure.Figure) and item.name == "ugb_mhz"])
 
