@@ -846,11 +846,13 @@ The Python model in ``model/`` computes the input transconductance against
 common mode from the pair and switch equations, the unity-gain bandwidth from
 a two-pole transfer with its zero, the offset sigma from the matched groups,
 and the gain error of a non-inverting gain of 4. Its parameters come from
-block simulations that the model benches run at each corner through the same
-netlists as the other benches, with all four blocks extracted. The
-model_blocks bench runs the block simulations alone and prints the model's
-own figures. The model bench runs them again with the loop sweep and the
-noise run below, for the comparison with the transistors.
+block simulations that the model bench runs at each corner through the same
+netlists as the other benches, with all four blocks extracted. The model
+bench prints the model's own figures from them, and adds the loop sweep and
+the noise run below, for the comparison with the transistors. Until commit
+8968c31 these were two benches, model_blocks and model, which ran the block
+simulations twice; the figures of this section come from the run of
+0c67760, when they were two.
 
 * The input stage with the bias block is driven as the loop bench drives it,
   inp alone through 1 kOhm, with its drains held at the summing stage's input

@@ -874,27 +874,35 @@ The runs that still needed ngspice's transient fallback in the clean-clone
 run of commit 0c67760 had three causes, each found with direct ngspice on
 the run's own deck and extracted netlist before anything was changed.
 
-The first was in both vddd detectors. The diode-connected PMOS that fed the
+The first was in the vddd detectors. The diode-connected PMOS that fed each
 pull-up carried no current whenever hold was high, with vddd absent or en
 low, so its node sat wherever the diode's subthreshold current met the
 leakage, 2.85 V to 3.04 V at typ, on a conductance of a few pS. The
 latch_state point with en high and vddd absent at typ failed dynamic and
 true gmin stepping and source stepping, and the fallback took 8370 Newton
-iterations. A 2.5 GOhm resistor from that node to vss, added in the test
-deck alone, let dynamic gmin stepping solve it in 490 iterations, which
-placed the fault there. The diode is gone from both schematics and both
-layout scripts, and the pull-up's source is on vdd, so hold is held by a
-conducting channel while no current flows. The four states of en and vddd
-then solved by dynamic gmin stepping in 415 to 1116 iterations, with hold at
-3.30 V. The pull-up draws 1.7 uA at fast_cold while vddd is present and en
-is high (0.2 uA before), the supply current at typ rises by 1.8 uA, and hold
-sits at 7 mV at typ and 13 mV at ss, 3.6 V, -40 C with vddd at 1.08 V. In
-the trim block the diode's place stays empty, because moving the devices
-after it brought two Metal2 columns within 0.21 um (M2.b); both blocks pass
-DRC and LVS (``signoff run --only drc,lvs``). With this change the
-latch_state bench at typ, vddd_absent at slow_cold and fast_cold, and
-trim_dac, startup and disabled at typ solved every point without the
-fallback (``signoff sim``, extracted).
+iterations. A 2.5 GOhm resistor from the trim block's node to vss, added in
+the test deck alone, let dynamic gmin stepping solve it in 490 iterations,
+which placed the fault there. With the diode taken out of both detectors and
+each pull-up's source on vdd, the four states of en and vddd solved by
+dynamic gmin stepping in 415 to 1116 iterations, with hold at 3.30 V, but the
+disabled amplifier at slow_cold, the start of the startup bench, then failed
+every stepping method and the fallback as well, so that bench measured
+nothing. With the new trim block and the old calibration block it solved in
+784 iterations, and with the old trim block and the new calibration block it
+failed, so the change stands in the trim block alone. There the pull-up
+draws 1.7 uA at fast_cold while vddd is present and en is high (0.2 uA
+before), and hold sits at 7 mV at typ and 13 mV at ss, 3.6 V, -40 C with
+vddd at 1.08 V. The diode's place stays empty in the drawing, because moving
+the devices after it brought two Metal2 columns within 0.21 um (M2.b); DRC
+and LVS pass (``signoff run --only drc,lvs``). The latch_state bench, trim_dac,
+startup and disabled then solved every point without the fallback at the
+five corners (``signoff sim``, extracted). The calibration block's detector
+still rests on its diode while hold is high, and vddd_absent at slow_cold and
+fast_cold still needs the fallback for its point with vddd at 0 V. A
+temperature sweep from 27 C, as below, did not help there: the point at 27 C
+with the slow transistors failed as well. A detector whose every node is
+driven without slowing the disabled amplifier's operating point is the next
+step for that block.
 
 The second was the DAC at full scale above -40 C: codes -63 and 63 of the
 trim bench at slow_hot and fast_hot, full scale in the trim_dac bench at

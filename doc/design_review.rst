@@ -354,9 +354,11 @@ schematic. The findings are listed in the following table.
        in the two faults, before three more configurations were added.
      - medium
      - The 1:1 mirror fault fails ``gm_ratio`` of casrail_input, the block
-       bench. The model's predicted ratio comes from the model_blocks bench,
-       which runs the block simulations alone, and the model bench keeps the
-       loop sweep and the agreement row.
+       bench. The model's predicted ratio came from the model_blocks bench,
+       which ran the block simulations alone, and the model bench kept the
+       loop sweep and the agreement row; since commit 8968c31 one model bench
+       runs the block simulations once a corner and prints both (design
+       note 48).
      - wall and CPU time of the last CI run, in the README (``.ci/run`` on a clean clone on 8 cores, 30.8 min of wall time and 196 min of CPU time, with the trim rows)
    * - N7
      - The plan asked for the four drain nets of the input stage within

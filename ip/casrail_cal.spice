@@ -15,11 +15,9 @@ xenn   enb   en    vss   vss   sg13_hv_nmos w=0.5u l=0.5u   ; static, minimum dr
 * vddd detect, hold high while vddd is absent or en is low
 * The pull-down needs both vddd and en, so with en low hold rests high and no
 * path conducts. The pull-up's gate sits on vddd, so it is weakest while vddd
-* is present. Its source is on vdd, so a conducting channel holds hold high
-* even while no current flows; a diode in series once left that node on
-* leakage alone, and operating points with vddd absent or en low then failed
-* (design note 47).
-xhup   hold  vddd  vdd   vdd   sg13_hv_pmos w=0.3u l=10u    ; weak pull-up, 1.7 uA at fast_cold, hold at 13 mV at ss, 3.6 V, -40 C
+* is present, and the diode takes one more threshold off its drive.
+xhdi   hu    hu    vdd   vdd   sg13_hv_pmos w=0.3u l=1u     ; diode, one threshold off the drive
+xhup   hold  vddd  hu    vdd   sg13_hv_pmos w=0.3u l=10u    ; weak pull-up, about 0.2 uA at fast_cold
 xhdn   hold  vddd  hn    vss   sg13_hv_nmos w=1u   l=0.5u   ; holds hold near vss from vddd = 1.08 V
 xhen   hn    en    vss   vss   sg13_hv_nmos w=1u   l=0.5u   ; full vdd drive, no path while en is low
 xhkp   holdb hold  vdd   vdd   sg13_hv_pmos w=1u   l=0.5u   ; inverter for the shifter's cut

@@ -9,8 +9,8 @@
 * path conducts. The pull-up's gate sits on vddd, so it is weakest while vddd
 * is present. Its source is on vdd, so a conducting channel holds hold high
 * even while no current flows; a diode in series once left that node on
-* leakage alone, and operating points with vddd absent or en low then failed
-* (design note 47).
+* leakage alone, and operating points with vddd absent then failed (design
+* note 47).
 xhup   hold  vddd  vdd   vdd   sg13_hv_pmos w=0.3u l=10u   ; weak pull-up, 1.7 uA at fast_cold, hold at 13 mV at ss, 3.6 V, -40 C
 xhdn   hold  vddd  hn    vss   sg13_hv_nmos w=1u   l=0.5u  ; holds hold near vss from vddd = 1.08 V
 xhen   hn    en    vss   vss   sg13_hv_nmos w=1u   l=0.5u  ; full vdd drive, no path while en is low

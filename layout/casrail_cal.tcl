@@ -85,7 +85,8 @@ align n p
 
 # enable inverter and vddd detector
 place p xenp pmos 1   0.5 1 enb    en    vdd
-place p xhup pmos 0.3 10  1 hold   vddd  vdd
+place p xhdi pmos 0.3 1   1 hu     hu    vdd
+place p xhup pmos 0.3 10  1 hold   vddd  hu
 place p xhkp pmos 1   0.5 1 holdb  hold  vdd
 place n xenn nmos 0.5 0.5 1 enb    en    vss
 place n xhen nmos 1   0.5 1 hn     en    vss
