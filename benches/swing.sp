@@ -4,10 +4,6 @@
 * ----------------------------------------------------------------------------
 .include ip/casrail.spice
 
-* KLU solves this enabled amplifier's matrices in about half the time of the
-* sparse solver, and every operating point here needs gmin stepping, so the
-* first Newton attempt is skipped (design note 48).
-.option klu noopiter
 
 vsup   vdd  0    dc {vdd} ac 0
 vneg   vss  0    dc 0 ac 0
