@@ -55,17 +55,18 @@ let neg   = 0*vector(64)
 let n = 0
 
 * Above -40 C every point is solved at -40 C and carried to the run's
-* temperature by a temperature sweep, each point from its neighbour's
-* solution, because the full-scale codes at fast_hot, and at 27 C with the
-* fast transistors, failed every stepping method from scratch (design note
-* 47). At -40 C each point is an operating point, and the magnitudes are one
-* DC sweep.
+* temperature by a temperature sweep in steps of at most 1 C, each point from
+* its neighbour's solution, because the full-scale codes at fast_hot, and at
+* 27 C with the fast transistors, failed every stepping method from scratch,
+* and steps of 2.5 C lost code 27 at ff, 3.6 V, 105 C (design note 47). At
+* -40 C each point is an operating point, and the magnitudes are one DC
+* sweep.
 let corner = $temp
 set tc = "$&corner"
 let span = corner + 40
 let warm = span gt 0.5
 set warm = "$&warm"
-let steps = floor(span/2.5 + 0.999)
+let steps = floor(span + 0.999)
 let tstep = span/max(steps, 1)
 set tstep = "$&tstep"
 
@@ -261,27 +262,17 @@ let idd[3] = -it
 alterparam enable = 1
 
 * vddd absent, full-scale code and cal, the pins at 0 V with the core logic
+* The hold forces code 0, so this point is an operating point at every
+* corner: from -40 C it failed at ff, 3.6 V, where vddd absent leaves the
+* calibration block's detector on leakage (design note 47).
 alterparam core = 0
 alterparam calin = 1
 alterparam pins = 0
 reset
 alter vmag dc = 63
-if $warm = 1
-  dc temp -40 $tc $tstep
-  let last = length(i(vmp)) - 1
-  if abs(v(celsius)[last] - $tc) gt 0.01
-    echo "trim_dac: the temperature sweep stopped short of $tc C"
-    quit 1
-  end
-  let ip = i(vmp)[last]
-  let im = i(vmm)[last]
-  let it = i(vtrim)[last]
-else
-  op
-  let ip = i(vmp)
-  let im = i(vmm)
-  let it = i(vtrim)
-end
+op
+let ip = i(vmp)
+let im = i(vmm)
 let hold[0] = 1e9*(abs(ip) + abs(im))
 
 * figures, steps in units of the nominal step
