@@ -433,7 +433,10 @@ configurations, ``make test`` of commit b7df188 on 2026-12-25, before the
 trim and calibration blocks joined the amplifier. The run of the amplifier
 with them, ``.ci/run`` of the commit that adds them, is given in the README
 and in section 11, and so is the clean-clone run of ``.ci/run`` of commit
-0c67760 with all six blocks drawn and extracted. In that run the series calibration gate, which sits in
+0c67760 with all six blocks drawn and extracted. The plots of sections 7 to
+11 were drawn again by scripts/plot_curves.py from the clean-clone run of
+``.ci/run`` of commit e25a48c, with all six blocks extracted, so their curves
+are of that run and not of b7df188. In the run of 0c67760 the series calibration gate, which sits in
 the inverting input's path of the loop bench, moves the loop rows a little
 (the worst phase margin is 61.9 deg at fast_cold against 62.2 deg below),
 and every locked row is still met. The run of b7df188 builds and extracts the
@@ -1160,7 +1163,9 @@ untrimmed. The level shifters run at every corner and at ss, 3.6 V, 1.08 V
 and -40 C, where their pull-downs are weakest against their pull-ups
 (doc/crossings.rst). The trim block draws no current from vdd while en is
 low, and the calibration block's readout is powered only while cal and en
-are both high.
+are both high. While vddd is present and en is high, the trim block's hold
+detector draws 1.7 uA at fast_cold through its pull-up, whose source is on
+vdd so that hold never rests on leakage (Casrail design notes, note 47).
 
 11.2 Calibration sequence
 -------------------------
@@ -1188,14 +1193,16 @@ from one operating point instead.
 ------------
 
 Every figure in the table below comes from the sign-off run casrail of
-``.ci/run`` of commit 0c67760 on 2026-12-26, with all six blocks extracted.
-In that run the trim bench at slow_hot, trim_dac at typ and fast_hot,
-latch_state at typ, vddd_absent at slow_cold and fast_cold and five samples
-of trim_search needed ngspice's transient fallback for one or more
-operating points, so their figures there are not trusted (Casrail design
-notes, notes 38 and 44). The plots and the sample figures after the table
-are from the run of commit c2cde9b, with the trim and calibration blocks as
-schematic. The trim bench reads
+``.ci/run`` of commit e25a48c on 2026-12-26, with all six blocks extracted.
+In that run vddd_absent at slow_cold and fast_cold needed ngspice's
+transient fallback for its point with vddd at 0 V, so its figures there are
+not trusted; every other trim and calibration bench solved every point
+without it (Casrail design notes, note 47). The run of 0c67760 had needed
+the fallback in the trim bench at slow_hot, trim_dac, latch_state and five
+samples of trim_search as well, and its trim_hold of 0.049 nA, drift of
+0.352 mV and largest latch difference of 0.29 mV came from such points. The
+plots and the sample figures after the table are from the same run of
+e25a48c. The trim bench reads
 code 0, each magnitude bit alone and the codes -63 and 63 of a follower at
 mid-supply, and builds every other code from the sum of its bits' offset
 moves, which the whole code -63 checks. The trim_search bench runs the
@@ -1229,12 +1236,12 @@ the following table.
      - trim
    * - ``trim_step_mismatch``, largest step, 30 samples
      - at most 0.25 mV
-     - 0.184 mV
+     - 0.182 mV
      - typ only
      - trim
    * - ``trim_monotonic_mismatch``, smallest step, 30 samples
      - above 0 mV
-     - 0.109 mV
+     - 0.114 mV
      - typ only
      - trim
    * - ``trim_additivity``, code -63 against the sum of its bits
@@ -1254,28 +1261,28 @@ the following table.
      - trim_dac
    * - ``trim_hold``, DAC output with vddd at 0 V
      - at most 1 nA
-     - 0.049 nA
-     - 0.049 nA (typ)
+     - 4.7e-05 nA
+     - 0.014 nA (fast_hot)
      - trim_dac
    * - ``trim_disabled_supply``, trim block vdd current, en low
      - at most 10 nA
-     - 0.29 nA
-     - 1.6 nA (fast_hot)
+     - 0.26 nA
+     - 1.47 nA (fast_hot)
      - trim_dac
    * - ``trimmed_offset``, follower offset after the search, 30 samples at typ and fast_cold
      - at most 0.2 mV
-     - 0.0739 mV
-     - 0.0739 mV (typ)
+     - 0.0727 mV
+     - 0.0727 mV (typ)
      - trim_search
    * - ``trimmed_drift``, offset at -40 C and 105 C with the 27 C code, 30 samples
      - at most 1.5 mV
-     - 0.352 mV
+     - 0.463 mV
      - typ only
      - trim_search
    * - ``latch_states``, largest difference of two solutions from either latch state, six pin states
      - at most 1 mV
-     - 0.00035 mV
-     - 0.29 mV (fast_hot)
+     - 0.0010 mV
+     - 0.028 mV (fast_hot)
      - latch_state
    * - ``latch_states_solved``, pin states with both solutions found
      - at least 6
@@ -1295,17 +1302,17 @@ the following table.
    * - ``vddd_absent``, offset move with vddd at 0 V and rising 10 us after vdd
      - at most 0.1 mV
      - 0.00127 mV
-     - 0.023 mV (fast_cold)
+     - 0.043 mV (fast_cold, a fallback point)
      - vddd_absent
    * - ``cal_recovery``, cal falling to within 1 mV
      - at most 5 us
-     - 0.251 us
+     - 0.252 us
      - 0.336 us (slow_hot)
      - cal_recovery
    * - ``cal_edge_current``, peak current into inp as cal rises
      - at most 150 uA
-     - 5.00 uA
-     - 7.32 uA (fast_cold)
+     - 5.01 uA
+     - 7.31 uA (fast_cold)
      - cal_recovery
    * - ``cal_edge_current_fall``, the same as cal falls
      - at most 150 uA
@@ -1320,7 +1327,7 @@ the following table.
 
 The DAC's output at code 0 is 0.014 nA at fast_hot, the worst
 corner. With the mid-supply code, a sample's residual offset at 0.3 V and at
-vdd - 0.3 V of common mode lies between -1.89 mV and 1.93
+vdd - 0.3 V of common mode lies between -1.88 mV and 1.95
 mV over the 30 samples at typ (trim_search bench, no row). It comes from
 the two pairs' own offsets, which the mid-supply code does not cancel where
 one pair carries the whole tail current, and from the change of the input
@@ -1331,19 +1338,19 @@ The trim transfer at the five corners is plotted below (trim bench).
 .. figure:: trim_transfer.png
 
    Follower offset move against the trim code at mid-supply (trim bench,
-   four amplifier blocks extracted, run casrail)
+   all six blocks extracted, run of e25a48c)
 
 The offset of each of the 30 samples before and after the trim search is
 plotted below. The untrimmed offset is the offset bench's at the same seed
 of each sample, and the codes found match it (sample 30 reads -5.71 mV
-untrimmed and the search ends on code 39, sample 11 reads 4.13 mV and ends
+untrimmed and the search ends on code 40, sample 11 reads 4.13 mV and ends
 on code -28).
 
 .. figure:: trim_offsets.png
 
    Follower offset at mid-supply before the search (offset bench, typ) and
-   after it (trim_search bench, typ and fast_cold), four amplifier blocks
-   extracted, run casrail
+   after it (trim_search bench, typ and fast_cold), all six blocks
+   extracted, run of e25a48c
 
 11.4 Model of the trim
 ----------------------

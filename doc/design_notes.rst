@@ -916,9 +916,13 @@ netlist of a test deck, moved the failure of the model's deck from 27 C to
 likely reason, and a DAC with a cascode to the folding node is still the
 circuit's next step. The benches now reach those points the same way: the
 trim bench solves each code at 27 C and sweeps the temperature to the run's
-in steps of at most 2.5 C, the trim_dac bench solves every point at -40 C and
-sweeps up, and the model's trim deck reads each bit from one sweep from
--40 C to 105 C in steps of 1 C. The fallback's figures were not quite the
+in steps of at most 2.5 C, the trim_dac bench solves every point with vddd
+present at -40 C and sweeps up in steps of at most 1 C (steps of 2.5 C lost
+code 27 at ff, 3.6 V, 105 C, and 1 C found it in 1153 iterations), and the
+model's trim deck reads each bit from one sweep from -40 C to 105 C in steps
+of 1 C. The trim_dac point with vddd absent stays an operating point at the
+run's temperature, because from -40 C at ff and 3.6 V it failed as well, and
+the hold forces code 0 there. The fallback's figures were not quite the
 circuit's: at slow_hot the trim range is 9.2065 mV against 9.204 mV, and the
 additivity 0.00164 mV against 0.00416 mV.
 
@@ -930,3 +934,135 @@ offset at 27 C from one sweep of the input from 0.3 V to vdd - 0.3 V. With
 steps of 5 C sample 14 still lost the solution on the way, and with 2.5 C it
 solved in 732 iterations. Sample 3's offset at 105 C is 0.1644 mV against
 0.1611 mV from the fallback.
+
+In the clean-clone run of ``.ci/run`` of commit e25a48c four runs still
+needed the fallback, and signoff noted them. The vddd_absent bench at
+slow_cold and fast_cold needs it for its point with vddd at 0 V, as above.
+The input bench at slow_cold in sample 26 needs it for the first point of
+its sweep, 0 V of common mode, on KLU; the sparse solver solves that point
+in 2689 iterations, but failed sample 3 in the run of 0c67760, so neither
+solver solves every sample. The follower_margin bench at slow_cold needs it
+for its first AC run, at 0.3 V of common mode; on the sparse solver that
+point needed it as well (``signoff sim``, after the run), while the same
+bench in the calibration block's own configuration solved it. Their rows
+are met, and the runs stand in signoff/pending.
+
+``make crossings`` of the same commit (41.5 min of CPU time on 6 cores)
+solved every bench at every crossing without the fallback except two runs:
+latch_state at ff_hot_3v6, for one start of its state with en high and every
+pin high, where the DAC carries its full-scale code at 105 C and 3.6 V, and
+the disabled amplifier at the start of the startup bench at ss_cold_3v6.
+The run of design note 45 needed it at ten runs of four benches. A first
+run with the swing bench on KLU lost its three follower points at
+ss_bcs_hot, so that bench went back to the sparse solver, and steps of
+2.5 C in the trim_dac bench lost code 27 at ff_hot_3v6, so its steps are
+1 C.
+
+48 CI time with KLU and fewer operating points from scratch
+===========================================================
+
+Every operating point from scratch needs gmin stepping, and the trim block
+alone makes it dear: the offset bench's point at typ took 967 Newton
+iterations and 3.3 s with the whole amplifier, 397 iterations and 0.64 s with
+the trim block taken out, and 684 iterations with the calibration block
+taken out (direct ngspice, option ``rusage``). Solver options barely move
+it: gmin steps of a factor 1.5, 2, 3 or 10 gave 773 to 848 iterations with
+no initial Newton attempt, source stepping alone 829 and spice3 gmin
+stepping more, and a sweep over trim codes with each bit ramped over twenty
+points took 62916 iterations against 9 operating points. So the time was
+cut by solving fewer points from scratch and by a faster matrix solver, with
+no corner, sample or row dropped.
+
+* KLU with no initial Newton attempt (options ``klu noopiter`` in the deck)
+  in the benches of the enabled amplifier: trim_search, trim, input, loop,
+  offset, stability, step, follower, follower_margin, cmshift, supply,
+  margin, input_block and the model's stage, input-stage and group decks.
+  On the trim search of the nominal sample the two cut 35.2 s to 22.7 s with
+  the same code and figures to 1e-7 of a mV. Benches whose first point is
+  the disabled amplifier or vddd absent (startup, disabled, latch_state,
+  trim_dac, vddd_absent, cal_recovery, bias_start) stay on the sparse
+  solver, because KLU lost the disabled amplifier's point at typ and
+  slow_cold. The swing bench went back to the sparse solver too, because
+  with KLU its three follower points at ss_bcs_hot needed the fallback.
+* The supply is read from its source (``@vsup[dc]``) instead of an
+  operating point taken only for it, in the cmshift, follower,
+  follower_margin, input, input_block, loop and swing benches and the
+  model's group, input-stage and trim decks; the noise deck's operating
+  point before its noise run went too. The input bench's 60 sample runs each
+  lost one of their two points from scratch.
+* The model's stage deck solves all its points in one DC sweep of current
+  sources indexed by a swept voltage instead of one operating point each,
+  and its first call, which only wants the drain voltages, runs no AC. The
+  model and model_blocks benches were merged into one model bench, so the
+  block simulations run once a corner instead of twice; its loop sweep no
+  longer has common-mode runs, which it never read.
+* The loop bench runs the common-mode drive at every fourth point and the
+  last instead of every second. The common-mode rejection has no row, and
+  the datasheet gives its worst point from 18 points at 3.3 V instead of 34.
+* The trim and trim search benches set their bits by altering the bit
+  sources instead of alterparam and reset, and the trim search reads the
+  trimmed offset and the residuals from one input sweep and the drift from
+  one temperature sweep (design note 47).
+
+The clean-clone run of ``.ci/run`` of commit e25a48c then took 24.0 min of
+wall time and 138.8 min of CPU time on 8 cores (``/usr/bin/time -v``, 8177.7 s
+of user and 151.5 s of system time), against 60.3 min and 400.7 min for
+0c67760, and exited 0 with all seven configurations in SIGNOFF PASS. On
+2 cores the same CPU time would take at least 69 min, which was estimated
+and not run. Its share of each bench, from the run folders' file times of
+that run (runs overlap on the 8 cores, so the shares are a guide and not a
+measurement of CPU), is given in the following table; the run folders of the
+three faults are not in it. The fault runs ran two cores each, and the
+mirror fault's five model runs made the last minutes of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench (configuration)
+     - Runs
+     - Share
+   * - loop
+     - 5
+     - 15.3 %
+   * - model
+     - 5
+     - 11.8 %
+   * - trim_search
+     - 60
+     - 10.8 %
+   * - trim
+     - 35
+     - 6.3 %
+   * - bias_start (casrail_bias)
+     - 5
+     - 5.9 %
+   * - input
+     - 65
+     - 5.9 %
+   * - startup
+     - 5
+     - 5.5 %
+   * - stability
+     - 5
+     - 4.8 %
+   * - trim_dac
+     - 5
+     - 4.8 %
+   * - swing
+     - 5
+     - 4.1 %
+   * - trim (casrail_trim)
+     - 5
+     - 3.1 %
+   * - vddd_absent, cal_recovery, step
+     - 15
+     - 9.1 %
+   * - offset, latch_state, disabled
+     - 40
+     - 5.4 %
+   * - every other bench
+     - 33
+     - 7.2 %
+
+The attempts of design notes 36 and 46 missed the CI time, and this one
+meets it. The run still noted the fallback in four runs (design note 47).

@@ -428,11 +428,16 @@ findings are listed in the following table.
        pull-up from pb, latches cut by vddd alone and readout nodes between
        two off devices, and gmin steps that the PSP devices cannot follow.
        The circuits were mended (note 39), and the sign-off options carry
-       itl2=200 and gminfactor=2.
+       itl2=200 and gminfactor=1.5. The trim block's hold detector pulls up
+       from vdd without its diode, and the trim, trim_dac, trim_search and
+       model benches reach their points above -40 C by temperature sweeps
+       from a solved point (note 47).
      - ``latch_state`` bench and rows ``latch_states`` and
-       ``latch_states_solved`` at every corner; the sign-off run of
-       ``.ci/run``, in which the trim bench at slow_hot is the one run still
-       noted for the fallback (design note 44, signoff/pending)
+       ``latch_states_solved`` at every corner; the clean-clone run of
+       ``.ci/run`` of e25a48c, in which input at slow_cold (sample 26),
+       follower_margin at slow_cold and vddd_absent at slow_cold and
+       fast_cold are the four runs still noted for the fallback, against 13
+       in the run of 0c67760 (design note 47, signoff/pending)
    * - T2
      - The clean-clone CI took 45 min 37 s of wall time and 293 min of CPU
        time on 8 cores.
@@ -440,8 +445,14 @@ findings are listed in the following table.
      - Operating points from scratch were replaced by DC sweeps in the loop,
        input and disabled benches, the mended operating points take fewer
        iterations, and the block configurations run beside the main one.
-       Sweeps over trim codes were tried and dropped (design note 46).
-     - README, section 5, and design note 46
+       Sweeps over trim codes were tried and dropped (design note 46). KLU
+       with no initial Newton attempt in the benches of the enabled
+       amplifier, the supply read from its source, one model bench with one
+       stage sweep and common-mode runs at every fourth loop point followed
+       (design note 48).
+     - README, section 5, and design note 48: the clean-clone run of
+       ``.ci/run`` of e25a48c took 24.0 min of wall time and 138.8 min of
+       CPU time on 8 cores
    * - T3
      - switch_separation_mismatch had lost its typ corner to save time.
      - medium
@@ -511,6 +522,10 @@ findings are listed in the following table.
      - low
      - The detectors' pull-down is gated by en, the pull-up is always on,
        and hold rests high with no current while en is low (design note 39).
+       The trim block's pull-up now has its source on vdd without a diode, so
+       hold is held by a conducting channel; the calibration block keeps its
+       diode, because without it the disabled amplifier at slow_cold found no
+       operating point (design note 47).
      - ``latch_state`` bench at en low with vddd at 0 V, every corner;
        ``disabled_supply`` and ``trim_disabled_supply``
    * - A8
