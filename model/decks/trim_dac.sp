@@ -1,4 +1,8 @@
-* Casrail trim DAC bits for the model, folding nodes held
+* Casrail trim DAC current of each bit, for the model
+* ----------------------------------------------------------------------------
+* trim_dac.sp  Control part; the bench puts the trim bench's circuit in front
+* ----------------------------------------------------------------------------
+
 .control
 * Each magnitude bit alone with trim6 high, and full scale, at the corner's
 * temperature and at the three of the drift. Each comes from one temperature
