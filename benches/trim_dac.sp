@@ -52,7 +52,6 @@ let idd   = 0*vector(4)
 let fspos = 0*vector(2)
 let hold  = 0*vector(2)
 let neg   = 0*vector(64)
-let n = 0
 
 * Above -40 C every point is solved at -40 C and carried to the run's
 * temperature by a temperature sweep in steps of at most 1 C, each point from
@@ -78,29 +77,19 @@ if $warm = 1
   let k = 0
   while k < 64
     alter vmag dc = k
-    if $warm = 1
-      dc temp -40 $tc $tstep
-      let last = length(i(vmp)) - 1
-      if abs(v(celsius)[last] - $tc) gt 0.01
-        echo "trim_dac: the temperature sweep stopped short of $tc C"
-        quit 1
-      end
-      let ip = i(vmp)[last]
-      let im = i(vmm)[last]
-      let it = i(vtrim)[last]
-    else
-      op
-      let ip = i(vmp)
-      let im = i(vmm)
-      let it = i(vtrim)
+    dc temp -40 $tc $tstep
+    let last = length(i(vmp)) - 1
+    if abs(v(celsius)[last] - $tc) gt 0.01
+      echo "trim_dac: the temperature sweep stopped short of $tc C"
+      quit 1
     end
-    let neg[k] = 1e9*ip
+    let neg[k] = 1e9*i(vmp)[last]
     if k = 0
-      let leak[0] = 1e9*(abs(ip) + abs(im))
-      let idd[0] = -it
+      let leak[0] = 1e9*(abs(i(vmp)[last]) + abs(i(vmm)[last]))
+      let idd[0] = -i(vtrim)[last]
     end
     if k = 63
-      let idd[1] = -it
+      let idd[1] = -i(vtrim)[last]
     end
     let k = k + 1
   end
@@ -114,49 +103,32 @@ else
   setplot const
   let neg = {$sweep}.neg
 end
-alterparam sign = 0
-reset
-if $warm = 1
-  dc temp -40 $tc $tstep
-  let last = length(i(vmp)) - 1
-  if abs(v(celsius)[last] - $tc) gt 0.01
-    echo "trim_dac: the temperature sweep stopped short of $tc C"
-    quit 1
-  end
-  let ip = i(vmp)[last]
-  let im = i(vmm)[last]
-  let it = i(vtrim)[last]
-else
-  op
-  let ip = i(vmp)
-  let im = i(vmm)
-  let it = i(vtrim)
-end
-let leak[1] = 1e9*(abs(ip) + abs(im))
-alter vmag dc = 63
-if $warm = 1
-  dc temp -40 $tc $tstep
-  let last = length(i(vmp)) - 1
-  if abs(v(celsius)[last] - $tc) gt 0.01
-    echo "trim_dac: the temperature sweep stopped short of $tc C"
-    quit 1
-  end
-  let ip = i(vmp)[last]
-  let im = i(vmm)[last]
-  let it = i(vtrim)[last]
-else
-  op
-  let ip = i(vmp)
-  let im = i(vmm)
-  let it = i(vtrim)
-end
-let fspos[0] = 1e9*im
+setplot const
 
-* code 0 with cal high, the sign decision
-alterparam calin = 1
-foreach s 1 0
-  alterparam sign = $s
+* Eight more points, one a column: code 0 and full scale of the positive
+* sign, code 0 with cal high for each sign (the sign decision), the half step
+* with cal high and magnitude 1 for each sign, and code 0 and full scale of
+* the negative sign with en low. Each stores the currents into dp_p and dp_m
+* and the trim block's supply current.
+compose psign values 0 0  1 0 1 0 1 1
+compose pcal  values 0 0  1 1 1 1 0 0
+compose pen   values 1 1  1 1 1 1 0 0
+compose pmag  values 0 63 0 0 1 1 0 63
+let rp = 0*vector(8)
+let rm = 0*vector(8)
+let rt = 0*vector(8)
+foreach point 0 1 2 3 4 5 6 7
+  let setting = psign[$point]
+  set setting = "$&setting"
+  alterparam sign = $setting
+  let setting = pcal[$point]
+  set setting = "$&setting"
+  alterparam calin = $setting
+  let setting = pen[$point]
+  set setting = "$&setting"
+  alterparam enable = $setting
   reset
+  alter vmag dc = pmag[$point]
   if $warm = 1
     dc temp -40 $tc $tstep
     let last = length(i(vmp)) - 1
@@ -173,107 +145,31 @@ foreach s 1 0
     let im = i(vmm)
     let it = i(vtrim)
   end
-  let leak[n+2] = 1e9*(abs(ip) + abs(im))
-  let n = n + 1
+  let rp[$point] = ip
+  let rm[$point] = im
+  let rt[$point] = it
 end
-
-* half step, cal high and magnitude 1, on the side opposite the sign
-alterparam sign = 1
-reset
-alter vmag dc = 1
-if $warm = 1
-  dc temp -40 $tc $tstep
-  let last = length(i(vmp)) - 1
-  if abs(v(celsius)[last] - $tc) gt 0.01
-    echo "trim_dac: the temperature sweep stopped short of $tc C"
-    quit 1
-  end
-  let ip = i(vmp)[last]
-  let im = i(vmm)[last]
-  let it = i(vtrim)[last]
-else
-  op
-  let ip = i(vmp)
-  let im = i(vmm)
-  let it = i(vtrim)
-end
-let half[0] = 63e9*im/neg[63]
-alterparam sign = 0
-reset
-alter vmag dc = 1
-if $warm = 1
-  dc temp -40 $tc $tstep
-  let last = length(i(vmp)) - 1
-  if abs(v(celsius)[last] - $tc) gt 0.01
-    echo "trim_dac: the temperature sweep stopped short of $tc C"
-    quit 1
-  end
-  let ip = i(vmp)[last]
-  let im = i(vmm)[last]
-  let it = i(vtrim)[last]
-else
-  op
-  let ip = i(vmp)
-  let im = i(vmm)
-  let it = i(vtrim)
-end
-let half[1] = 63e9*ip/neg[63]
-alterparam calin = 0
-
-* supply current with en low, code 0 and full scale
-alterparam enable = 0
-alterparam sign = 1
-reset
-if $warm = 1
-  dc temp -40 $tc $tstep
-  let last = length(i(vmp)) - 1
-  if abs(v(celsius)[last] - $tc) gt 0.01
-    echo "trim_dac: the temperature sweep stopped short of $tc C"
-    quit 1
-  end
-  let ip = i(vmp)[last]
-  let im = i(vmm)[last]
-  let it = i(vtrim)[last]
-else
-  op
-  let ip = i(vmp)
-  let im = i(vmm)
-  let it = i(vtrim)
-end
-let idd[2] = -it
-alter vmag dc = 63
-if $warm = 1
-  dc temp -40 $tc $tstep
-  let last = length(i(vmp)) - 1
-  if abs(v(celsius)[last] - $tc) gt 0.01
-    echo "trim_dac: the temperature sweep stopped short of $tc C"
-    quit 1
-  end
-  let ip = i(vmp)[last]
-  let im = i(vmm)[last]
-  let it = i(vtrim)[last]
-else
-  op
-  let ip = i(vmp)
-  let im = i(vmm)
-  let it = i(vtrim)
-end
-let idd[3] = -it
-alterparam enable = 1
+let leak[1] = 1e9*(abs(rp[0]) + abs(rm[0]))
+let fspos[0] = 1e9*rm[1]
+let leak[2] = 1e9*(abs(rp[2]) + abs(rm[2]))
+let leak[3] = 1e9*(abs(rp[3]) + abs(rm[3]))
+let half[0] = 63e9*rm[4]/neg[63]
+let half[1] = 63e9*rp[5]/neg[63]
+let idd[2] = -rt[6]
+let idd[3] = -rt[7]
 
 * vddd absent, full-scale code and cal, the pins at 0 V with the core logic
 * The hold forces code 0, so this point is an operating point at every
 * corner: from -40 C it failed at ff, 3.6 V, where vddd absent leaves the
 * calibration block's detector on leakage (design note 47).
+alterparam enable = 1
 alterparam core = 0
 alterparam calin = 1
 alterparam pins = 0
 reset
 alter vmag dc = 63
 op
-let ip = i(vmp)
-let im = i(vmm)
-let hold[0] = 1e9*(abs(ip) + abs(im))
+let hold[0] = 1e9*(abs(i(vmp)) + abs(i(vmm)))
 
 * figures, steps in units of the nominal step
 let step = 63*(neg[1,63] - neg[0,62])/neg[63]
