@@ -74,10 +74,15 @@ destroy
 * solution, because codes -63 and 63 at slow_hot failed every stepping
 * method from scratch (design note 47).
 
-* each bit alone with trim6 set, a negative code
-alter vtrim6 dc = $hi
-foreach bit 0 1 2 3 4 5
-  alter vtrim{$bit} dc = $hi
+* Points 0 to 5 are each magnitude bit alone with trim6 set, a negative
+* code; point 6 is code -63 and point 7 code 63, read whole.
+foreach point 0 1 2 3 4 5 6 7
+  foreach bit 0 1 2 3 4 5
+    let on = ($bit = $point) | ($point gt 5)
+    alter vtrim{$bit} dc = on*$hi
+  end
+  let sign = $point lt 7
+  alter vtrim6 dc = sign*$hi
   if $warm = 1
     dc temp 27 $tc $tstep
     let last = length(v(out)) - 1
@@ -90,36 +95,11 @@ foreach bit 0 1 2 3 4 5
     op
     let moved = v(out) - v(inp) - $zero
   end
-  set move$bit = "$&moved"
-  destroy
-  alter vtrim{$bit} dc = 0
-end
-
-* codes -63 and 63 read whole
-foreach bit 0 1 2 3 4 5
-  alter vtrim{$bit} dc = $hi
-end
-foreach sign 1 0
-  alter vtrim6 dc = $sign*$hi
-  if $warm = 1
-    dc temp 27 $tc $tstep
-    let last = length(v(out)) - 1
-    if abs(v(celsius)[last] - $tc) gt 0.01
-      echo "trim: the temperature sweep stopped short of $tc C"
-      quit 1
-    end
-    let moved = v(out)[last] - v(inp)[last] - $zero
-  else
-    op
-    let moved = v(out) - v(inp) - $zero
-  end
-  if $sign = 1
-    set whole63 = "$&moved"
-  else
-    set positive63 = "$&moved"
-  end
+  set move$point = "$&moved"
   destroy
 end
+set whole63 = $move6
+set positive63 = $move7
 
 * offset moves for the datasheet's transfer curve, in V
 echo "code move" > trim_moves.txt
