@@ -1165,7 +1165,8 @@ and -40 C, where their pull-downs are weakest against their pull-ups
 low, and the calibration block's readout is powered only while cal and en
 are both high. While vddd is present and en is high, the trim block's hold
 detector draws 1.7 uA at fast_cold through its pull-up, whose source is on
-vdd so that hold never rests on leakage (Casrail design notes, note 47).
+vdd so that hold never rests on leakage (direct ngspice of the schematic trim
+block; Casrail design notes, note 47).
 
 11.2 Calibration sequence
 -------------------------

@@ -883,16 +883,19 @@ true gmin stepping and source stepping, and the fallback took 8370 Newton
 iterations. A 2.5 GOhm resistor from the trim block's node to vss, added in
 the test deck alone, let dynamic gmin stepping solve it in 490 iterations,
 which placed the fault there. With the diode taken out of both detectors and
-each pull-up's source on vdd, the four states of en and vddd solved by
-dynamic gmin stepping in 415 to 1116 iterations, with hold at 3.30 V, but the
+each pull-up's source on vdd, in that extracted netlist edited in the
+test deck, the four states of en and vddd solved by dynamic gmin stepping in
+415 to 1116 iterations, with hold at 3.30 V; drawn again, the
 disabled amplifier at slow_cold, the start of the startup bench, then failed
 every stepping method and the fallback as well, so that bench measured
-nothing. With the new trim block and the old calibration block it solved in
-784 iterations, and with the old trim block and the new calibration block it
-failed, so the change stands in the trim block alone. There the pull-up
-draws 1.7 uA at fast_cold while vddd is present and en is high (0.2 uA
-before), and hold sits at 7 mV at typ and 13 mV at ss, 3.6 V, -40 C with
-vddd at 1.08 V. The diode's place stays empty in the drawing, because moving
+nothing (``signoff sim``, extracted). With the new trim block and the old
+calibration block it solved in 784 iterations, and with the old trim block
+and the new calibration block it failed (direct ngspice, the two blocks'
+extractions exchanged in the run's netlist), so the change stands in the
+trim block alone. There the pull-up draws 1.7 uA at fast_cold while vddd is
+present and en is high (0.2 uA before), and hold sits at 13 mV at ss, 3.6 V,
+-40 C with vddd at 1.08 V (direct ngspice of the schematic trim block), and
+at 7 mV at typ (direct ngspice, edited extraction as above). The diode's place stays empty in the drawing, because moving
 the devices after it brought two Metal2 columns within 0.21 um (M2.b); DRC
 and LVS pass (``signoff run --only drc,lvs``). The latch_state bench, trim_dac,
 startup and disabled then solved every point without the fallback at the
@@ -910,7 +913,7 @@ fast_hot, and full scale at 27 C with the fast transistors in the model's
 trim deck. These points fail every stepping method from scratch, whatever
 the solver options, but a temperature sweep from a solved point, each point
 from its neighbour's solution, reaches them: code -63 at slow_hot took 733
-iterations from 27 C. A sign switch made an NMOS, tried in the extracted
+iterations from 27 C (direct ngspice, extracted). A sign switch made an NMOS, tried in the extracted
 netlist of a test deck, moved the failure of the model's deck from 27 C to
 105 C, so the stack of PMOS switches near threshold (design note 44) is the
 likely reason, and a DAC with a cascode to the folding node is still the
@@ -920,11 +923,12 @@ in steps of at most 2.5 C, the trim_dac bench solves every point with vddd
 present at -40 C and sweeps up in steps of at most 1 C (steps of 2.5 C lost
 code 27 at ff, 3.6 V, 105 C, and 1 C found it in 1153 iterations), and the
 model's trim deck reads each bit from one sweep from -40 C to 105 C in steps
-of 1 C. The trim_dac point with vddd absent stays an operating point at the
+of 1 C (direct ngspice, extracted). The trim_dac point with vddd absent stays an operating point at the
 run's temperature, because from -40 C at ff and 3.6 V it failed as well, and
 the hold forces code 0 there. The fallback's figures were not quite the
 circuit's: at slow_hot the trim range is 9.2065 mV against 9.204 mV, and the
-additivity 0.00164 mV against 0.00416 mV.
+additivity 0.00164 mV against 0.00416 mV (``signoff sim`` of the trim bench,
+extracted, against the run of 0c67760).
 
 The third was the trimmed follower at 105 C in the trim search, solved from
 scratch after the search, which failed every stepping method in 5 of 30
@@ -933,14 +937,15 @@ samples at typ. The drift now comes from one temperature sweep from -40 C to
 offset at 27 C from one sweep of the input from 0.3 V to vdd - 0.3 V. With
 steps of 5 C sample 14 still lost the solution on the way, and with 2.5 C it
 solved in 732 iterations. Sample 3's offset at 105 C is 0.1644 mV against
-0.1611 mV from the fallback.
+0.1611 mV from the fallback (direct ngspice of the samples' decks,
+extracted).
 
 In the clean-clone run of ``.ci/run`` of commit e25a48c four runs still
 needed the fallback, and signoff noted them. The vddd_absent bench at
 slow_cold and fast_cold needs it for its point with vddd at 0 V, as above.
 The input bench at slow_cold in sample 26 needs it for the first point of
 its sweep, 0 V of common mode, on KLU; the sparse solver solves that point
-in 2689 iterations, but failed sample 3 in the run of 0c67760, so neither
+in 2689 iterations (direct ngspice of that run's deck, extracted), but failed sample 3 in the run of 0c67760, so neither
 solver solves every sample. The follower_margin bench at slow_cold needs it
 for its first AC run, at 0.3 V of common mode; on the sparse solver that
 point needed it as well (``signoff sim``, after the run), while the same
@@ -965,7 +970,8 @@ Every operating point from scratch needs gmin stepping, and the trim block
 alone makes it dear: the offset bench's point at typ took 967 Newton
 iterations and 3.3 s with the whole amplifier, 397 iterations and 0.64 s with
 the trim block taken out, and 684 iterations with the calibration block
-taken out (direct ngspice, option ``rusage``). Solver options barely move
+taken out (direct ngspice of the bench's deck, extracted, option
+``rusage``). Solver options barely move
 it: gmin steps of a factor 1.5, 2, 3 or 10 gave 773 to 848 iterations with
 no initial Newton attempt, source stepping alone 829 and spice3 gmin
 stepping more, and a sweep over trim codes with each bit ramped over twenty
@@ -978,7 +984,8 @@ no corner, sample or row dropped.
   offset, stability, step, follower, follower_margin, cmshift, supply,
   margin, input_block and the model's stage, input-stage and group decks.
   On the trim search of the nominal sample the two cut 35.2 s to 22.7 s with
-  the same code and figures to 1e-7 of a mV. Benches whose first point is
+  the same code and figures to 1e-7 of a mV (direct ngspice of the bench's
+  deck at typ, extracted). Benches whose first point is
   the disabled amplifier or vddd absent (startup, disabled, latch_state,
   trim_dac, vddd_absent, cal_recovery, bias_start) stay on the sparse
   solver, because KLU lost the disabled amplifier's point at typ and
