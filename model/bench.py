@@ -3,10 +3,9 @@
 # ----------------------------------------------------------------------------
 """Simulate Casrail's blocks at one corner and build the model from them.
 
-The blocks part prints the model's own figures. The agreement part also runs
-the whole amplifier's loop sweep and noise, and compares the model's
-unity-gain bandwidth with the transistors'. The all part does both from one
-set of block simulations, as the sign-off's model bench runs it.
+It prints the model's own figures from the block simulations, then runs the
+whole amplifier's loop sweep and noise and compares the model's unity-gain
+bandwidth with the transistors'.
 
 Run by signoff as a command bench: the decks include $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST and run in $SIGNOFF_DIR."""
@@ -623,11 +622,8 @@ def number(name):
 
 def main(argv=None):
     parser = Parser(prog="bench.py", description="Casrail model bench at one corner.")
-    parser.add_argument("part", choices=["blocks", "agreement", "all"],
-                        help="the block simulations alone, the agreement with the transistors' "
-                             "loop and noise, or both from one set of block simulations")
     try:
-        arguments = parser.parse_args(argv)
+        parser.parse_args(argv)
         folder = Path(environment("SIGNOFF_DIR"))
         header = Path(environment("SIGNOFF_HEADER"))
         netlist = Path(environment("SIGNOFF_NETLIST"))
@@ -637,14 +633,11 @@ def main(argv=None):
             if not path.exists():
                 raise BenchError(f"{path} does not exist")
 
-        # the trim's block decks serve the model's own figures alone
-        own = arguments.part in ("blocks", "all")
-        blocks = simulate_blocks(folder, header, netlist, vdd, trim=own)
-        lines = evaluate_blocks(folder, vdd, temp_c, blocks) if own else []
-        if arguments.part in ("agreement", "all"):
-            loop_ugb = simulate_loop(folder, header, netlist, vdd)
-            spectrum, resistor = simulate_noise(folder, header, netlist)
-            lines += evaluate_agreement(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor)
+        blocks = simulate_blocks(folder, header, netlist, vdd, trim=True)
+        lines = evaluate_blocks(folder, vdd, temp_c, blocks)
+        loop_ugb = simulate_loop(folder, header, netlist, vdd)
+        spectrum, resistor = simulate_noise(folder, header, netlist)
+        lines += evaluate_agreement(folder, vdd, temp_c, blocks, loop_ugb, spectrum, resistor)
     except (BenchError, model.ModelError, measure.MeasureError) as error:
         print(f"bench.py: error: {error}", file=sys.stderr)
         return 1

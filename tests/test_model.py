@@ -235,13 +235,13 @@ def test_spice_numbers():
 
 def test_bench_needs_signoff_environment(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert bench.main(["blocks"]) == 1
+    assert bench.main([]) == 1
     assert "SIGNOFF_DIR" in capsys.readouterr().err
 
 
-def test_bench_needs_its_part(capsys):
-    assert bench.main([]) == 1
-    assert "part" in capsys.readouterr().err
+def test_bench_refuses_an_argument(capsys):
+    assert bench.main(["blocks"]) == 1
+    assert "unrecognized arguments: blocks" in capsys.readouterr().err
 
 
 def noise_run(folder, monkeypatch, spectrum, resistor, solver="SPARSE 1.3"):
