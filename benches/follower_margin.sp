@@ -11,10 +11,10 @@
 .include ip/casrail_cal.spice
 .include ip/casrail_shift.spice
 
-* KLU solves this enabled amplifier's matrices in about half the time of the
-* sparse solver, and every operating point here needs gmin stepping, so the
-* first Newton attempt is skipped (design note 48).
-.option klu noopiter
+* Gmin steps of a factor 2 on the sparse solver, because with KLU, or with
+* steps of 1.5, the first point at slow_cold or at ss_bcs_cold found no
+* operating point without the transient fallback (design note 48).
+.option gminfactor=2
 
 * supplies and bias
 vsup   vdd  0    {vdd}
