@@ -6,8 +6,9 @@
 
 * KLU solves this enabled amplifier's matrices in about half the time of the
 * sparse solver, and every operating point here needs gmin stepping, so the
-* first Newton attempt is skipped (design note 48).
-.option klu noopiter
+* first Newton attempt is skipped. Gmin steps of a factor 2, because with
+* 1.5 one mismatch sample at slow_cold lost its first point (design note 48).
+.option klu noopiter gminfactor=2
 
 vsup   vdd  0    {vdd}
 vcore  vddd 0    {vddd}
