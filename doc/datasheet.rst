@@ -1194,7 +1194,7 @@ from one operating point instead.
 ------------
 
 Every figure in the table below comes from the sign-off run casrail of
-``.ci/run`` of commit e25a48c on 2026-12-26, with all six blocks extracted.
+``.ci/run`` of commit 6d213b0 on 2026-12-26, with all six blocks extracted.
 In that run vddd_absent at slow_cold and fast_cold needed ngspice's
 transient fallback for its point with vddd at 0 V, so its figures there are
 not trusted; every other trim and calibration bench solved every point
@@ -1202,8 +1202,9 @@ without it (Casrail design notes, note 47). The run of 0c67760 had needed
 the fallback in the trim bench at slow_hot, trim_dac, latch_state and five
 samples of trim_search as well, and its trim_hold of 0.049 nA, drift of
 0.352 mV and largest latch difference of 0.29 mV came from such points. The
-plots and the sample figures after the table are from the same run of
-e25a48c. The trim bench reads
+plots and the sample figures after the table are from the run of e25a48c,
+which differs from 6d213b0 only in the gmin steps of the input and
+follower_margin benches and gave the same figures. The trim bench reads
 code 0, each magnitude bit alone and the codes -63 and 63 of a follower at
 mid-supply, and builds every other code from the sum of its bits' offset
 moves, which the whole code -63 checks. The trim_search bench runs the

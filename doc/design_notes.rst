@@ -903,7 +903,11 @@ five corners (``signoff sim``, extracted). The calibration block's detector
 still rests on its diode while hold is high, and vddd_absent at slow_cold and
 fast_cold still needs the fallback for its point with vddd at 0 V. A
 temperature sweep from 27 C, as below, did not help there: the point at 27 C
-with the slow transistors failed as well. A detector whose every node is
+with the slow transistors failed as well. Nor did 1 GOhm bleeds from that
+node and from every shifter's input node to vss, added in a test deck, or
+any of eight solver variants (KLU, no initial Newton attempt, gmin steps of
+2 and 3, itl2=100 and source stepping alone; direct ngspice of the run's
+decks, extracted). A detector whose every node is
 driven without slowing the disabled amplifier's operating point is the next
 step for that block.
 
@@ -949,11 +953,14 @@ in 2689 iterations (direct ngspice of that run's deck, extracted), but failed sa
 solver solves every sample. The follower_margin bench at slow_cold needs it
 for its first AC run, at 0.3 V of common mode; on the sparse solver that
 point needed it as well (``signoff sim``, after the run), while the same
-bench in the calibration block's own configuration solved it. Their rows
-are met, and the runs stand in signoff/pending.
+bench in the calibration block's own configuration solved it. Both benches
+now take gmin steps of a factor 2 (design note 48), and in the clean-clone
+run of ``.ci/run`` of commit 6d213b0 only the two vddd_absent runs needed the
+fallback. Their row is met, and the runs stand in signoff/pending.
 
-``make crossings`` of the same commit (41.5 min of CPU time on 6 cores)
-solved every bench at every crossing without the fallback except two runs:
+``make crossings`` of e25a48c (41.5 min of CPU time on 6 cores), and again
+of 6d213b0 (41.6 min), solved every bench at every crossing without the
+fallback except two runs:
 latch_state at ff_hot_3v6, for one start of its state with en high and every
 pin high, where the DAC carries its full-scale code at 105 C and 3.6 V, and
 the disabled amplifier at the start of the startup bench at ss_cold_3v6.
@@ -981,8 +988,15 @@ no corner, sample or row dropped.
 
 * KLU with no initial Newton attempt (options ``klu noopiter`` in the deck)
   in the benches of the enabled amplifier: trim_search, trim, input, loop,
-  offset, stability, step, follower, follower_margin, cmshift, supply,
-  margin, input_block and the model's stage, input-stage and group decks.
+  offset, stability, step, follower, cmshift, supply, margin, input_block
+  and the model's stage, input-stage and group decks. The input bench also
+  takes gmin steps of a factor 2, because with 1.5 sample 26 at slow_cold
+  lost the first point of its sweep; with 2 all 155 of its runs and its six
+  crossings solved (``signoff sim``, extracted). follower_margin lost its
+  first point at slow_cold on KLU and at ss_bcs_cold on the sparse solver
+  with no initial Newton attempt or with steps of a factor 3, and solved
+  every corner of both configurations and every crossing on the sparse
+  solver with steps of a factor 2, which it now uses.
   On the trim search of the nominal sample the two cut 35.2 s to 22.7 s with
   the same code and figures to 1e-7 of a mV (direct ngspice of the bench's
   deck at typ, extracted). Benches whose first point is
@@ -1012,15 +1026,17 @@ no corner, sample or row dropped.
   one temperature sweep (design note 47).
 
 The clean-clone run of ``.ci/run`` of commit e25a48c then took 24.0 min of
-wall time and 138.8 min of CPU time on 8 cores (``/usr/bin/time -v``, 8177.7 s
-of user and 151.5 s of system time), against 60.3 min and 400.7 min for
-0c67760, and exited 0 with all seven configurations in SIGNOFF PASS. On
-2 cores the same CPU time would take at least 69 min, which was estimated
-and not run. Its share of each bench, from the run folders' file times of
-that run (runs overlap on the 8 cores, so the shares are a guide and not a
-measurement of CPU), is given in the following table; the run folders of the
-three faults are not in it. The fault runs ran two cores each, and the
-mirror fault's five model runs made the last minutes of the run.
+wall time and 138.8 min of CPU time on 8 cores, against 60.3 min and 400.7 min
+for 0c67760. With the gmin steps of the input and follower_margin benches,
+the run of commit 6d213b0 took 24.3 min of wall time and 140.2 min of CPU
+time (``/usr/bin/time -v``, 8261.0 s of user and 151.7 s of system time), and
+exited 0 with all seven configurations in SIGNOFF PASS. On 2 cores the same
+CPU time would take at least 70 min, which was estimated and not run. Its
+share of each bench, from the run folders' file times of that run (runs
+overlap on the 8 cores, so the shares are a guide and not a measurement of
+CPU), is given in the following table; the run folders of the three faults
+are not in it. The fault runs ran two cores each, and the mirror fault's five
+model runs made the last minutes of the run.
 
 .. list-table::
    :header-rows: 1
@@ -1030,46 +1046,46 @@ mirror fault's five model runs made the last minutes of the run.
      - Share
    * - loop
      - 5
-     - 15.3 %
+     - 15.4 %
    * - model
      - 5
-     - 11.8 %
+     - 11.5 %
    * - trim_search
      - 60
-     - 10.8 %
-   * - trim
-     - 35
-     - 6.3 %
+     - 11.2 %
    * - bias_start (casrail_bias)
      - 5
-     - 5.9 %
+     - 5.8 %
+   * - trim
+     - 35
+     - 5.7 %
    * - input
      - 65
-     - 5.9 %
+     - 5.6 %
    * - startup
      - 5
      - 5.5 %
    * - stability
      - 5
-     - 4.8 %
+     - 5.2 %
    * - trim_dac
      - 5
-     - 4.8 %
+     - 4.6 %
    * - swing
      - 5
-     - 4.1 %
+     - 3.9 %
+   * - vddd_absent, step, cal_recovery
+     - 15
+     - 9.6 %
    * - trim (casrail_trim)
      - 5
-     - 3.1 %
-   * - vddd_absent, cal_recovery, step
-     - 15
-     - 9.1 %
-   * - offset, latch_state, disabled
+     - 3.0 %
+   * - latch_state, offset, disabled
      - 40
-     - 5.4 %
+     - 5.5 %
    * - every other bench
      - 33
-     - 7.2 %
+     - 7.5 %
 
 The attempts of design notes 36 and 46 missed the CI time, and this one
-meets it. The run still noted the fallback in four runs (design note 47).
+meets it. The run still noted the fallback in two runs (design note 47).

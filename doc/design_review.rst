@@ -434,10 +434,9 @@ findings are listed in the following table.
        from a solved point (note 47).
      - ``latch_state`` bench and rows ``latch_states`` and
        ``latch_states_solved`` at every corner; the clean-clone run of
-       ``.ci/run`` of e25a48c, in which input at slow_cold (sample 26),
-       follower_margin at slow_cold and vddd_absent at slow_cold and
-       fast_cold are the four runs still noted for the fallback, against 13
-       in the run of 0c67760 (design note 47, signoff/pending)
+       ``.ci/run`` of 6d213b0, in which vddd_absent at slow_cold and
+       fast_cold are the two runs still noted for the fallback, against 13
+       in the run of 0c67760 (design notes 47 and 48, signoff/pending)
    * - T2
      - The clean-clone CI took 45 min 37 s of wall time and 293 min of CPU
        time on 8 cores.
@@ -451,7 +450,7 @@ findings are listed in the following table.
        stage sweep and common-mode runs at every fourth loop point followed
        (design note 48).
      - README, section 5, and design note 48: the clean-clone run of
-       ``.ci/run`` of e25a48c took 24.0 min of wall time and 138.8 min of
+       ``.ci/run`` of 6d213b0 took 24.3 min of wall time and 140.2 min of
        CPU time on 8 cores
    * - T3
      - switch_separation_mismatch had lost its typ corner to save time.

@@ -40,7 +40,7 @@ between the inn pin and the pairs' inverting gates (inm).
 
 ## 2 Results
 
-The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode and supply rejection, output short-circuit current, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`.ci/run` of commit e25a48c on a clean clone, 2026-12-26), with the trim and calibration blocks in the amplifier, the code at 0 and cal low. Every bench simulates all six blocks extracted: Magic's extraction of each drawn block, with the junctions of the wells on signal nets added (the ptail well of the input stage, the lt, gp and lb wells of the summing stage and the z2 and z4 wells of the bias block); only the wire loads between blocks are still estimated, at 15 fF a net. The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
+The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification and of the project with its netlist and run, the figures that no row bounds (common-mode and supply rejection, output short-circuit current, slew rate, supply current and offset at every corner, start-up overshoot) and the curves. The short table below gives the rows of the specification from the sign-off run of the five corners (`.ci/run` of commit 6d213b0 on a clean clone, 2026-12-26), with the trim and calibration blocks in the amplifier, the code at 0 and cal low. Every bench simulates all six blocks extracted: Magic's extraction of each drawn block, with the junctions of the wells on signal nets added (the ptail well of the input stage, the lt, gp and lb wells of the summing stage and the z2 and z4 wells of the bias block); only the wire loads between blocks are still estimated, at 15 fF a net. The typ column is the typical corner (3.3 V, 27 C), and the worst column is the worst of the five corners, with its corner.
 
 | Row | Limit | typ | Worst over corners |
 |-----|-------|-----|--------------------|
@@ -60,9 +60,9 @@ The [Casrail datasheet](doc/datasheet.rst) gives every row of the specification 
 | Stretch: bandwidth ratio | at most 1.15 | 1.196 | 1.229 (fast_cold), unmet |
 | Stretch: systematic offset shift | at most 1 mV | 0.09 mV | typ only |
 
-Every loop figure above is extracted in the full sense, with every block in its run extracted. The plan's margins for the drawn amplifier were a bandwidth ratio of 1.25, a phase margin of 60 deg, a bandwidth of 6 MHz, a DC gain of 78 dB and an offset sigma of 2.5 mV, and all are met. The offset sigma is 2.15 mV on the seed of CI, 1.73 mV with `--seed 2` and 1.48 mV with `--seed 3` (`signoff sim` of the offset bench, with the trim and calibration blocks as schematic, an earlier run). Drawing the trim and calibration blocks moved no loop row by more than its last digit. The project's own rows, which hold the switch separation, the hysteresis of the input stage, the disabled state, the latch states, the trim and each drawn block alone, are all met (datasheet, section 11). Every operating point of the run converged without ngspice's transient fallback except in 4 of its runs, which signoff notes: the input bench at slow_cold in mismatch sample 26, follower_margin at slow_cold (its first point, at 0.3 V of common mode), and vddd_absent at slow_cold and fast_cold (its point with vddd at 0 V). Their rows are met, but a figure from such a point is not trusted, so the runs stand in signoff/pending. The run of 0c67760 had 13 such runs; the trim block's hold detector now pulls up from vdd without a diode, and the trim, trim_dac, trim_search and model benches reach their points above -40 C by temperature sweeps from a solved point (design note 47). signoff reports those runs as notes, not failures. In that run all seven configurations ended in SIGNOFF PASS.
+Every loop figure above is extracted in the full sense, with every block in its run extracted. The plan's margins for the drawn amplifier were a bandwidth ratio of 1.25, a phase margin of 60 deg, a bandwidth of 6 MHz, a DC gain of 78 dB and an offset sigma of 2.5 mV, and all are met. The offset sigma is 2.15 mV on the seed of CI, 1.73 mV with `--seed 2` and 1.48 mV with `--seed 3` (`signoff sim` of the offset bench, with the trim and calibration blocks as schematic, an earlier run). Drawing the trim and calibration blocks moved no loop row by more than its last digit. The project's own rows, which hold the switch separation, the hysteresis of the input stage, the disabled state, the latch states, the trim and each drawn block alone, are all met (datasheet, section 11). Every operating point of the run converged without ngspice's transient fallback except in 2 of its runs, which signoff notes: vddd_absent at slow_cold and fast_cold, at its point with vddd at 0 V, where the calibration block's vddd detector still rests on a diode that carries no current. Their row is met, but a figure from such a point is not trusted, so the runs stand in signoff/pending. The run of 0c67760 had 13 such runs. Since then the trim block's hold detector pulls up from vdd without a diode, the trim, trim_dac, trim_search and model benches reach their points above -40 C by temperature sweeps from a solved point (design note 47), and the input and follower_margin benches take gmin steps of a factor 2 (design note 48). signoff reports those runs as notes, not failures. In that run all seven configurations ended in SIGNOFF PASS.
 
-Outside CI, `make crossings` ran the input, startup, loop, swing, trim_dac, follower_margin and latch_state benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all six blocks extracted (doc/crossings.rst, run of commit e25a48c on 2026-12-26, 8.3 min of wall time and 41.5 min of CPU time). Every binding row measured there was met, the worst being a bandwidth ratio of 1.222 (ff_wcs_cold), a DC gain of 80.7 dB (ff_wcs_hot) and a follower phase margin of 57.5 deg (ss_bcs_hot), and every project row was measured and met. Two benches still needed ngspice's transient fallback at one crossing each: latch_state at ff_hot_3v6 for one start of its state with en high and every pin high, where the DAC carries its full-scale code at 105 C, and the disabled amplifier at the start of the startup bench at ss_cold_3v6. The run of design note 45 needed it in four benches at ten runs. Those runs are listed in signoff/pending.
+Outside CI, `make crossings` ran the input, startup, loop, swing, trim_dac, follower_margin and latch_state benches at six crossings of the specified ranges (slow and cold at 3.6 V, fast and hot at 3.6 V, and slow or fast transistors with the opposite passives), with all six blocks extracted (doc/crossings.rst, run of commit 6d213b0 on 2026-12-26, 8.0 min of wall time and 41.6 min of CPU time). Every binding row measured there was met, the worst being a bandwidth ratio of 1.222 (ff_wcs_cold), a DC gain of 80.7 dB (ff_wcs_hot) and a follower phase margin of 57.5 deg (ss_bcs_hot), and every project row was measured and met. Two benches still needed ngspice's transient fallback at one crossing each: latch_state at ff_hot_3v6 for one start of its state with en high and every pin high, where the DAC carries its full-scale code at 105 C, and the disabled amplifier at the start of the startup bench at ss_cold_3v6. The run of design note 45 needed it in four benches at ten runs. Those runs are listed in signoff/pending.
 
 The Python model in `model/` takes its parameters from block simulations at each corner (the input stage driven as the loop bench drives it, and the summing and output stages fed with its pair currents). Its bandwidth across the common mode lies within 6.6 % of the transistors' at every corner (6.52 % at slow_cold), and it predicts a bandwidth ratio of 1.134 to 1.206 against the transistors' 1.164 to 1.229. It also gives an offset sigma of 1.84 mV at typ, the gain error of a non-inverting gain of 4, and the input noise from ngspice .noise (model bench of the same run, datasheet section 9).
 
@@ -121,7 +121,7 @@ Each block is drawn by its own Magic Tcl script in `layout/` from the kit's devi
 
 The input stage has both pairs as cross-quads, the 1:3 mirrors as common-centroid rows of half units and the P pair with the high switch in an n-well of its own on ptail. The summing stage places its sinks and top mirror as two rows of six in A B B A A B over B A A B B A, splits each cascode in two as A B B A, and gives the floating source, the class-AB PMOS and the start-up clamp wells of their own. The output stage has one row of each output device with out on a Metal2 and Metal3 bus between the rows, and its out, vdd and vss wires are sized for the 46.3 mA short-circuit current at ff, 3.6 V and 105 C at the DC current-density limits of the SG13G2 Process Specification, section 2.15. The bias block has its references at the centres of the tail rows and draws every replica unit with the size and orientation of the device it copies. Every row ends in a dummy tied whole to its well's net.
 
-`make extract` also checks that the two drains of each pair match within 1 % of their wiring capacitance: 0.04 % and 0.07 % in the input stage and 0.11 % and 0.02 % on the same nets of the summing stage. The project's own rule script finds no LU.b or wide-metal spacing violation in any of the four layouts. Four planted faults are caught in the fault runs of `make test`, each a patch in tests/faults/ that signoff applies to a copy of the project. One N pair unit of the input stage on the other input fails its LVS. The 1:3 NMOS mirror drawn 1:1 in the schematic and the layout script together fails the input stage's transconductance ratio (1.70 to 1.81 over the corners, block bench, extracted) and the model's predicted ratio (1.60 to 1.70, model). Both Miller capacitors drawn with half their side in the schematic and the layout script fail the overshoot row (64.9 % at slow_hot, extracted). The sign bit's level-shifter outputs exchanged in the trim block's schematic and layout script together make the signed trim range -9.29 mV at typ (`signoff sim` of the trim bench on a patched copy, extracted). In the CI run of 0c67760 that fault patched the schematic alone, which no longer reaches the drawn block, so it was not caught and that run failed; the patch now edits both files, and in the clean-clone run of e25a48c it failed `trim_range` at every corner (-9.45 mV at fast_hot), so signoff's fault check passed. In the trim block the 63 DAC units stand on a 7 by 9 grid inside a ring of dummies, bit 0 at the centre and each other bit in point-symmetric pairs, and `scripts/dac_centroid.py` reads each unit's position and bit from the drawn GDS. `make extract` finds dp_p and dp_m of the trim block at 0.443 fF each. The calibration block puts its series and shunt gates at the edge that faces the input stage, and its drawn gate with inm's routing moves the follower's phase margin by at most 0.09 deg against the schematic. The level shifter is one drawn cell, placed eight times in the trim block and once in the calibration block.
+`make extract` also checks that the two drains of each pair match within 1 % of their wiring capacitance: 0.04 % and 0.07 % in the input stage and 0.11 % and 0.02 % on the same nets of the summing stage. The project's own rule script finds no LU.b or wide-metal spacing violation in any of the four layouts. Four planted faults are caught in the fault runs of `make test`, each a patch in tests/faults/ that signoff applies to a copy of the project. One N pair unit of the input stage on the other input fails its LVS. The 1:3 NMOS mirror drawn 1:1 in the schematic and the layout script together fails the input stage's transconductance ratio (1.70 to 1.81 over the corners, block bench, extracted) and the model's predicted ratio (1.60 to 1.70, model). Both Miller capacitors drawn with half their side in the schematic and the layout script fail the overshoot row (64.9 % at slow_hot, extracted). The sign bit's level-shifter outputs exchanged in the trim block's schematic and layout script together make the signed trim range -9.29 mV at typ (`signoff sim` of the trim bench on a patched copy, extracted). In the CI run of 0c67760 that fault patched the schematic alone, which no longer reaches the drawn block, so it was not caught and that run failed; the patch now edits both files, and in the clean-clone runs of e25a48c and 6d213b0 it failed `trim_range` at every corner (-9.45 mV at fast_hot), so signoff's fault check passed. In the trim block the 63 DAC units stand on a 7 by 9 grid inside a ring of dummies, bit 0 at the centre and each other bit in point-symmetric pairs, and `scripts/dac_centroid.py` reads each unit's position and bit from the drawn GDS. `make extract` finds dp_p and dp_m of the trim block at 0.443 fF each. The calibration block puts its series and shunt gates at the edge that faces the input stage, and its drawn gate with inm's routing moves the follower's phase margin by at most 0.09 deg against the schematic. The level shifter is one drawn cell, placed eight times in the trim block and once in the calibration block.
 
 ![Input stage layout](doc/casrail_input_layout.png)
 
@@ -172,7 +172,7 @@ The commands below cover daily work.
 | `make plots` | redraws the datasheet curves from the last sign-off run and the six layout plots, and fails naming any run file that is missing |
 | `make stretch` | predicts with the model, from the last sign-off run, the bandwidth ratio of changed mirrors, pair inversion and switch transfer |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`, in which the six block configurations run beside the main one. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (commit e25a48c, 2026-12-26, under `/usr/bin/time -v`), took 24.0 minutes of wall time and 138.8 minutes of CPU time (8177.7 s of user and 151.5 s of system time), inside the 30 minutes and 180 minutes that CI is held to; it exited 0, and all seven configurations ended in SIGNOFF PASS. On a machine with 2 cores the same CPU time would take at least 69 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes. The run of 0c67760 had taken 60.3 minutes and 400.7 minutes; KLU with no initial Newton attempt in the benches of the enabled amplifier, fewer operating points from scratch and one model bench in place of two brought it down, with no corner, sample or row dropped (design note 48, which gives the share of every bench). The loop bench (about 15 % of the run time), the model bench (12 %), the trim search (11 %) and the trim bench (6 %) take most of it, because every operating point from scratch needs gmin stepping.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`, in which the six block configurations run beside the main one. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (commit 6d213b0, 2026-12-26, under `/usr/bin/time -v`), took 24.3 minutes of wall time and 140.2 minutes of CPU time (8261.0 s of user and 151.7 s of system time), inside the 30 minutes and 180 minutes that CI is held to; it exited 0, and all seven configurations ended in SIGNOFF PASS. On a machine with 2 cores the same CPU time would take at least 70 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes. The run of 0c67760 had taken 60.3 minutes and 400.7 minutes; KLU with no initial Newton attempt in the benches of the enabled amplifier, fewer operating points from scratch and one model bench in place of two brought it down, with no corner, sample or row dropped (design note 48, which gives the share of every bench). The loop bench (about 15 % of the run time), the model bench (12 %), the trim search (11 %) and the bias block's start-up bench (6 %) take most of it, because every operating point from scratch needs gmin stepping.
 
 ## 6 Layout of the repository
 
