@@ -146,7 +146,8 @@ order.
    * - calout
      - out
      - Sign of the amplified offset during calibration, vddd level, low
-       outside calibration
+       otherwise while vdd is present, and high while vdd is at 0 V and vddd
+       is present
 
 4 Operating conditions
 ======================
@@ -1122,7 +1123,8 @@ Their logic levels are those of the microcontroller's 1.2 V core.
      - out
      - High while the output sits above the readout's threshold near
        mid-supply in calibration, which is a positive offset (a follower's
-       output above its input). Low while cal or en is low.
+       output above its input). Low while cal or en is low and vdd is
+       present. With vdd at 0 V and vddd present, calout reads high.
 
 The code is sign and magnitude, as the following table shows. Code 0 draws
 no current into either node and leaves the amplifier untrimmed, which is how
@@ -1178,17 +1180,22 @@ runs below) and decides the sign and then each magnitude bit from calout:
 2. For trim5 down to trim0: the bit is set, and it stays set while calout
    still reads as it did at code 0. While cal is high and the magnitude is
    not zero, a half-step unit takes half a step off the magnitude, so the
-   search ends on the nearest code and leaves at most half a step.
+   search ends on the nearest code and leaves at most half a step when
+   every trial is decided after the output has crossed the readout's
+   threshold. A trial decided earlier can leave the search one code from
+   the nearest.
 3. cal is cleared. The follower is within 1 mV of its final value
    0.314 us after cal falls at the slowest corner.
 
 Each trial must wait for the open-loop output to cross the readout's
 threshold. An overdrive of half a step (about 0.075 mV) moves it at the
-overdrive times 2 pi times the unity-gain bandwidth, about 4 V/ms at 8 MHz,
-so a trial that starts from a rail needs about 0.4 ms, and the seven trials
-take about 3 ms. This wait is worked from the bandwidth of section 7 and
-the step below, not simulated. The trim search bench decides each trial
-from one operating point instead.
+overdrive times 2 pi times the unity-gain bandwidth, about 4 V/ms at 8 MHz.
+This slope alone gives about 0.4 ms for a trial that starts from a rail, but
+the output must first leave the rail, so a trial takes longer. A wait of
+about 0.4 ms a trial is too short, and with it a calibration on transistors
+ended one code from the nearest. A sample whose offset lies near the
+boundary between two codes needs a longer wait still. The trim search bench
+decides each trial from one operating point instead.
 
 11.3 Figures
 ------------
@@ -1271,7 +1278,7 @@ the following table.
      - 0.26 nA
      - 1.47 nA (fast_hot)
      - trim_dac
-   * - ``trimmed_offset``, follower offset after the search, 30 samples at typ and fast_cold
+   * - ``trimmed_offset``, follower offset after the search, one operating point a trial, 30 samples at typ and at fast_cold
      - at most 0.2 mV
      - 0.0727 mV
      - 0.0727 mV (typ)

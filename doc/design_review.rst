@@ -381,7 +381,7 @@ schematic. The findings are listed in the following table.
        mid-supply, so it conducts from rail to rail in normal use.
      - high
      - The readout is powered only while cal and en are both high, and
-       calout is held low otherwise.
+       calout is held low otherwise while vdd is present.
      - rows ``supply_current`` (628.5 uA at typ) and
        ``disabled_supply`` (at most 0.011 uA, fast_hot) with the trim
        blocks in, and ``calout_idle`` (at most 2.7e-08 V)
@@ -458,12 +458,10 @@ findings are listed in the following table.
      - The row runs at typ and slow_cold again.
      - ``switch_separation_mismatch``, 60 samples
    * - T4
-     - The calibration's wait of about 0.4 ms a trial is calculated and
-       never simulated.
+     - A wait of about 0.4 ms a trial leaves out the output leaving the
+       rail, so a search can end one code from the nearest.
      - medium
-     - The calibration logic runs the search in a transient with the logic
-       acting. Until it is built, the datasheet marks the wait as
-       calculated.
+     - The datasheet (11.2) calls it too short.
      - open, with the calibration logic
    * - T5
      - With the mid-supply code the residual offset at 0.3 V and vdd - 0.3 V

@@ -76,7 +76,7 @@ The two current switches hand the tail current from one pair to the other at two
 
 ### Offset trim
 
-A 7-bit sign-magnitude trim (trim6 the sign, trim5 to trim0 the magnitude) injects up to about 0.8 uA into one of the two folding nodes, and a calibration mode (cal) opens the loop and returns the sign of the amplified offset on calout, so the calibration logic of the microcontroller finds the code by successive approximation with a half-step unit that rounds to the nearest code. Every row above is run with the code at 0 and cal low, so every offset above is untrimmed. The table below gives the trim rows of the project from the same run, with all six blocks extracted.
+A 7-bit sign-magnitude trim (trim6 the sign, trim5 to trim0 the magnitude) injects up to about 0.8 uA into one of the two folding nodes, and a calibration mode (cal) opens the loop and returns the sign of the amplified offset on calout, so the calibration logic of the microcontroller finds the code by successive approximation with a half-step unit that rounds to the nearest code when every trial has settled. Every row above is run with the code at 0 and cal low, so every offset above is untrimmed. The table below gives the trim rows of the project from the same run, with all six blocks extracted.
 
 | Row | Limit | typ | Worst |
 |-----|-------|-----|-------|
@@ -90,7 +90,7 @@ A 7-bit sign-magnitude trim (trim6 the sign, trim5 to trim0 the magnitude) injec
 | `trim_half_step`, half-step unit over one step | 0.4 to 0.6 | 0.495 | 0.494 to 0.497 |
 | `trim_hold`, DAC output with vddd at 0 V | at most 1 nA | 4.7e-05 nA | 0.014 nA (fast_hot) |
 | `trim_disabled_supply`, trim block vdd current, en low | at most 10 nA | 0.26 nA | 1.47 nA (fast_hot) |
-| `trimmed_offset`, follower offset after the search, 30 samples at typ and at fast_cold | at most 0.2 mV | 0.0727 mV | 0.0727 mV (typ) |
+| `trimmed_offset`, follower offset after the search, one operating point a trial, 30 samples at typ and at fast_cold | at most 0.2 mV | 0.0727 mV | 0.0727 mV (typ) |
 | `trimmed_drift`, offset at -40 C and 105 C with the 27 C code, 30 samples | at most 1.5 mV | 0.463 mV | typ only |
 | `latch_states`, largest difference of two solutions from either latch state, six pin states | at most 1 mV | 0.0010 mV | 0.028 mV (fast_hot) |
 | `latch_states_solved`, pin states with both solutions found | at least 6 | 6 | 6 |
@@ -102,7 +102,7 @@ A 7-bit sign-magnitude trim (trim6 the sign, trim5 to trim0 the magnitude) injec
 | `cal_edge_current_fall`, the same as cal falls | at most 150 uA | 45.8 uA | 66.9 uA (fast_cold) |
 | `calout_idle`, calout while cal is low | at most 0.1 V | 1.2e-10 V | 1.3e-08 V (fast_hot) |
 
-With the mid-supply code, the residual offset at 0.3 V and at vdd - 0.3 V of common mode lies between -1.88 mV and 1.95 mV over the 30 samples (no row), and the codes found lie between -28 and 40. The DAC's output at code 0 is 0.014 nA at fast_hot. The datasheet, section 11, gives the pins, the code format, the calibration sequence with its wait, the trim transfer and the offsets before and after trim, and the model's trim figures.
+With the mid-supply code, the residual offset at 0.3 V and at vdd - 0.3 V of common mode lies between -1.88 mV and 1.95 mV over the 30 samples (no row), and the codes found lie between -28 and 40. The DAC's output at code 0 is 0.014 nA at fast_hot. The datasheet, section 11, gives the pins, the code format, the calibration sequence and what sets its wait, the trim transfer and the offsets before and after trim, and the model's trim figures.
 
 ![Offset before and after trim](doc/trim_offsets.png)
 
@@ -151,7 +151,7 @@ The top cell `casrail` in `ip/casrail.spice` has the pins below, in this order.
 | vddd  | supply    | core supply of the trim interface, 1.08 V to 1.32 V |
 | cal   | in        | calibration mode, active high, vddd level |
 | trim6 to trim0 | in | offset trim code, sign in trim6 and magnitude in trim5 to trim0, vddd level |
-| calout | out      | sign of the amplified offset during calibration, vddd level, low otherwise |
+| calout | out      | sign of the amplified offset during calibration, vddd level, low otherwise while vdd is present, and high while vdd is at 0 V and vddd is present |
 
 While en is low every bias line is clamped to its rail, the ibias current is sunk to vss, both output devices are off and only leakage flows. The trim and calibration blocks then draw nothing from vdd, and while vddd is absent every shifted code bit and cal are held low, so the amplifier stays closed loop and untrimmed.
 
