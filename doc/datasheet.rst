@@ -1190,12 +1190,14 @@ runs below) and decides the sign and then each magnitude bit from calout:
 Each trial must wait for the open-loop output to cross the readout's
 threshold. An overdrive of half a step (about 0.075 mV) moves it at the
 overdrive times 2 pi times the unity-gain bandwidth, about 4 V/ms at 8 MHz.
-This slope alone gives about 0.4 ms for a trial that starts from a rail, but
-the output must first leave the rail, so a trial takes longer. A wait of
-about 0.4 ms a trial is too short, and with it a calibration on transistors
-ended one code from the nearest. A sample whose offset lies near the
-boundary between two codes needs a longer wait still. The trim search bench
-decides each trial from one operating point instead.
+This slope alone, worked from the bandwidth of section 7 and the step below,
+gives about 0.4 ms for a trial that starts from a rail, but the output must
+first leave the rail, so a trial takes longer. A wait of about 0.4 ms a
+trial is too short, and with it a calibration on transistors, all six blocks
+extracted, in a transient run outside the project's benches, ended one code
+from the nearest. A sample whose offset lies near the boundary between two
+codes needs a longer wait still. The trim search bench decides each trial
+from one operating point instead.
 
 11.3 Figures
 ------------

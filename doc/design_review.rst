@@ -458,8 +458,8 @@ findings are listed in the following table.
      - The row runs at typ and slow_cold again.
      - ``switch_separation_mismatch``, 60 samples
    * - T4
-     - A wait of about 0.4 ms a trial leaves out the output leaving the
-       rail, so a search can end one code from the nearest.
+     - The calculated wait of about 0.4 ms a trial omits the output leaving
+       the rail, so a search can end one code from the nearest.
      - medium
      - The datasheet (11.2) calls it too short.
      - open, with the calibration logic
