@@ -449,9 +449,10 @@ findings are listed in the following table.
        amplifier, the supply read from its source, one model bench with one
        stage sweep and common-mode runs at every fourth loop point followed
        (design note 48).
-     - README, section 5, and design note 48: the clean-clone run of
-       ``.ci/run`` of 6d213b0 took 24.3 min of wall time and 140.2 min of
-       CPU time on 8 cores
+     - README, section 5, and design notes 48 and 49: the clean-clone run
+       of ``.ci/run`` of 6d213b0 took 24.3 min of wall time and 140.2 min
+       of CPU time on 8 cores, and that of 98c11f0, with the same benches,
+       31.9 min and 187.9 min, over both limits (open, pending row ci_time)
    * - T3
      - switch_separation_mismatch had lost its typ corner to save time.
      - medium
