@@ -545,7 +545,7 @@ better, and a shifter whose every node is driven in all states, or a
 start from the previous sample's solution, is the next step.
 
 38 Cause of the unsolved operating points
-========================================
+=========================================
 
 The operating point of the input bench's netlist at slow_cold, 0 V of
 common mode and mismatch sample 1 was solved by direct ngspice with blocks
