@@ -1097,10 +1097,12 @@ The clean-clone run of ``.ci/run`` of commit 98c11f0 took 31.9 min of wall
 time and 187.9 min of CPU time on 8 cores (``/usr/bin/time -v``, 11084.1 s of
 user and 188.2 s of system time), over both the 30 min and the 180 min that
 CI is held to, though it exited 0 with all seven configurations in SIGNOFF
-PASS and the same figures. The commits after 6d213b0 change only documents,
+PASS and the same figures. The run of commit 6d0cb49 after it took 30.7 min
+and 182.4 min (10762.4 s of user and 183.3 s of system time), over both
+limits again. The commits after 6d213b0 change only documents,
 so its benches are those of the run of note 48, which took 8261.0 s of user
-time. The cause is the spread between runs of the same work (34 % more CPU
-time here), which the margin of that run, 5.7 min of wall time and 39.8 min
+time. The cause is the spread between runs of the same work (30 % to 34 %
+more CPU time here), which the margin of that run, 5.7 min of wall time and 39.8 min
 of CPU time, did not cover. The wall time is set by the main configuration,
 whose benches took 1214 s and whose three fault runs then took 640 s. No fix
 is in yet, and the row ci_time of the pending list holds it open; the loop,

@@ -451,8 +451,9 @@ findings are listed in the following table.
        (design note 48).
      - README, section 5, and design notes 48 and 49: the clean-clone run
        of ``.ci/run`` of 6d213b0 took 24.3 min of wall time and 140.2 min
-       of CPU time on 8 cores, and that of 98c11f0, with the same benches,
-       31.9 min and 187.9 min, over both limits (open, pending row ci_time)
+       of CPU time on 8 cores, and those of 98c11f0 and 6d0cb49, with the
+       same benches, 31.9 min and 187.9 min and 30.7 min and 182.4 min, over
+       both limits (open, pending row ci_time)
    * - T3
      - switch_separation_mismatch had lost its typ corner to save time.
      - medium

@@ -172,7 +172,7 @@ The commands below cover daily work.
 | `make plots` | redraws the datasheet curves from the last sign-off run and the six layout plots, and fails naming any run file that is missing |
 | `make stretch` | predicts with the model, from the last sign-off run, the bandwidth ratio of changed mirrors, pair inversion and switch transfer |
 
-CI runs `.ci/run`, which installs the Python packages and calls `make test`, in which the six block configurations run beside the main one. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (commit 98c11f0, 2026-12-26, under `/usr/bin/time -v`), took 31.9 minutes of wall time and 187.9 minutes of CPU time (11084.1 s of user and 188.2 s of system time), outside both the 30 minutes and the 180 minutes that CI is held to (signoff/pending, row ci_time); it exited 0, and all seven configurations ended in SIGNOFF PASS. The run of 6d213b0, in an earlier session, had taken 24.3 minutes and 140.2 minutes (8261.0 s of user and 151.7 s of system time); the commits between them change only documents, so the same benches took 34 % more CPU time in the later run. On a machine with 2 cores the CPU time of the run of 98c11f0 would take at least 94 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes. The run of 0c67760 had taken 60.3 minutes and 400.7 minutes; KLU with no initial Newton attempt in the benches of the enabled amplifier, fewer operating points from scratch and one model bench in place of two brought it down, with no corner, sample or row dropped (design note 48, which gives the share of every bench). The loop bench (about 15 % of the run time), the model bench (12 %), the trim search (11 %) and the bias block's start-up bench (6 %) take most of it, because every operating point from scratch needs gmin stepping.
+CI runs `.ci/run`, which installs the Python packages and calls `make test`, in which the six block configurations run beside the main one. The last run of `.ci/run` on a clean clone with an empty HOME, on 8 cores (commit 6d0cb49, 2026-12-26, under `/usr/bin/time -v`), took 30.7 minutes of wall time and 182.4 minutes of CPU time (10762.4 s of user and 183.3 s of system time), outside both the 30 minutes and the 180 minutes that CI is held to (signoff/pending, row ci_time); it exited 0, and all seven configurations ended in SIGNOFF PASS. The run of 98c11f0 before it took 31.9 minutes and 187.9 minutes, and the run of 6d213b0, in an earlier session, 24.3 minutes and 140.2 minutes (8261.0 s of user and 151.7 s of system time); the commits between them change only documents, so the same benches took 30 % to 34 % more CPU time in the later runs (design note 49). On a machine with 2 cores the CPU time of the run of 6d0cb49 would take at least 91 minutes, an estimate from the CPU time that was not run, inside CI's limit of 120 minutes. The run of 0c67760 had taken 60.3 minutes and 400.7 minutes; KLU with no initial Newton attempt in the benches of the enabled amplifier, fewer operating points from scratch and one model bench in place of two brought it down, with no corner, sample or row dropped (design note 48, which gives the share of every bench). The loop bench (about 15 % of the run time), the model bench (12 %), the trim search (11 %) and the bias block's start-up bench (6 %) take most of it, because every operating point from scratch needs gmin stepping.
 
 ## 6 Layout of the repository
 
